@@ -117,8 +117,7 @@ def cached(device, cache=CACHE):
         if done.returncode != 0 or not drawn.is_file():
             tail = (done.stderr or done.stdout).strip().splitlines()[-3:]
             raise RuntimeError(f"magic failed to draw {device.model}: {' / '.join(tail)}")
-        drawn.replace(path.with_suffix(".part"))
-        path.with_suffix(".part").replace(path)
+        drawn.replace(path)
     return path
 
 

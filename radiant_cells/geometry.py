@@ -129,6 +129,13 @@ def licon(cell, x, y):
 # Output
 # ------------------------------------------------------------------------------
 
+def public_mode():
+    """The mode that an ordinary new file gets under the current umask."""
+    mask = os.umask(0)
+    os.umask(mask)
+    return 0o666 & ~mask
+
+
 def write_gds(layout, cell, path):
     """Write one cell and its children with no time stamps, so builds compare byte for byte.
 
@@ -144,6 +151,7 @@ def write_gds(layout, cell, path):
     os.close(handle)
     try:
         layout.write(temporary, options)
+        os.chmod(temporary, public_mode())
         os.replace(temporary, path)
     finally:
         if os.path.exists(temporary):

@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------------------
+# test_03_gc3t1d.py    3T1D bitcell layout, ports, gates and tiling
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from radiant_cells import geometry, kit
+from radiant_cells.cells import gc3t1d
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PORTS = {
+    "WWL": "met3",
+    "WBL": "met2",
+    "RWL": "met3",
+    "RBL": "met2",
+    "VDD": "met1",
+    "VSS": "met1",
+}
+
+# W along x, L along y
+GATES = {
+    "T1": (0.42, 0.50),
+    "D1": (1.00, 1.00),
+    "T2": (0.42, 0.15),
+    "T3": (0.42, 0.15),
+}
+
+
+@pytest.fixture(scope="session")
+def cache(tmp_path_factory):
+    return tmp_path_factory.getbasetemp() / "devices"
+
+
+@pytest.fixture(scope="module")
+def bitcell(cache):
+    layout = geometry.new_layout()
+    cell, description = gc3t1d.draw(layout, cache=cache)
+    return layout, cell, description
+
+
+def region(cell, name):
+    return geometry.region(cell, name).merged()
+
+
+def labels(cell):
+    """Every text on a metal label layer of the cell itself, as text: [(metal, point)]."""
+    layout = cell.layout()
+    found = {}
+    for metal, (number, datatype) in kit.LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            found.setdefault(shape.text_string, []).append((metal, db.Point(shape.text.x, shape.text.y)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Outline
+# ------------------------------------------------------------------------------
+
+def test_area_is_bounding_box_under_ten_um2(bitcell):
+    _, cell, description = bitcell
+    box = cell.dbbox()
+    assert box.left == 0 and box.bottom == 0
+    assert description["width_um"] == pytest.approx(box.width(), abs=1e-4)
+    assert description["height_um"] == pytest.approx(box.height(), abs=1e-4)
+    assert description["area_um2"] == pytest.approx(box.width() * box.height(), abs=1e-4)
+    assert description["area_um2"] < 10
+
+
+def test_every_shape_lies_inside_outline(bitcell):
+    layout, cell, description = bitcell
+    outline = db.DBox(0, 0, description["width_um"], description["height_um"]).to_itype(layout.dbu)
+    outside = []
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().bbox().transformed(shapes.trans())
+            if not box.inside(outline):
+                outside.append((str(layout.get_info(index)), box.to_dtype(layout.dbu)))
+            shapes.next()
+    assert not outside
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+def test_six_port_labels_in_top_cell(bitcell):
+    _, cell, description = bitcell
+    assert sorted(labels(cell)) == sorted(PORTS)
+    assert sorted(description["ports"]) == sorted(PORTS)
+
+
+@pytest.mark.parametrize("port, metal", PORTS.items())
+def test_port_label_sits_on_its_metal(bitcell, port, metal):
+    layout, cell, description = bitcell
+    assert metal in kit.ROUTING
+    assert description["ports"][port]["layer"] == metal
+    found = labels(cell)[port]
+    assert [placed for placed, _ in found] == [metal]
+    point = found[0][1]
+    # label over its metal
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    assert (probe - geometry.region(cell, metal)).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, size", GATES.items())
+def test_gate_size_in_description(bitcell, name, size):
+    _, _, description = bitcell
+    record = description["devices"][name]
+    left, bottom, right, top = record["gate"]
+    assert (record["w"], record["l"]) == pytest.approx(size)
+    assert (right - left, top - bottom) == pytest.approx(size, abs=0.001)
+
+
+def test_gates_in_layout_match_description(bitcell):
+    layout, cell, description = bitcell
+    gates = (region(cell, "poly") & region(cell, "diff")).merged()
+    assert gates.count() == len(GATES)
+    assert all(polygon.is_box() for polygon in gates.each())
+    found = {polygon.bbox() for polygon in gates.each()}
+    for name, (width, length) in GATES.items():
+        gate = db.DBox(*description["devices"][name]["gate"]).to_itype(layout.dbu)
+        assert gate in found, name
+        drawn = gate.to_dtype(layout.dbu)
+        assert (drawn.width(), drawn.height()) == pytest.approx((width, length), abs=0.001), name
+
+
+def test_write_drain_is_minimum_contacted_diffusion(bitcell):
+    layout, cell, description = bitcell
+    record = description["devices"]["T1"]
+    # T1 source and drain
+    gate_top = round(record["gate"][3] / layout.dbu)
+    pieces = (region(cell, "diff") & region(cell, "nwell")) - region(cell, "poly")
+    assert pieces.count() == 2
+    drains = [polygon for polygon in pieces.each() if polygon.bbox().bottom >= gate_top]
+    sources = db.Region([polygon for polygon in pieces.each() if polygon.bbox().top < gate_top])
+    assert len(drains) == 1
+    assert sources.interacting(region(cell, "via")).count() == 1
+
+    # generator's contacted diffusion
+    generator = layout.cell(f"{record['model']}_{record['key'][:8]}")
+    contacted = geometry.region(generator, "diff") - geometry.region(generator, "poly")
+    assert contacted.count() == 2
+    minimum = min(polygon.area() for polygon in contacted.each())
+    area = drains[0].area() * layout.dbu ** 2
+    assert drains[0].area() == minimum
+    assert area == pytest.approx(0.12, abs=0.005)
+
+
+# ------------------------------------------------------------------------------
+# Tiling
+# ------------------------------------------------------------------------------
+
+def test_mirrored_tile_has_two_nwell_strips(bitcell):
+    _, cell, _ = bitcell
+    layout = geometry.new_layout()
+    bit = layout.create_cell(cell.name)
+    bit.copy_tree(cell)
+    width, height = bit.bbox().width(), bit.bbox().height()
+    # four mirrored copies
+    tile = layout.create_cell("tile")
+    for placement in (db.Trans(db.Trans.R0,   0,         0),
+                      db.Trans(db.Trans.M90,  2 * width, 0),
+                      db.Trans(db.Trans.M0,   0,         2 * height),
+                      db.Trans(db.Trans.R180, 2 * width, 2 * height)):
+        tile.insert(db.CellInstArray(bit.cell_index(), placement))
+    assert tile.bbox() == db.Box(0, 0, 2 * width, 2 * height)
+
+    # one strip per outer edge
+    strips = sorted((polygon.bbox() for polygon in region(tile, "nwell").each()), key=lambda box: box.left)
+    assert len(strips) == 2
+    assert all(box.bottom == 0 and box.top == 2 * height and box.height() > box.width() for box in strips)
+    assert strips[0].left == 0 and strips[1].right == 2 * width
+    assert region(tile, "nwell").area() == sum(box.area() for box in strips)
+
+
+# ------------------------------------------------------------------------------
+# Repeatable builds
+# ------------------------------------------------------------------------------
+
+def test_two_cli_builds_are_byte_identical(cache, tmp_path):
+    built = []
+    for folder in ("first", "second"):
+        (tmp_path / folder).mkdir()
+        output = tmp_path / folder / "gc3t1d.gds"
+        done = subprocess.run([sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache), "cell", "3t1d",
+                               "-o", str(output)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stderr
+        built.append(output.read_bytes())
+    assert built[0] == built[1]

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_04_cli.py    the radiant command, its outputs and its errors
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+DEVICES = ["--write", "pfet_01v8", "--read", "nfet_01v8_lvt", "--diode", "nfet_01v8"]
+
+# arguments, output path, message words
+FAILURES = {
+    "unknown_device":    (["cell", "3t1d", "--write", "pfet_bogus"], "out/gc3t1d.gds",        "pfet_bogus"),
+    "below_minimum":     (["cell", "3t1d", "--read-w", "0.3"],       "out/gc3t1d.gds",        "0.3"),
+    "unknown_kit":       (["--kit", "nokit", "cell", "3t1d"],        "out/gc3t1d.gds",        "nokit"),
+    "missing_folder":    (["cell", "3t1d"],                          "out/absent/gc3t1d.gds", "absent"),
+    "file_as_folder":    (["cell", "3t1d"],                          "notes.txt/gc3t1d.gds",  "notes.txt"),
+    "unknown_cell_kind": (["cell", "9t2"],                           "out/gc3t1d.gds",        "9t2"),
+    "output_not_gds":    (["cell", "3t1d"],                          "out/gc3t1d.oas",        ".gds"),
+}
+
+
+@pytest.fixture(scope="session")
+def cache(tmp_path_factory):
+    return tmp_path_factory.getbasetemp() / "devices"
+
+
+def radiant(cache, *arguments):
+    command = [sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache), *arguments]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+# ------------------------------------------------------------------------------
+# Success
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built(cache, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cell")
+    done = radiant(cache, "cell", "3t1d", *DEVICES, "-o", str(folder / "gc3t1d.gds"))
+    return folder, done
+
+
+def test_cell_exits_zero(built):
+    _, done = built
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+
+
+def test_cell_writes_gds_and_json(built):
+    folder, _ = built
+    assert sorted(os.listdir(folder)) == ["gc3t1d.gds", "gc3t1d.json"]
+    layout = db.Layout()
+    layout.read(str(folder / "gc3t1d.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["gc3t1d"]
+    description = json.loads((folder / "gc3t1d.json").read_text())
+    assert description["cell"] == "gc3t1d"
+    assert description["kit"] == "sky130"
+    assert [description["devices"][name]["model"] for name in ("T1", "D1", "T2", "T3")] == \
+        ["pfet_01v8", "nfet_01v8", "nfet_01v8_lvt", "nfet_01v8_lvt"]
+
+
+def test_outputs_follow_umask(built, tmp_path):
+    folder, _ = built
+    plain = tmp_path / "plain.txt"
+    plain.write_text("")
+    expected = stat.S_IMODE(plain.stat().st_mode)
+    modes = {name: stat.S_IMODE((folder / name).stat().st_mode) for name in ("gc3t1d.gds", "gc3t1d.json")}
+    assert modes == {"gc3t1d.gds": expected, "gc3t1d.json": expected}
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, output, words", FAILURES.values(), ids=FAILURES.keys())
+def test_failure_reports_one_line_and_writes_nothing(cache, tmp_path, arguments, output, words):
+    (tmp_path / "out").mkdir()
+    # Use a regular file as a folder, since root writes into read-only folders.
+    (tmp_path / "notes.txt").write_text("not a folder\n")
+    before = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*"))
+
+    done = radiant(cache, *arguments, "-o", str(tmp_path / output))
+
+    assert done.returncode != 0
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("radiant:")
+    assert words in lines[0]
+    assert done.stdout == ""
+
+    # nothing written anywhere
+    assert os.listdir(tmp_path / "out") == []
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
+    assert (tmp_path / "notes.txt").read_text() == "not a folder\n"

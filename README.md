@@ -1,0 +1,71 @@
+# radiant-cells
+
+radiant-cells draws layout primitives for gain-cell memory on SKY130 at 1.2 V
+and proves them on a 16x16 3T1D gain-cell eDRAM slice. Devices come from
+Magic's sky130 generators, driven by Tcl that the package writes. The package
+places and wires them with klayout.db and writes GDS and a JSON description of
+what it placed. Schematics are xschem drawings, netlisted in the build, and
+benches are ngspice decks.
+
+The first cell is the bitcell `gc3t1d` (3.87 um x 2.1 um, 8.13 um2). The sense
+amplifier, precharge, column, slice, primitives and views are not built yet.
+`signoff/pending` lists everything that is still open.
+
+## Set-up and run
+
+On a fresh machine, from the repository root:
+
+    python3 -m pip install -e ".[test]"
+    bash .ci/run
+
+The first command installs the package and its Python dependencies. The second
+installs the Debian packages it needs, runs the tests (`python3 -m pytest -q`),
+builds every layout and netlist from source (`make layout netlist`) and runs the
+sign-off (`signoff run signoff/gc16x16.toml`).
+
+## Tools
+
+| Tool          | Use                                        |
+|---------------|--------------------------------------------|
+| Magic 8.3     | device generators, DRC, extraction         |
+| netgen        | LVS, through `signoff`                     |
+| KLayout 0.30  | klayout.db in Python, the kit's DRC deck   |
+| xschem 3.4    | schematics and their netlists              |
+| ngspice 45    | benches                                    |
+| signoff       | the project's sign-off command             |
+| sky130A       | the process kit, found through PDK_ROOT    |
+
+`signoff` is an installed command that the project needs and does not ship. It
+runs the kit's DRC, netgen LVS, Magic RC extraction and the benches on the
+extracted netlists, and holds every figure against `signoff/gc16x16.limits.toml`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failure is on the pending list, and it is not a sign-off.
+
+Python 3.11 with klayout, numpy, scipy, pandas, spicelib and pytest, all from
+PyPI.
+
+## Command line
+
+    radiant cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o build/gds/gc3t1d.gds
+
+This writes the GDS and `build/gds/gc3t1d.json`. The device sizes are options
+(`--write-w`, `--write-l`, `--diode-w`, `--diode-l`, `--read-w`, `--read-l`,
+in um). An unknown device or kit, a size below the kit's minimum or an output
+that cannot be written gives a one-line error and writes nothing. Devices are
+cached under `build/devices/` by a hash of their generator parameters.
+
+## Make targets
+
+| Target          | Action                                                  |
+|-----------------|---------------------------------------------------------|
+| `layout`        | GDS of every cell under `build/gds/`                    |
+| `netlist`       | xschem netlists under `build/netlist/`                  |
+| `signoff`       | the whole sign-off run                                  |
+| `sim BENCH=write CORNER=ss` | one bench at one corner through `signoff sim` |
+| `test`          | the tests                                               |
+
+## Documents
+
+`doc/datasheet.rst` describes the pins and the measured figures, and
+`doc/design_review.rst` lists every design-review finding with the test or run
+that covers it.
