@@ -1,0 +1,275 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    design-review findings and their coverage
+.. ------------------------------------------------------------------------------
+
+=========================
+gc16x16 design review log
+=========================
+
+1 Scope
+=======
+
+This log holds every finding of the design review of the architecture, the
+cases of the second review of the plan, and the findings made while the blocks
+were built. Each entry gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A finding whose covering
+part is not built yet names the row of ``signoff/pending`` that holds it.
+
+Run A is ``signoff run signoff/gc16x16.toml`` on commit 08b3043, made by
+``.ci/run`` in a fresh clone on two cores. Its figures are those of the
+extracted ``gc3t1d``. The schematic-level figures come from
+``signoff sim --schematic`` runs of the write and wake benches and from
+single-point ngspice decks of the same cell, as each entry says.
+
+2 Findings of the design review
+===============================
+
+Table 1 lists the findings of the first and second rounds of the design
+review.
+
+.. list-table:: Table 1. Design-review findings.
+   :header-rows: 1
+   :widths: 4 24 7 25 25 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 1
+     - A '0' written with RWL low is boosted to 1.0 V by the read and reads
+       as '1'.
+     - high
+     - Plate-high write.
+     - Read-margin study (V_Smax at every corner) and pattern bench.
+     - not yet built: ``studies:read_margin``,
+       ``gc16x16:spec:pattern_errors``
+   * - 2
+     - A read boosts a stored '1' to 2.0 to 2.3 V, turns T1 on and
+       overstresses T2.
+     - high
+     - Plate-high write, T1 at 0.42 um, project row ``storage_peak`` below
+       1.8 V.
+     - Read bench with the ``storage_peak`` row, pattern bench.
+     - not yet built: ``gc16x16:spec:read_access_ss``
+   * - 3
+     - The write-access target 0.9 (VDD - VT) lies below a written '0', so
+       the measure fails or reads zero.
+     - high
+     - The bench writes '1' into S = 0 V set by initial condition and stops
+       with an error line when S crosses the target before WWL falls through
+       VDD/2, or lies less than 50 mV below it then.
+     - ``tests/test_write_bench.py`` with the case
+       ``tests/cases/write_storage_starts_high.sp`` (S starts at VDD and the
+       run must report the error and no ``wat_ns``); rows
+       ``write_access_ss`` and ``write_access_full_ss`` in run A.
+     - covered
+   * - 4
+     - A bitcell without taps has floating wells and fails LVS on its own.
+     - high
+     - Each bitcell holds an n-tap in its half of the n-well strip and a
+       p-tap butted to the source of T2.
+     - Run A: gc3t1d has no DRC error in the KLayout deck or in Magic's
+       full rules, and LVS matches 4 devices and 6 ports.
+     - covered for gc3t1d; gc16x16 not yet built
+   * - 5
+     - With the plate-low read, a '0' at sf, -40 C discharges RBL faster
+       than a '1' at ss, 85 C.
+     - high
+     - Plate-high write, pfet_01v8_lvt precharge and latch devices.
+     - Read-margin study and pattern bench.
+     - not yet built: ``studies:read_margin``
+   * - 6
+     - A pfet_01v8 precharge leaves RBL at 0.55 V after a write at sf,
+       1.08 V, -40 C.
+     - high
+     - pfet_01v8_lvt precharge, 2.0/0.35 to start.
+     - Pattern bench at sf, 1.08 V, -40 C.
+     - not yet built: ``gc16x16:spec:pattern_errors``
+   * - 7
+     - The plan's retention estimate was wrong by a factor of 1000.
+     - medium
+     - Retention budget rewritten; an own check compares C dV / I with the
+       bench.
+     - Retention estimate check within a factor of 2 of the bench.
+     - not yet built: ``checks:retention_estimate``
+   * - 8
+     - A minimum gated diode may still hold for milliseconds and pass the
+       10 us row.
+     - medium
+     - None to the design. The fault stays as a listed miss if not caught.
+     - Fault entry ``gated_diode_minimum``.
+     - not yet built: ``faults:gated_diode_minimum``
+   * - 9
+     - A systematic offset hides inside a 3 sigma taken about the mean.
+     - medium
+     - Project row ``sense_offset_every_sample``; the half-width fault names
+       it.
+     - Fault entry ``sense_pair_half_width`` and the offset estimate.
+     - not yet built: ``faults:sense_pair_half_width``
+   * - 10
+     - The offset budget was not closed.
+     - medium
+     - 26 mV target, equal loading of RBL and VREF, eight fingers if needed.
+     - Offset rows and the DC-sweep estimate.
+     - not yet built: ``gc16x16:spec:sense_offset_3sigma``
+   * - 11
+     - Widening D1 breaks the 10 um2 area row.
+     - medium
+     - The sizing study takes each area from the layout generator.
+     - Sizing study; the generator gives 8.127 um2 for the nominal cell in
+       run A.
+     - not yet built: ``studies:sizing``
+   * - 12
+     - The CI budget was miscounted.
+     - medium
+     - Budget kept in core-minutes; the first whole run is timed.
+     - Run A, recorded in ``doc/runs.rst``.
+     - covered for the rows built so far
+   * - 13
+     - A WWL pull-down in the substrate cannot reach VWLN = -0.6 V.
+     - medium
+     - The pull-down sits in a deep n-well with its p-well at VWLN.
+     - The WWL drivers of ``benches/write.sp`` and ``benches/wake.sp`` tie
+       the pull-down body to VWLN; section 2 of ``doc/datasheet.rst`` states
+       the requirement.
+     - covered
+   * - 14
+     - With VT taken as T1's threshold the target is 43 mV and S crosses it
+       before WWL falls, giving negative times.
+     - high
+     - VT is the threshold that the write device loses on a written '1',
+       zero for a pfet, so the target is 0.9 VDD.
+     - The case of finding 3, and ``write_access_ss`` at the 9 ss points of
+       run A (0.345 to 0.677 ns).
+     - covered
+   * - 15
+     - T1's drain junction charges S, so a '0' rising ends the retention.
+     - high
+     - Retention budget and estimate built on the rising '0'.
+     - Retention estimate against the bench.
+     - not yet built: ``gc16x16:spec:retention_ff_85c``
+   * - 16
+     - A '1' held near the end of its retention reads above 1.8 V.
+     - high
+     - Refresh interval of half the worst retention; ``storage_peak``
+       judged on a '1' held that long.
+     - ``storage_peak`` row of the read bench.
+     - not yet built: ``gc16x16:spec:read_access_ss``
+   * - 17
+     - Two inverters after the latch leave Q high in reset, so Q never
+       rises.
+     - medium
+     - Q taken through one inverter or an SR latch.
+     - Read bench at 9 points and a short transient of sa_latch.
+     - not yet built: ``gc16x16:spec:sense_offset_3sigma``
+
+3 Cases of the second review of the plan
+========================================
+
+Table 2 lists the five cases of the second review. Each was checked with the
+shortest run that shows it.
+
+.. list-table:: Table 2. Second-review cases.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - R1
+     - Rewriting a '1' with RWL raised first: the plate lifts a '1' held at
+       0.82 V to 1.90 V, and as WWL falls T1's gate-to-S voltage reaches
+       2.017 V (sf, 85 C, 1.32 V, schematic netlist), 92 ps above the 1.98 V
+       rating. A fresh '1' at 0.68 V peaks at 1.926 V.
+     - high
+     - Each write opens with a clear pulse: WWL at VWLN for 0.3 ns with RWL
+       low and every WBL at 0 V, which pulls the row down to 0.65 to 0.77 V
+       before the plate rises. The write cycle of ``doc/datasheet.rst``
+       replaces the one of the architecture.
+     - Project row ``write_oxide_stress`` (write bench, five corners, three
+       temperatures, 1.32 V): at most 1.940 V in run A.
+     - fixed
+   * - R2
+     - After power-up every S charges to VDD through T1's drain junction,
+       and the first RWL rise boosts it to 2.27 V with 2.29 V across T1's
+       gate (ff, -40 C, 1.32 V, schematic netlist).
+     - high
+     - After power-up or a lapsed refresh every row is cleared (RWL low,
+       every WBL at 0 V, WWL at VWLN for 1 ns) before any RWL rises. The
+       datasheet states the sequence.
+     - ``benches/wake.sp`` from S = VDD, project rows ``wake_oxide_stress``
+       (at most 1.941 V) and ``wake_storage_peak`` (at most 1.652 V against
+       1.8 V) in run A.
+     - fixed
+   * - R3
+     - The offset row would need 800 runs if its samples ran at every
+       corner.
+     - none
+     - The case is wrong. ``signoff`` draws mismatch samples at the typical
+       corner only. A dry run with a two-sample row at four points and three
+       corners made eight runs, all at tt. The offset row needs 160 runs and
+       the pair fault 160 more, as the budget table counts.
+     - The dry run; the offset bench's cost is recorded when it is built.
+     - wrong
+   * - R4
+     - Sixteen latches kick VREF together, and a high-impedance reference
+       dips about 0.3 V, enough to read a '1' as '0'.
+     - high
+     - The datasheet will give VREF a maximum source impedance and a minimum
+       decoupling capacitance, and the read-margin, read and pattern benches
+       will drive VREF through that weakest source.
+     - Read-margin study, read and pattern benches.
+     - not yet built: ``studies:read_margin``,
+       ``gc16x16:spec:pattern_errors``
+   * - R5
+     - A cell that starts its hold outside its limit never crosses it and is
+       reported as long retention.
+     - high
+     - The retention bench checks every cell against the limit of its
+       written value at the start of the hold and prints 0 if any starts
+       outside it; '0's are timed against V_Smax and '1's against V_Smin.
+     - Retention bench.
+     - not yet built: ``gc16x16:spec:retention_ff_85c``
+
+4 Findings made while building
+==============================
+
+Table 3 lists what was found while the bitcell and its write bench were
+built.
+
+.. list-table:: Table 3. Findings made while building.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - B1
+     - At sf, -40 C a '0' written over a '1' bottoms out at 0.600 to
+       0.617 V, so it never reaches the 0.6 V target of the full write time
+       (schematic netlist, every cycle order tried). The write rows judge ss
+       only and are met.
+     - medium
+     - None yet. The read-margin study must show that such a '0' still reads
+       as '0'; otherwise VWLN or T1 changes.
+     - Read-margin study at sf, -40 C.
+     - open: ``studies:read_margin``
+   * - B2
+     - After extraction the '1' write at ss, -40 C, 1.08 V takes 0.677 ns,
+       against 0.406 ns on the schematic netlist. In hand ngspice runs of the
+       write bench at that point the extracted cell gave 0.661 ns, and
+       0.404 ns with all its wiring capacitors removed. Removing only those
+       on S, WWL or WBL gave 0.550, 0.573 and 0.563 ns, so the three share
+       the delay.
+     - low
+     - None needed: the row allows 2 ns.
+     - ``write_access_ss`` in run A.
+     - met
