@@ -1,14 +1,6 @@
 # ------------------------------------------------------------------------------
 # gc3t1d.py    3T1D gain-cell bitcell layout
 # ------------------------------------------------------------------------------
-#
-# Floorplan, origin at the lower left, n-well strip on the left edge:
-#
-#   | n-well strip | heads | D1 (gated diode) | gap | T2/T3 stack | T3 head |
-#
-# Every device is rotated so that its gate poly runs along x.  VSS and VDD are
-# met1 rails on the bottom and top edges, so rows are mirrored about their
-# horizontal edges and columns about their vertical edges.
 
 import dataclasses
 
@@ -49,35 +41,44 @@ class Sizes:
 # ------------------------------------------------------------------------------
 
 class Placed:
-    """One generator device copied flat into a cell, gate along x."""
+    """One generator device, turned so that its gate poly runs along x, copied flat into a cell."""
 
     TURN = 1
 
-    def __init__(self, cell, device, x, y, cache):
+    def __init__(self, layout, device, cache):
         self.device = device
-        layout = cell.layout()
-        source = devices.place(layout, device, cache)
-        gate = self._gate(source)
-        turned = db.Trans(self.TURN, False, 0, 0)
-        center = turned * gate.center()
-        shift = db.Vector(round(x / layout.dbu) - center.x, round(y / layout.dbu) - center.y)
-        self.trans = db.Trans(self.TURN, False, shift)
-        for name in kit.LAYERS:
-            index = geometry.layer(layout, name)
-            for shape in source.shapes(index).each():
-                if shape.is_box() or shape.is_polygon() or shape.is_path():
-                    cell.shapes(index).insert(shape.polygon.transformed(self.trans))
-        self.gate = (self.trans * gate).to_dtype(layout.dbu)
-        self.diff = (self.trans * _box(source, "diff")).to_dtype(layout.dbu)
-        self.record = {"model": device.model, "w": device.w, "l": device.l, "nf": device.nf,
-                       "key": device.key(), "gate": [round(v, 4) for v in (self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)]}
-
-    @staticmethod
-    def _gate(source):
-        region = geometry.region(source, "poly", False) & geometry.region(source, "diff", False)
+        self.dbu = layout.dbu
+        self.source = devices.place(layout, device, cache)
+        region = geometry.region(self.source, "poly", False) & geometry.region(self.source, "diff", False)
         if region.count() != 1:
-            raise RuntimeError(f"{source.name} has {region.count()} gates, expected one")
-        return region.bbox()
+            raise RuntimeError(f"{self.source.name} has {region.count()} gates, expected one")
+        turned = db.Trans(self.TURN, False, 0, 0)
+        center = turned * region.bbox().center()
+        self.trans = db.Trans(self.TURN, False, -center.x, -center.y)
+        self.gate = self._box(region.bbox())
+        self.diff = self._box(_box(self.source, "diff"))
+        self.well = self._box(_box(self.source, "nwell"))
+        self.li = self._box(_box(self.source, "li"))
+        # contacted source or drain, from the diffusion edge to the gate
+        self.sd = (self.diff.height() - self.gate.height()) / 2
+
+    def _box(self, box):
+        return (self.trans * box).to_dtype(self.dbu)
+
+    def draw(self, cell, x, y):
+        """Copy the device into cell with its gate centred on (x, y)."""
+        shift = db.Trans(round(x / self.dbu), round(y / self.dbu))
+        for name in kit.LAYERS:
+            index = geometry.layer(cell.layout(), name)
+            for shape in self.source.shapes(index).each():
+                if shape.is_box() or shape.is_polygon() or shape.is_path():
+                    cell.shapes(index).insert(shape.polygon.transformed(shift * self.trans))
+        self.trans = shift * self.trans
+        move = db.DVector(x, y)
+        self.gate, self.diff, self.well, self.li = (box.moved(move) for box in (self.gate, self.diff, self.well, self.li))
+        self.record = {"model": self.device.model, "w": self.device.w, "l": self.device.l, "nf": self.device.nf,
+                       "key": self.device.key(), "gate": [round(v, 4) for v in (self.gate.left, self.gate.bottom, self.gate.right, self.gate.top)]}
+        return self
 
 
 def _box(cell, name):
@@ -89,43 +90,50 @@ def _box(cell, name):
 # ------------------------------------------------------------------------------
 
 def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
-    """Draw the bitcell into layout and return (cell, description)."""
+    """Draw the bitcell into layout and return (cell, description).
+
+    From the left edge: the n-well strip with T1 and its tap, the gate contacts
+    of T1 and of the storage node, the gated diode D1, and the read stack of T2
+    below T3 with T3's gate contact on the right edge. VSS and VDD are met1
+    rails on the bottom and top edges. Rows are mirrored about their horizontal
+    edges and columns about their vertical edges."""
     cell = layout.create_cell(name)
     contact = R["licon"]
     half = contact / 2
-    sd = R["diff_enclose_licon_end"] + contact + 0.06
     rail = R["met1_width"]
     edge_diff = R["diff_space"] / 2
+    via_pad = R["via"] / 2 + R["met1_enclose_via"]
 
-    # write device in the n-well strip
-    write_left = 0.31
-    write_bottom = 0.27
-    t1 = Placed(cell, devices.Device(sizes.write, sizes.write_w, sizes.write_l, topc=0, botc=0),
-                write_left + sizes.write_w / 2, write_bottom + sd + sizes.write_l / 2, cache)
-    well = _box(cell, "nwell").to_dtype(layout.dbu)
+    # write device in the n-well strip, its source contact clear of the VSS rail
+    t1 = Placed(layout, devices.Device(sizes.write, sizes.write_w, sizes.write_l, topc=0, botc=0), cache)
+    source_y = rail + R["met1_space"] + via_pad
+    t1.draw(cell, -t1.well.left, source_y + t1.sd / 2 + sizes.write_l / 2)
+    well = t1.well
     write_x = t1.gate.center().x
-    source_y = t1.diff.bottom + sd / 2
-    drain_y = t1.diff.top - sd / 2
+    drain_y = t1.diff.top - t1.sd / 2
     head_x = snap(t1.diff.right + R["poly_licon_space_pdiff"] + half)
 
     # gated diode
     head_poly_right = head_x + half + R["poly_enclose_licon"]
     diode_left = snap(max(well.right + R["nwell_space_diff"], head_x + half + R["poly_licon_space_diff"],
                           head_poly_right + R["poly_space"] + R["poly_endcap"]))
-    diode_bottom = edge_diff + 0.01
-    d1 = Placed(cell, devices.Device(sizes.diode, sizes.diode_w, sizes.diode_l, topc=0, botc=0),
-                diode_left + sizes.diode_w / 2, diode_bottom + sd + sizes.diode_l / 2, cache)
+    d1 = Placed(layout, devices.Device(sizes.diode, sizes.diode_w, sizes.diode_l, topc=0, botc=0), cache)
+    d1.draw(cell, diode_left + sizes.diode_w / 2, edge_diff + d1.sd + sizes.diode_l / 2)
 
-    # read stack, T2 below T3, sharing the diffusion of X
-    stack_left = snap(d1.diff.right + 2 * R["poly_endcap"] + R["poly_space"])
-    stack_x = stack_left + sizes.read_w / 2
-    pitch = sd + sizes.read_l
-    read_gate_y = snap(d1.gate.bottom + 0.42 + sizes.read_l / 2)
-    t2 = Placed(cell, devices.Device(sizes.read, sizes.read_w, sizes.read_l, topc=0, botc=0), stack_x, read_gate_y, cache)
-    t3 = Placed(cell, devices.Device(sizes.read, sizes.read_w, sizes.read_l, topc=0, botc=0), stack_x, read_gate_y + pitch, cache)
+    # read stack, T2 below T3 sharing the diffusion of X, above a butted p-tap
+    read = devices.Device(sizes.read, sizes.read_w, sizes.read_l, topc=0, botc=0)
+    t2, t3 = Placed(layout, read, cache), Placed(layout, read, cache)
+    stack_x = snap(d1.diff.right + 2 * R["poly_endcap"] + R["poly_space"] + sizes.read_w / 2)
+    ptap_y = edge_diff + R["diff_enclose_licon_end"] + half
+    source2_y = ptap_y + contact + R["licon_space"]
+    read_gate_y = snap(max(source2_y + t2.sd / 2, d1.gate.bottom) + sizes.read_l / 2)
+    if read_gate_y + sizes.read_l / 2 > d1.gate.top:
+        raise ValueError("the gate of T2 does not fit beside the gate of D1; widen D1")
+    t2.draw(cell, stack_x, read_gate_y)
+    t3.draw(cell, stack_x, read_gate_y + t2.sd + sizes.read_l)
     head3_x = snap(t3.diff.right + R["poly_licon_space_diff"] + half)
     head3_y = t3.gate.center().y
-    rbl_y = t3.diff.top - sd / 2
+    rbl_y = t3.diff.top - t3.sd / 2
 
     # outline
     width = snap(head3_x + max(size / 2 + R[f"{cut}_space"] / 2 for cut, size in (("licon", contact), ("mcon", R["mcon"]), ("via", R["via"]))))
@@ -134,7 +142,7 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     tap_bottom = tap_y - half - R["diff_enclose_licon_end"]
     tap_top = tap_y + half + R["diff_enclose_licon_end"]
     height = snap(max(tap_top + R["nwell_enclose_diff"], d1.diff.top + edge_diff,
-                      rbl_y + R["via"] / 2 + R["met1_enclose_via"] + R["met1_space"] + rail))
+                      rbl_y + via_pad + R["met1_space"] + rail))
 
     # n-well strip and its tap
     rect(cell, "nwell", 0, 0, well.right, height)
@@ -150,15 +158,15 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     ptap_top = snap(min(t2.diff.bottom, t2.gate.bottom - R["tap_butt_space_gate"]))
     if ptap_top < t2.diff.bottom:
         rect(cell, "diff", t2.diff.left, ptap_top, t2.diff.right, t2.diff.bottom)
-    ptap_y = t2.diff.bottom + sd / 2 - contact - R["licon_space"]
     ptap_bottom = ptap_y - half - R["diff_enclose_licon_end"]
     rect(cell, "tap", t2.diff.left, ptap_bottom, t2.diff.right, ptap_top)
     psdm = rect(cell, "psdm", t2.diff.left - implant, min(ptap_bottom - implant, ptap_top - R["implant_width"]),
                 t2.diff.right + implant, ptap_top)
     geometry.licon(cell, stack_x, ptap_y)
-    rect(cell, "li", t2.diff.left - 0.02, ptap_y - half, t2.diff.right + 0.02, t2.diff.bottom + sd / 2)
+    rect(cell, "li", t2.li.left, ptap_y - half, t2.li.right, t2.diff.bottom + t2.sd / 2)
     geometry.mcon(cell, stack_x, ptap_y, vertical=False)
-    rect(cell, "met1", stack_x - half - 0.06, 0, stack_x + half + 0.06, ptap_y)
+    end = R["met1_enclose_mcon_end"]
+    rect(cell, "met1", stack_x - half - end, 0, stack_x + half + end, ptap_y)
 
     # implants between the diode and the stack, cut back at the butted tap
     nsdm = geometry.region(cell, "nsdm", False)
@@ -171,7 +179,7 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     poly_end = R["poly_enclose_licon_end"]
     poly_side = R["poly_enclose_licon"]
     rect(cell, "poly", head_x - half - poly_side, store_y - half - poly_end, head_poly_right, store_y + half + poly_end)
-    rect(cell, "poly", head_x, store_y - half - poly_end, d1.diff.left - R["poly_space_diff"] - 0.005,
+    rect(cell, "poly", head_x, store_y - half - poly_end, d1.diff.left - R["poly_space_diff"],
          min(store_y + half + poly_end, d1.gate.top))
     geometry.licon(cell, head_x, store_y)
     rect(cell, "li", t1.gate.center().x, drain_y - half, head_x + half + R["li_enclose_licon_end"], store_y + half)
@@ -192,10 +200,11 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
 
     # read word line: diode terminals and T3 gate up to met3
     rwl_y = snap(max(wwl.top + R["met3_space"] + enclose3, t3.gate.center().y))
-    strip_x = snap(d1.diff.right + (t2.diff.left - d1.diff.right) / 2 - 0.05)
-    for y in (d1.diff.bottom + sd / 2, d1.diff.top - sd / 2):
-        rect(cell, "li", d1.diff.left - 0.02, y - half, strip_x + half, y + half)
-    rect(cell, "li", strip_x - half, d1.diff.bottom + sd / 2 - half, strip_x + half, d1.diff.top - sd / 2 + half)
+    strip_x = snap(t2.li.left - R["li_space"] - half)
+    terminals = (d1.diff.bottom + d1.sd / 2, d1.diff.top - d1.sd / 2)
+    for y in terminals:
+        rect(cell, "li", d1.li.left, y - half, strip_x + half, y + half)
+    rect(cell, "li", strip_x - half, terminals[0] - half, strip_x + half, terminals[1] + half)
     geometry.mcon(cell, strip_x, rwl_y)
     geometry.via(cell, strip_x, rwl_y)
     geometry.via2(cell, strip_x, rwl_y)
