@@ -61,6 +61,7 @@ RULES = {
     "licon_space":       0.17,
     "diff_enclose_licon": 0.04,
     "diff_enclose_licon_end": 0.06,
+    "licon_space_gate":  0.055,
     "tap_enclose_licon": 0.12,
     "poly_enclose_licon": 0.05,
     "poly_enclose_licon_end": 0.08,

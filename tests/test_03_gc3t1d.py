@@ -138,7 +138,7 @@ def test_gates_in_layout_match_description(bitcell):
         assert (drawn.width(), drawn.height()) == pytest.approx((width, length), abs=0.001), name
 
 
-def test_write_drain_is_minimum_contacted_diffusion(bitcell):
+def test_write_drain_is_rule_minimum(bitcell):
     layout, cell, description = bitcell
     record = description["devices"]["T1"]
     # T1 source and drain
@@ -150,14 +150,19 @@ def test_write_drain_is_minimum_contacted_diffusion(bitcell):
     assert len(drains) == 1
     assert sources.interacting(region(cell, "via")).count() == 1
 
-    # generator's contacted diffusion
+    # contact, gate spacing and enclosure
+    rules = kit.RULES
+    length = rules["licon_space_gate"] + rules["licon"] + rules["diff_enclose_licon"]
+    drain = drains[0].bbox().to_dtype(layout.dbu)
+    assert drain.height() == pytest.approx(length, abs=0.0005)
+    assert drain.width() == pytest.approx(record["w"], abs=0.0005)
+    assert drain.width() * drain.height() == pytest.approx(0.42 * 0.265, abs=1e-4)
+
+    # shorter than the generator's contacted diffusion
     generator = layout.cell(f"{record['model']}_{record['key'][:8]}")
     contacted = geometry.region(generator, "diff") - geometry.region(generator, "poly")
     assert contacted.count() == 2
-    minimum = min(polygon.area() for polygon in contacted.each())
-    area = drains[0].area() * layout.dbu ** 2
-    assert drains[0].area() == minimum
-    assert area == pytest.approx(0.12, abs=0.005)
+    assert drains[0].area() < min(polygon.area() for polygon in contacted.each())
 
 
 # ------------------------------------------------------------------------------

@@ -81,6 +81,36 @@ class Placed:
         return self
 
 
+def _trim_drain(cell, device):
+    """Cut the top (drain) diffusion of a placed device to the least that its contact allows.
+
+    The drain of T1 is the storage node, and its junction area and perimeter set the
+    retention, so the generator's contacted diffusion is shortened to the rules' minimum.
+    Returns the new contact centre."""
+    layout = cell.layout()
+    half = R["licon"] / 2
+    contact_y = snap(device.gate.top + R["licon_space_gate"] + half)
+    top = snap(contact_y + half + R["diff_enclose_licon"])
+    drain = db.DBox(device.diff.left, device.gate.top, device.diff.right, device.diff.top)
+    trimmed = db.DBox(device.diff.left, device.diff.bottom, device.diff.right, top)
+    for name in ("diff", "licon", "li"):
+        index = geometry.layer(layout, name)
+        found = [shape for shape in cell.shapes(index).each_overlapping(drain.to_itype(layout.dbu))
+                 if drain.contains(shape.dbbox().center()) or shape.dbbox() == device.diff]
+        if len(found) != 1:
+            raise RuntimeError(f"the drain of {device.device.model} has {len(found)} shapes on {name}, expected one")
+        cell.shapes(index).erase(found[0])
+    rect(cell, "diff", *_corners(trimmed))
+    geometry.licon(cell, device.gate.center().x, contact_y)
+    rect(cell, "li", device.li.left, contact_y - half, device.li.right, contact_y + half)
+    device.diff = db.DBox(device.diff.left, device.diff.bottom, device.diff.right, top)
+    return contact_y
+
+
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top
+
+
 def _box(cell, name):
     return geometry.region(cell, name, False).bbox()
 
@@ -110,7 +140,7 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     t1.draw(cell, -t1.well.left, source_y + t1.sd / 2 + sizes.write_l / 2)
     well = t1.well
     write_x = t1.gate.center().x
-    drain_y = t1.diff.top - t1.sd / 2
+    drain_y = _trim_drain(cell, t1)
     head_x = snap(t1.diff.right + R["poly_licon_space_pdiff"] + half)
 
     # gated diode
