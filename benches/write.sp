@@ -148,6 +148,7 @@ meas tran write_start         when v(WWL)=$&half_supply fall=2
 meas tran write_end           when v(WWL)=$&half_supply rise=2
 meas tran storage_at_start    find v(xdut.s) at=$&write_start
 meas tran storage_before_peak max  v(xdut.s) from=0 to=$&write_start
+meas tran zero_at_start       find v(xzero.s) at=$&write_start
 
 if storage_before_peak >= one_target
   echo Error: the storage node crossed 0.9 VDD before WWL fell through VDD/2
@@ -155,44 +156,48 @@ else
   if one_target - storage_at_start < 0.05
     echo Error: the storage node starts less than 50 mV below 0.9 VDD
   else
-
-    * highest '1' and lowest '0' while WWL is low
-    meas tran one_highest max v(xdut.s)  from=$&write_start to=$&write_end
-    meas tran zero_lowest min v(xzero.s) from=$&write_start to=$&write_end
-
-    * '1' write time
-    if one_highest >= one_target
-      meas tran one_written when v(xdut.s)=$&one_target rise=1
-      let wat_ns = (one_written - write_start)*1e9
-      print wat_ns
+    if zero_at_start - zero_target < 0.05
+      echo Error: the cell written with a zero starts less than 50 mV above 0.6 V
     else
-      echo no wat_ns: the storage node stays below 0.9 VDD while WWL is low
-    end
 
-    * '0' write time and the later of the two
-    if zero_lowest <= zero_target
-      meas tran zero_written when v(xzero.s)=$&zero_target fall=1 td=$&write_start
-      let wat_zero_ns = (zero_written - write_start)*1e9
-      print wat_zero_ns
+      * highest '1' and lowest '0' while WWL is low
+      meas tran one_highest max v(xdut.s)  from=$&write_start to=$&write_end
+      meas tran zero_lowest min v(xzero.s) from=$&write_start to=$&write_end
+
+      * '1' write time
       if one_highest >= one_target
-        let wat_full_ns = wat_ns
-        if wat_zero_ns > wat_ns
-          let wat_full_ns = wat_zero_ns
-        end
-        print wat_full_ns
+        meas tran one_written when v(xdut.s)=$&one_target rise=1
+        let wat_ns = (one_written - write_start)*1e9
+        print wat_ns
+      else
+        echo no wat_ns: the storage node stays below 0.9 VDD while WWL is low
       end
-    else
-      echo no wat_zero_ns: the storage node stays above 0.6 V while WWL is low
-    end
 
-    * T1 gate to storage node
-    let oxide_dut       = vecmax(v(xdut.s) - v(WWL))
-    let oxide_zero      = vecmax(v(xzero.s) - v(WWL))
-    let oxide_fresh     = vecmax(v(xfresh_one.s) - v(WWL))
-    let oxide_long_hold = vecmax(v(xlong_hold_one.s) - v(WWL))
-    compose oxide_peaks values $&oxide_dut $&oxide_zero $&oxide_fresh $&oxide_long_hold
-    let t1_oxide_peak_v = vecmax(oxide_peaks)
-    print t1_oxide_peak_v
+      * '0' write time and the later of the two
+      if zero_lowest <= zero_target
+        meas tran zero_written when v(xzero.s)=$&zero_target fall=1 td=$&write_start
+        let wat_zero_ns = (zero_written - write_start)*1e9
+        print wat_zero_ns
+        if one_highest >= one_target
+          let wat_full_ns = wat_ns
+          if wat_zero_ns > wat_ns
+            let wat_full_ns = wat_zero_ns
+          end
+          print wat_full_ns
+        end
+      else
+        echo no wat_zero_ns: the storage node stays above 0.6 V while WWL is low
+      end
+
+      * T1 gate to storage node
+      let oxide_dut       = vecmax(v(xdut.s) - v(WWL))
+      let oxide_zero      = vecmax(v(xzero.s) - v(WWL))
+      let oxide_fresh     = vecmax(v(xfresh_one.s) - v(WWL))
+      let oxide_long_hold = vecmax(v(xlong_hold_one.s) - v(WWL))
+      compose oxide_peaks values $&oxide_dut $&oxide_zero $&oxide_fresh $&oxide_long_hold
+      let t1_oxide_peak_v = vecmax(oxide_peaks)
+      print t1_oxide_peak_v
+    end
   end
 end
 .endc

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_write_bench.py    write bench start guard and typical access time
+# test_write_bench.py    write bench guards, picks and failures
 # ------------------------------------------------------------------------------
 
 import os
@@ -8,14 +8,31 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = "build/netlist/gc3t1d.spice"
 BENCH = ROOT / "benches" / "write.sp"
-STARTS_HIGH = CASES / "write_storage_starts_high.sp"
+
+STARTS_HIGH          = CASES / "write_storage_starts_high.sp"
+STARTS_CLEAR         = CASES / "write_storage_starts_clear_of_guard.sp"
+STARTS_INSIDE        = CASES / "write_storage_starts_inside_guard.sp"
+HOT_LOW_SUPPLY       = CASES / "write_tt_1v08_85c.sp"
+FRESH_ONE_AT_VDD     = CASES / "write_fresh_one_at_vdd.sp"
+LONG_HOLD_ONE_AT_VDD = CASES / "write_long_hold_one_at_vdd.sp"
+ZERO_STARTS_LOW      = CASES / "write_zero_starts_below_target.sp"
 
 CROSSED = "Error: the storage node crossed 0.9 VDD before WWL fell through VDD/2"
+INSIDE  = "Error: the storage node starts less than 50 mV below 0.9 VDD"
+ZERO_INSIDE = "Error: the cell written with a zero starts less than 50 mV above 0.6 V"
+
+# start guard at 1.2 V: 50 mV below 0.9 VDD
+GUARD = 0.9 * 1.2 - 0.05
+
+# written cells of the bench
+CELLS = ["dut", "zero", "fresh", "long_hold"]
 
 
 # ------------------------------------------------------------------------------
@@ -45,6 +62,16 @@ def figure(log, name):
     return float(found[1])
 
 
+def printed(log, name):
+    return re.search(rf"(?m)^{name}\s*=", log) is not None
+
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    build_netlist()
+    return ngspice(BENCH, tmp_path_factory.mktemp("typical"))
+
+
 # ------------------------------------------------------------------------------
 # Start guard
 # ------------------------------------------------------------------------------
@@ -54,16 +81,89 @@ def test_storage_starting_above_target_voids_the_run(tmp_path):
     log = ngspice(STARTS_HIGH, tmp_path)
     assert figure(log, "storage_at_start") > 0.9 * 1.2
     assert CROSSED in log.splitlines()
-    assert not re.search(r"(?m)^wat_ns\s*=", log)
+    assert not printed(log, "wat_ns")
+
+
+def test_storage_just_clear_of_the_guard_runs(tmp_path):
+    build_netlist()
+    log = ngspice(STARTS_CLEAR, tmp_path)
+    assert GUARD - 0.005 < figure(log, "storage_at_start") < GUARD
+    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
+    assert printed(log, "wat_ns")
+
+
+def test_storage_just_inside_the_guard_voids_the_run(tmp_path):
+    build_netlist()
+    log = ngspice(STARTS_INSIDE, tmp_path)
+    assert GUARD < figure(log, "storage_at_start") < GUARD + 0.005
+    assert INSIDE in log.splitlines()
+    assert not printed(log, "wat_ns")
 
 
 # ------------------------------------------------------------------------------
 # Typical write access
 # ------------------------------------------------------------------------------
 
-def test_write_access_at_tt_1v2_27c(tmp_path):
+def test_write_access_at_tt_1v2_27c(typical):
+    assert "Doing analysis at TEMP = 27.000000" in typical
+    assert not re.search(r"(?m)^\s*Error", typical), typical[-3000:]
+    assert 0.05 < figure(typical, "wat_ns") < 2
+
+
+# ------------------------------------------------------------------------------
+# Full write time
+# ------------------------------------------------------------------------------
+
+def test_full_write_time_takes_a_later_zero(typical):
+    zero = figure(typical, "wat_zero_ns")
+    assert zero > figure(typical, "wat_ns")
+    assert figure(typical, "wat_full_ns") == zero
+
+
+def test_full_write_time_takes_a_later_one(tmp_path):
     build_netlist()
-    log = ngspice(BENCH, tmp_path)
-    assert "Doing analysis at TEMP = 27.000000" in log
-    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
-    assert 0.05 < figure(log, "wat_ns") < 2
+    log = ngspice(HOT_LOW_SUPPLY, tmp_path)
+    assert "Doing analysis at TEMP = 85.000000" in log
+    assert figure(log, "supply") == pytest.approx(1.08)
+    one = figure(log, "wat_ns")
+    assert one > figure(log, "wat_zero_ns")
+    assert figure(log, "wat_full_ns") == one
+
+
+def test_zero_starting_below_target_voids_the_run(tmp_path):
+    build_netlist()
+    log = ngspice(ZERO_STARTS_LOW, tmp_path)
+    assert figure(log, "zero_at_start") < 0.6
+    assert ZERO_INSIDE in log.splitlines()
+    assert not printed(log, "wat_zero_ns")
+    assert not printed(log, "wat_full_ns")
+
+
+# ------------------------------------------------------------------------------
+# T1 oxide peak
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("deck, holder", [(FRESH_ONE_AT_VDD, "fresh"), (LONG_HOLD_ONE_AT_VDD, "long_hold")],
+                         ids=["fresh", "long_hold"])
+def test_oxide_peak_is_the_highest_cell(tmp_path, deck, holder):
+    build_netlist()
+    log = ngspice(deck, tmp_path)
+    peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
+    highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
+    assert peaks[holder] == highest
+    assert highest - runner_up > 0.05
+    assert figure(log, "t1_oxide_peak_v") == pytest.approx(highest, abs=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Broken input
+# ------------------------------------------------------------------------------
+
+def test_missing_cell_netlist_fails(tmp_path):
+    # Copy the bench alone, so its include of the cell netlist finds nothing.
+    bench = tmp_path / "benches" / "write.sp"
+    bench.parent.mkdir()
+    shutil.copy(BENCH, bench)
+    log = ngspice(bench, tmp_path)
+    assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
+    assert not printed(log, "wat_ns")
