@@ -146,10 +146,13 @@ Table 3 lists the devices of gc3t1d. S is the storage node.
      - RBL RWL X VSS
      - 0.42 / 0.15
 
-The cell is 3.87 um wide and 2.1 um high (8.127 um2). Its n-well strip lies on
+The cell is 3.87 um wide and 2.095 um high (8.108 um2). Its n-well strip lies on
 the left edge and holds T1 and an n-tap. A p-tap is butted to the source of
 T2, so the cell passes LVS on its own with its wells tied inside. T1's drain on
-S is the generator's contacted diffusion, 0.42 um by 0.29 um (0.122 um2).
+S is cut back from the generator's 0.29 um to the least that its contact allows
+(0.055 um from the gate, a 0.17 um contact and 0.04 um of enclosure), so it
+measures 0.42 um by 0.265 um: 0.111 um2 and 1.37 um of perimeter, 9% less area
+than the generator draws, because this junction sets the retention.
 
 Columns are mirrored about their vertical edges, so two neighbouring columns
 share one n-well strip, and rows are mirrored about their horizontal edges, so
@@ -179,7 +182,7 @@ ports.
 ==================
 
 The figures below come from run A of ``doc/runs.rst``: ``signoff run
-signoff/gc16x16.toml`` on commit 08b3043, on the netlist that Magic extracted
+signoff/gc16x16.toml`` on commit c21d9e3, on the netlist that Magic extracted
 from the gc3t1d layout. Table 5 gives the write access time at the ss corner,
 from WWL falling through VDD/2 to S rising through 0.9 VDD, with the '1' written
 into S = 0 V. The written cell shares its WBL with 15 holding cells and its WWL
@@ -194,16 +197,16 @@ and RWL with 15 row-mates, all extracted.
      - 1.32 V
    * - -40 C
      - 0.677
-     - 0.408
-     - 0.345
+     - 0.407
+     - 0.344
    * - 27 C
-     - 0.484
+     - 0.483
      - 0.410
      - 0.358
    * - 85 C
      - 0.473
-     - 0.411
-     - 0.367
+     - 0.410
+     - 0.366
 
 Table 6 gives the other rows of run A.
 
@@ -216,11 +219,11 @@ Table 6 gives the other rows of run A.
      - Where
    * - bitcell area
      - at most 10 um2
-     - 8.127 um2
+     - 8.108 um2
      -
    * - bitcell area (stretch)
      - at most 7 um2
-     - 8.127 um2, missed
+     - 8.108 um2, missed
      -
    * - write time, later of '1' to 0.9 VDD and '0' to 0.6 V (stretch)
      - at most 2 ns
@@ -232,9 +235,9 @@ Table 6 gives the other rows of run A.
      - ss, -40 C, 1.32 V
    * - T1 gate to S while a charged row is cleared and written
      - at most 1.98 V
-     - 1.941 V
+     - 1.940 V
      - ss, -40 C, 1.32 V
    * - S while a charged row is cleared and written
      - at most 1.8 V
-     - 1.652 V
+     - 1.653 V
      - fs, 85 C, 1.32 V

@@ -9,13 +9,13 @@ gc16x16 design review log
 1 Scope
 =======
 
-This log holds every finding of the design review of the architecture, the
-cases of the second review of the plan, and the findings made while the blocks
-were built. Each entry gives the failing case, its severity, the fix or the
+This log holds every finding of the document Design review of the
+architecture (sections 1 and 2), the cases of a second review of the
+radiant-cells architecture, and the findings made while the blocks were built. Each entry gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A finding whose covering
 part is not built yet names the row of ``signoff/pending`` that holds it.
 
-Run A is ``signoff run signoff/gc16x16.toml`` on commit 08b3043, made by
+Run A is ``signoff run signoff/gc16x16.toml`` on commit c21d9e3, made by
 ``.ci/run`` in a fresh clone on two cores. Its figures are those of the
 extracted ``gc3t1d``. The schematic-level figures come from
 ``signoff sim --schematic`` runs of the write and wake benches and from
@@ -60,9 +60,9 @@ review.
      - The bench writes '1' into S = 0 V set by initial condition and stops
        with an error line when S crosses the target before WWL falls through
        VDD/2, or lies less than 50 mV below it then.
-     - ``tests/test_write_bench.py`` with the case
-       ``tests/cases/write_storage_starts_high.sp`` (S starts at VDD and the
-       run must report the error and no ``wat_ns``); rows
+     - ``tests/test_write_bench.py`` with the cases of ``tests/cases/``: S
+       starting at VDD, and S 3.5 mV past and 2.2 mV short of the 50 mV guard
+       at the trigger (tt, 27 C, 1.2 V, schematic netlist); rows
        ``write_access_ss`` and ``write_access_full_ss`` in run A.
      - covered
    * - 4
@@ -88,7 +88,8 @@ review.
      - Pattern bench at sf, 1.08 V, -40 C.
      - not yet built: ``gc16x16:spec:pattern_errors``
    * - 7
-     - The plan's retention estimate was wrong by a factor of 1000.
+     - The first retention estimate of the architecture was wrong by a factor
+       of 1000.
      - medium
      - Retention budget rewritten; an own check compares C dV / I with the
        bench.
@@ -118,7 +119,7 @@ review.
      - Widening D1 breaks the 10 um2 area row.
      - medium
      - The sizing study takes each area from the layout generator.
-     - Sizing study; the generator gives 8.127 um2 for the nominal cell in
+     - Sizing study; the generator gives 8.108 um2 for the nominal cell in
        run A.
      - not yet built: ``studies:sizing``
    * - 12
@@ -142,7 +143,7 @@ review.
      - VT is the threshold that the write device loses on a written '1',
        zero for a pfet, so the target is 0.9 VDD.
      - The case of finding 3, and ``write_access_ss`` at the 9 ss points of
-       run A (0.345 to 0.677 ns).
+       run A (0.344 to 0.677 ns).
      - covered
    * - 15
      - T1's drain junction charges S, so a '0' rising ends the retention.
@@ -165,8 +166,8 @@ review.
      - Read bench at 9 points and a short transient of sa_latch.
      - not yet built: ``gc16x16:spec:sense_offset_3sigma``
 
-3 Cases of the second review of the plan
-========================================
+3 Cases of the second review of the architecture
+================================================
 
 Table 2 lists the five cases of the second review. Each was checked with the
 shortest run that shows it.
@@ -190,7 +191,7 @@ shortest run that shows it.
      - Each write opens with a clear pulse: WWL at VWLN for 0.3 ns with RWL
        low and every WBL at 0 V, which pulls the row down to 0.65 to 0.77 V
        before the plate rises. The write cycle of ``doc/datasheet.rst``
-       replaces the one of the architecture.
+       replaces Table 5 of the radiant-cells architecture (section 5).
      - Project row ``write_oxide_stress`` (write bench, five corners, three
        temperatures, 1.32 V): at most 1.940 V in run A.
      - fixed
@@ -203,7 +204,7 @@ shortest run that shows it.
        every WBL at 0 V, WWL at VWLN for 1 ns) before any RWL rises. The
        datasheet states the sequence.
      - ``benches/wake.sp`` from S = VDD, project rows ``wake_oxide_stress``
-       (at most 1.941 V) and ``wake_storage_peak`` (at most 1.652 V against
+       (at most 1.940 V) and ``wake_storage_peak`` (at most 1.653 V against
        1.8 V) in run A.
      - fixed
    * - R3
@@ -273,3 +274,13 @@ built.
      - None needed: the row allows 2 ns.
      - ``write_access_ss`` in run A.
      - met
+   * - B3
+     - The write bench printed ``wat_full_ns`` from the '1' time alone when
+       the cell written with '0' started below 0.6 V and its time could not
+       be measured.
+     - medium
+     - The bench voids the run, as it does for the '1', when that cell
+       starts less than 50 mV above 0.6 V at the trigger.
+     - ``test_zero_starting_below_target_voids_the_run`` in
+       ``tests/test_write_bench.py``.
+     - fixed

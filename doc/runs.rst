@@ -9,7 +9,7 @@ gc16x16 run budget
 1 Recorded runs
 ===============
 
-Run A is ``bash .ci/run`` on commit 08b3043, in a fresh clone with an empty
+Run A is ``bash .ci/run`` on commit c21d9e3, in a fresh clone with an empty
 HOME, pinned to two cores of an eight-core machine with ``taskset -c 0,1``. It
 ran the tests, built the layout and netlist of gc3t1d from source and ran
 ``signoff run signoff/gc16x16.toml`` whole, which ended ``SIGNOFF OPEN``.
@@ -22,40 +22,40 @@ Table 1 gives its parts. Core-minutes are cores times wall time.
      - Runs
      - Wall time (s)
      - Core-minutes
-   * - Package install, tests (68 in 31 s), layout, netlist and the
+   * - Package install, tests (82 in 138 s), layout, netlist and the
        rest of the sign-off
      -
-     - 42
-     - 1.4
+     - 146
+     - 4.9
    * - DRC, LVS and extraction of gc3t1d
      - 1 cell
-     - 6.6
-     - 0.2
+     - 7.6
+     - 0.3
    * - Write bench (9 ss points, and 12 more for ``write_oxide_stress``)
      - 21
-     - 92 (with the wake bench)
-     - 3.1 (with the wake bench)
+     - 110 (with the wake bench)
+     - 3.7 (with the wake bench)
    * - Wake bench (``wake_oxide_stress``, ``wake_storage_peak``)
      - 15
      -
      -
    * - Whole ``.ci/run``
      -
-     - 141
-     - 4.7
+     - 264
+     - 8.8
 
-Each bench run costs about 5 core-seconds, most of it spent loading the kit's
-models.
+Each bench run costs about 6 core-seconds, most of it spent loading the kit's
+models. The tests run 14 more ngspice decks on the schematic netlist.
 
 2 Against the budget
 ====================
 
-The architecture's budget table allows 12 core-minutes for 27 runs of the
-write, read and energy benches and 8 for DRC, LVS and extraction of four
-cells. Run A spent 3.1 core-minutes on 36 bench runs, of which the 15 wake runs
+Table 12 of the radiant-cells architecture (section 13) allows 12 core-minutes
+for 27 runs of the write, read and energy benches and 8 for DRC, LVS and
+extraction of four cells. Run A spent 3.1 core-minutes on 36 bench runs, of which the 15 wake runs
 and the 12 oxide-stress runs of the write bench are project rows that the
-table did not count, and 0.2 core-minutes on the one cell built so far. The
+table did not count, and 0.3 core-minutes on the one cell built so far. The
 read, energy, retention, offset, pattern and strike benches and the faults are
 not built yet, so the budget's total of about 130 core-minutes is not yet
-tested. Run A used 4.7 of the 120 core-minutes that 60 minutes on two cores
+tested. Run A used 8.8 of the 120 core-minutes that 60 minutes on two cores
 allow.

@@ -7,7 +7,7 @@ places and wires them with klayout.db and writes GDS and a JSON description of
 what it placed. Schematics are xschem drawings, netlisted in the build, and
 benches are ngspice decks.
 
-The first cell is the bitcell `gc3t1d` (3.87 um x 2.1 um, 8.13 um2). The sense
+The first cell is the bitcell `gc3t1d` (3.87 um x 2.095 um, 8.11 um2). The sense
 amplifier, precharge, column, slice, primitives and views are not built yet.
 `signoff/pending` lists everything that is still open.
 
