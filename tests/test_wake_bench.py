@@ -2,18 +2,11 @@
 # test_wake_bench.py    wake bench figures and the cells they take
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
-
-NETLIST = "build/netlist/gc3t1d.spice"
+from decks import CASES, build_netlist, figure, ngspice
 
 TYPICAL   = CASES / "wake_tt_1v32_27c.sp"
 ZERO_HIGH = CASES / "wake_zero_starts_high.sp"
@@ -32,29 +25,6 @@ CELLS = ["dut", "zero", "rest"]
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def build_netlist():
-    if not (ROOT / NETLIST).is_file():
-        assert shutil.which("make"), "make is not on PATH"
-        done = subprocess.run(["make", "-f", "xschem/netlist.mk", NETLIST], cwd=ROOT,
-                              capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stdout + done.stderr
-    assert (ROOT / NETLIST).is_file(), f"{NETLIST} was not built"
-
-
-def ngspice(deck, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    assert deck.is_file(), f"{deck} is missing"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
-    return done.stdout + done.stderr
-
-
-def figure(log, name):
-    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    assert found, f"no {name} in the log:\n{log[-3000:]}"
-    return float(found[1])
-
 
 def per_cell(log, quantity):
     return {cell: figure(log, f"{cell}_{quantity}") for cell in CELLS}

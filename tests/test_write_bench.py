@@ -2,18 +2,13 @@
 # test_write_bench.py    write bench guards, picks and failures
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).resolve().parent / "cases"
+from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
 
-NETLIST = "build/netlist/gc3t1d.spice"
 BENCH = ROOT / "benches" / "write.sp"
 
 STARTS_HIGH          = CASES / "write_storage_starts_high.sp"
@@ -24,8 +19,8 @@ FRESH_ONE_AT_VDD     = CASES / "write_fresh_one_at_vdd.sp"
 LONG_HOLD_ONE_AT_VDD = CASES / "write_long_hold_one_at_vdd.sp"
 ZERO_STARTS_LOW      = CASES / "write_zero_starts_below_target.sp"
 
-CROSSED = "Error: the storage node crossed 0.9 VDD before WWL fell through VDD/2"
-INSIDE  = "Error: the storage node starts less than 50 mV below 0.9 VDD"
+CROSSED     = "Error: the storage node crossed 0.9 VDD before WWL fell through VDD/2"
+INSIDE      = "Error: the storage node starts less than 50 mV below 0.9 VDD"
 ZERO_INSIDE = "Error: the cell written with a zero starts less than 50 mV above 0.6 V"
 
 # start guard at 1.2 V: 50 mV below 0.9 VDD
@@ -36,35 +31,8 @@ CELLS = ["dut", "zero", "fresh", "long_hold"]
 
 
 # ------------------------------------------------------------------------------
-# Helpers
+# Shared run
 # ------------------------------------------------------------------------------
-
-def build_netlist():
-    if not (ROOT / NETLIST).is_file():
-        assert shutil.which("make"), "make is not on PATH"
-        done = subprocess.run(["make", "-f", "xschem/netlist.mk", NETLIST], cwd=ROOT,
-                              capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stdout + done.stderr
-    assert (ROOT / NETLIST).is_file(), f"{NETLIST} was not built"
-
-
-def ngspice(deck, folder):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    assert deck.is_file(), f"{deck} is missing"
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
-    return done.stdout + done.stderr
-
-
-def figure(log, name):
-    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    assert found, f"no {name} in the log:\n{log[-3000:]}"
-    return float(found[1])
-
-
-def printed(log, name):
-    return re.search(rf"(?m)^{name}\s*=", log) is not None
-
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
