@@ -9,7 +9,7 @@ CONFIG  ?= signoff/gc16x16.toml
 CELLS    := gc3t1d
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlist signoff sim test clean
+.PHONY: all layout netlist signoff test clean
 
 all: layout netlist
 
@@ -35,11 +35,15 @@ netlist: $(NETLISTS)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-signoff: layout netlist
-	signoff run $(CONFIG)
+# With CORNER set, one bench (BENCH, default write) at that corner through signoff sim.
+BENCH ?= write
 
-sim: layout netlist
-	signoff sim $(CONFIG) $(BENCH) $(if $(CORNER),--corner $(CORNER))
+signoff: layout netlist
+ifeq ($(CORNER),)
+	signoff run $(CONFIG)
+else
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+endif
 
 test:
 	$(PYTHON) -m pytest -q

@@ -61,7 +61,7 @@ cached under `build/devices/` by a hash of their generator parameters.
 | `layout`        | GDS of every cell under `build/gds/`                    |
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
-| `sim BENCH=write CORNER=ss` | one bench at one corner through `signoff sim` |
+| `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
 | `test`          | the tests                                               |
 
 ## Documents
