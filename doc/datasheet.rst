@@ -156,8 +156,11 @@ than the generator draws, because this junction sets the retention.
 
 Columns are mirrored about their vertical edges, so two neighbouring columns
 share one n-well strip, and rows are mirrored about their horizontal edges, so
-neighbouring rows share the VDD and VSS rails. Table 4 gives the layers of the
-ports.
+neighbouring rows share the VDD and VSS rails. A 4x4 tile of the layout of
+commit cd6430d, mirrored in this way, had no error in Magic's full rules or in
+the kit's KLayout deck, run through ``signoff`` on a scratch configuration
+that listed the tile alone. The tiler will carry this check into the sign-off.
+Table 4 gives the layers of the ports.
 
 .. list-table:: Table 4. Bitcell ports.
    :header-rows: 1
