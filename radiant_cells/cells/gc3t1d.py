@@ -278,8 +278,9 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     vdd = rect(cell, "met1", 0, height - rail, width, height)
 
     # ports
-    ports = {"WWL": ("met3", wwl), "WBL": ("met2", wbl), "RWL": ("met3", rwl),
+    drawn = {"WWL": ("met3", wwl), "WBL": ("met2", wbl), "RWL": ("met3", rwl),
              "RBL": ("met2", rbl), "VDD": ("met1", vdd), "VSS": ("met1", vss)}
+    ports = {port: drawn[port] for port in PORTS}
     for port, (metal, box) in ports.items():
         geometry.label(cell, metal, port, box.center().x, box.center().y)
 
