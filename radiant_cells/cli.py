@@ -6,7 +6,6 @@ import argparse
 import json
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from . import devices, geometry, kit
@@ -71,23 +70,11 @@ def draw_cell(arguments):
     described = output.with_suffix(".json")
     geometry.write_gds(layout, cell, output)
     try:
-        _write_text(described, text)
+        geometry.write_atomically(described, lambda temporary: Path(temporary).write_text(text))
     except OSError:
         output.unlink(missing_ok=True)
         raise
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um"
-
-
-def _write_text(path, text):
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, geometry.public_mode())
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
 
 
 COMMANDS = {"cell": draw_cell}

@@ -136,23 +136,28 @@ def public_mode():
     return 0o666 & ~mask
 
 
-def write_gds(layout, cell, path):
-    """Write one cell and its children with no time stamps, so builds compare byte for byte.
+def write_atomically(path, write):
+    """Call write(temporary) beside path and rename the result onto it.
 
-    The file is written beside its target and renamed, so a failure leaves no partial file."""
+    A failure leaves no partial file, and the file gets the umask's ordinary mode."""
     path = Path(path)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+    os.close(handle)
+    try:
+        write(temporary)
+        os.chmod(temporary, public_mode())
+        os.replace(temporary, path)
+    finally:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+
+
+def write_gds(layout, cell, path):
+    """Write one cell and its children with no time stamps, so builds compare byte for byte."""
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     options.gds2_libname = cell.name
     options.clear_cells()
     options.add_cell(cell.cell_index())
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
-    os.close(handle)
-    try:
-        layout.write(temporary, options)
-        os.chmod(temporary, public_mode())
-        os.replace(temporary, path)
-    finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+    write_atomically(path, lambda temporary: layout.write(temporary, options))

@@ -3,10 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import re
+import shutil
 
 import pytest
 
-from decks import CASES, build_netlist, figure, ngspice
+from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
 
 TYPICAL   = CASES / "wake_tt_1v32_27c.sp"
 ZERO_HIGH = CASES / "wake_zero_starts_high.sp"
@@ -77,3 +78,18 @@ def test_zero_cell_starting_high_holds_every_figure(zero_high):
         highest, runner_up = sorted(values.values(), reverse=True)[:2]
         assert values["zero"] == highest, values
         assert highest - runner_up > 0.01, values
+
+
+# ------------------------------------------------------------------------------
+# Missing input
+# ------------------------------------------------------------------------------
+
+def test_missing_cell_netlist_fails(tmp_path):
+    # Copy the bench alone, so its include of the cell netlist finds nothing.
+    bench = tmp_path / "benches" / "wake.sp"
+    bench.parent.mkdir()
+    shutil.copy(ROOT / "benches" / "wake.sp", bench)
+    log = ngspice(bench, tmp_path)
+    assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
+    for name in FIGURES:
+        assert not printed(log, name)

@@ -100,15 +100,11 @@ def _trim_drain(cell, device):
         if len(found) != 1:
             raise RuntimeError(f"the drain of {device.device.model} has {len(found)} shapes on {name}, expected one")
         cell.shapes(index).erase(found[0])
-    rect(cell, "diff", *_corners(trimmed))
+    cell.shapes(geometry.layer(layout, "diff")).insert(trimmed.to_itype(layout.dbu))
     geometry.licon(cell, device.gate.center().x, contact_y)
     rect(cell, "li", device.li.left, contact_y - half, device.li.right, contact_y + half)
-    device.diff = db.DBox(device.diff.left, device.diff.bottom, device.diff.right, top)
+    device.diff = trimmed
     return contact_y
-
-
-def _corners(box):
-    return box.left, box.bottom, box.right, box.top
 
 
 def _box(cell, name):
