@@ -9,7 +9,7 @@ CONFIG  ?= signoff/gc16x16.toml
 CELLS    := gc3t1d
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layout netlist signoff test clean
+.PHONY: all layout netlist signoff edges test clean
 
 all: layout netlist
 
@@ -22,7 +22,6 @@ include xschem/netlist.mk
 layout: $(LAYOUTS)
 
 build/gds/gc3t1d.gds: $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
-	@mkdir -p $(@D)
 	$(RADIANT) cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o $@
 
 # ------------------------------------------------------------------------------
@@ -44,6 +43,14 @@ ifeq ($(CORNER),)
 else
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 endif
+
+# Sharp-edge benches over their edge and least clear, at the oxide rows' points.
+EDGES  ?= 5p,10p,20p,50p
+CLEARS ?= 0.1n,0.2n,0.3n
+
+edges: layout netlist
+	signoff sim $(CONFIG) write_sharp wake_sharp --corner tt,ss,ff,sf,fs \
+	    --at sharpest_edge=$(EDGES) --at clear_least=$(CLEARS) --at temp=-40,27,85 --at vdd=1.32
 
 test:
 	$(PYTHON) -m pytest -q

@@ -47,6 +47,52 @@ def parser():
 
 
 # ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+def check_outputs(*paths):
+    """Refuse, before any drawing, an output that is a folder or lies under a file."""
+    for path in paths:
+        if path.is_dir():
+            raise Failure(f"{path}: is a folder, not a file")
+        existing = next(parent for parent in path.parents if parent.exists())
+        if not existing.is_dir():
+            raise Failure(f"{path}: {existing} is not a folder")
+        if not os.access(existing, os.W_OK | os.X_OK):
+            raise Failure(f"{path}: cannot write into {existing}")
+
+
+def make_folders(folder):
+    """Create folder and its missing parents, and return those created, deepest first."""
+    missing = []
+    while not folder.exists():
+        missing.append(folder)
+        folder = folder.parent
+    for created in reversed(missing):
+        created.mkdir()
+    return missing
+
+
+def write_outputs(outputs):
+    """Write each (path, writer) atomically; on any error remove what this call made."""
+    written, created = [], []
+    try:
+        for path, write in outputs:
+            created = make_folders(path.parent) + created
+            geometry.write_atomically(path, write)
+            written.append(path)
+    except BaseException:
+        for path in written:
+            path.unlink(missing_ok=True)
+        for folder in created:
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+        raise
+
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 
@@ -56,9 +102,8 @@ def draw_cell(arguments):
     output = Path(arguments.output)
     if output.suffix.lower() != ".gds":
         raise Failure(f"{output}: the output must end in .gds")
-    folder = output.parent if str(output.parent) else Path(".")
-    if not folder.is_dir() or not os.access(folder, os.W_OK):
-        raise Failure(f"{output}: cannot write into {folder}")
+    described = output.with_suffix(".json")
+    check_outputs(output, described)
     sizes = gc3t1d.Sizes(write=arguments.write, read=arguments.read, diode=arguments.diode,
                          write_w=arguments.write_w, write_l=arguments.write_l,
                          diode_w=arguments.diode_w, diode_l=arguments.diode_l,
@@ -67,13 +112,8 @@ def draw_cell(arguments):
     cell, description = gc3t1d.draw(layout, sizes, name=CELLS[arguments.kind], cache=arguments.cache)
     description["sizes"] = {key: getattr(sizes, key) for key in sizes.__dataclass_fields__}
     text = json.dumps(description, indent=2, sort_keys=True) + "\n"
-    described = output.with_suffix(".json")
-    geometry.write_gds(layout, cell, output)
-    try:
-        geometry.write_atomically(described, lambda temporary: Path(temporary).write_text(text))
-    except OSError:
-        output.unlink(missing_ok=True)
-        raise
+    write_outputs([(output, lambda temporary: geometry.write_layout(layout, cell, temporary)),
+                   (described, lambda temporary: Path(temporary).write_text(text))])
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um"
 
 

@@ -152,12 +152,12 @@ def write_atomically(path, write):
             os.unlink(temporary)
 
 
-def write_gds(layout, cell, path):
-    """Write one cell and its children with no time stamps, so builds compare byte for byte."""
+def write_layout(layout, cell, path):
+    """Write one cell and its children as GDS with no time stamps, so builds compare byte for byte."""
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     options.gds2_libname = cell.name
     options.clear_cells()
     options.add_cell(cell.cell_index())
-    write_atomically(path, lambda temporary: layout.write(temporary, options))
+    layout.write(str(path), options)

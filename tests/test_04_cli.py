@@ -12,17 +12,21 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from radiant_cells import cli
+
 ROOT = Path(__file__).resolve().parents[1]
 
 DEVICES = ["--write", "pfet_01v8", "--read", "nfet_01v8_lvt", "--diode", "nfet_01v8"]
 
 # arguments, output path, message words
 FAILURES = {
-    "unknown_device":    (["cell", "3t1d", "--write", "pfet_bogus"], "out/gc3t1d.gds",        "pfet_bogus"),
+    "unknown_device":    (["cell", "3t1d", "--write", "pfet_bogus"], "out/absent/gc3t1d.gds", "pfet_bogus"),
     "below_minimum":     (["cell", "3t1d", "--read-w", "0.3"],       "out/gc3t1d.gds",        "0.3"),
     "unknown_kit":       (["--kit", "nokit", "cell", "3t1d"],        "out/gc3t1d.gds",        "nokit"),
-    "missing_folder":    (["cell", "3t1d"],                          "out/absent/gc3t1d.gds", "absent"),
     "file_as_folder":    (["cell", "3t1d"],                          "notes.txt/gc3t1d.gds",  "notes.txt"),
+    "file_as_ancestor":  (["cell", "3t1d"],                          "notes.txt/a/gc3t1d.gds", "notes.txt"),
+    "output_is_folder":  (["cell", "3t1d"],                          "taken.gds",             "taken.gds"),
+    "json_is_folder":    (["cell", "3t1d"],                          "taken/gc3t1d.gds",      "gc3t1d.json"),
     "unknown_cell_kind": (["cell", "9t2"],                           "out/gc3t1d.gds",        "9t2"),
     "output_not_gds":    (["cell", "3t1d"],                          "out/gc3t1d.oas",        ".gds"),
 }
@@ -68,6 +72,22 @@ def test_cell_writes_gds_and_json(built):
         ["pfet_01v8", "nfet_01v8", "nfet_01v8_lvt", "nfet_01v8_lvt"]
 
 
+def test_cell_makes_missing_folders(cache, tmp_path):
+    output = tmp_path / "build" / "nested" / "gc3t1d.gds"
+    done = radiant(cache, "cell", "3t1d", *DEVICES, "-o", str(output))
+    assert done.returncode == 0, done.stderr
+    assert sorted(os.listdir(output.parent)) == ["gc3t1d.gds", "gc3t1d.json"]
+
+
+def test_cell_writes_a_relative_path_from_a_bare_folder(cache, tmp_path):
+    done = subprocess.run([sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache),
+                           "cell", "3t1d", *DEVICES, "-o", "build/gc3t1d.gds"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert done.returncode == 0, done.stderr
+    assert sorted(os.listdir(tmp_path / "build")) == ["gc3t1d.gds", "gc3t1d.json"]
+
+
 def test_outputs_follow_umask(built, tmp_path):
     folder, _ = built
     plain = tmp_path / "plain.txt"
@@ -86,6 +106,8 @@ def test_failure_reports_one_line_and_writes_nothing(cache, tmp_path, arguments,
     (tmp_path / "out").mkdir()
     # Use a regular file as a folder, since root writes into read-only folders.
     (tmp_path / "notes.txt").write_text("not a folder\n")
+    (tmp_path / "taken.gds").mkdir()
+    (tmp_path / "taken" / "gc3t1d.json").mkdir(parents=True)
     before = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*"))
 
     done = radiant(cache, *arguments, "-o", str(tmp_path / output))
@@ -101,3 +123,31 @@ def test_failure_reports_one_line_and_writes_nothing(cache, tmp_path, arguments,
     assert os.listdir(tmp_path / "out") == []
     assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
     assert (tmp_path / "notes.txt").read_text() == "not a folder\n"
+
+
+# ------------------------------------------------------------------------------
+# Outputs after a failed write
+# ------------------------------------------------------------------------------
+
+def test_failed_write_removes_files_and_folders_it_made(tmp_path):
+    first = tmp_path / "made" / "deeper" / "first.txt"
+    second = tmp_path / "made" / "other" / "second.txt"
+
+    def fail(temporary):
+        raise OSError("disk full")
+
+    with pytest.raises(OSError, match="disk full"):
+        cli.write_outputs([(first, lambda temporary: Path(temporary).write_text("one")), (second, fail)])
+    assert os.listdir(tmp_path) == []
+
+
+def test_failed_write_keeps_folders_that_were_there(tmp_path):
+    (tmp_path / "kept").mkdir()
+    (tmp_path / "kept" / "old.txt").write_text("old")
+
+    def fail(temporary):
+        raise OSError("disk full")
+
+    with pytest.raises(OSError):
+        cli.write_outputs([(tmp_path / "kept" / "new" / "a.txt", fail)])
+    assert sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*")) == ["kept", "kept/old.txt"]

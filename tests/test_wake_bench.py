@@ -11,6 +11,7 @@ from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
 
 TYPICAL   = CASES / "wake_tt_1v32_27c.sp"
 ZERO_HIGH = CASES / "wake_zero_starts_high.sp"
+SHARP     = CASES / "wake_sharp_tt_1v32_27c.sp"
 
 # bench figure, per-cell figure of the case decks
 FIGURES = {
@@ -81,15 +82,45 @@ def test_zero_cell_starting_high_holds_every_figure(zero_high):
 
 
 # ------------------------------------------------------------------------------
+# Sharpest edges
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sharp(tmp_path_factory):
+    build_netlist()
+    return ngspice(SHARP, tmp_path_factory.mktemp("sharp"))
+
+
+def test_sharp_clears_are_the_least_clears(sharp):
+    # The ramps are linear, so WWL spends exactly the least times within 10% of VWLN.
+    assert not re.search(r"(?m)^\s*Error", sharp), sharp[-3000:]
+    assert figure(sharp, "wake_clear_ns") == pytest.approx(1.0, abs=1e-3)
+    assert figure(sharp, "clear_ns") == pytest.approx(0.3, abs=1e-3)
+
+
+def test_sharp_oxide_peak_is_a_written_one_against_vwln(sharp):
+    # A written '1' sits at WBL = VDD while WWL is at VWLN: 1.32 V + 0.6 V.
+    supply, negative = figure(sharp, "supply"), figure(sharp, "negative_rail")
+    assert (supply, negative) == (pytest.approx(1.32), pytest.approx(-0.6))
+    assert figure(sharp, "wake_t1_oxide_peak_v") == pytest.approx(supply - negative, abs=2e-3)
+    assert 1.32 < figure(sharp, "wake_storage_peak_v") < 1.8
+
+
+def test_driver_clears_are_shorter_than_the_least(typical):
+    # The testbench drivers give harsher clears than the datasheet's least.
+    assert 0.9 < figure(typical, "wake_clear_ns") < 1.0
+    assert 0.2 < figure(typical, "clear_ns") < 0.3
+
+
+# ------------------------------------------------------------------------------
 # Missing input
 # ------------------------------------------------------------------------------
 
-def test_missing_cell_netlist_fails(tmp_path):
-    # Copy the bench alone, so its include of the cell netlist finds nothing.
-    bench = tmp_path / "benches" / "wake.sp"
-    bench.parent.mkdir()
-    shutil.copy(ROOT / "benches" / "wake.sp", bench)
-    log = ngspice(bench, tmp_path)
+@pytest.mark.parametrize("deck", ["wake.sp", "wake_sharp.sp"])
+def test_missing_cell_netlist_fails(tmp_path, deck):
+    # Copy the benches alone, so their include of the cell netlist finds nothing.
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    log = ngspice(tmp_path / "benches" / deck, tmp_path)
     assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
     for name in FIGURES:
         assert not printed(log, name)

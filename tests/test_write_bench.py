@@ -10,6 +10,7 @@ import pytest
 from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
 
 BENCH = ROOT / "benches" / "write.sp"
+SHARP = ROOT / "benches" / "write_sharp.sp"
 
 STARTS_HIGH          = CASES / "write_storage_starts_high.sp"
 STARTS_CLEAR         = CASES / "write_storage_starts_clear_of_guard.sp"
@@ -18,6 +19,8 @@ HOT_LOW_SUPPLY       = CASES / "write_tt_1v08_85c.sp"
 FRESH_ONE_AT_VDD     = CASES / "write_fresh_one_at_vdd.sp"
 LONG_HOLD_ONE_AT_VDD = CASES / "write_long_hold_one_at_vdd.sp"
 ZERO_STARTS_LOW      = CASES / "write_zero_starts_below_target.sp"
+SHARP_1V32           = CASES / "write_sharp_tt_1v32_27c.sp"
+SHARP_LONG_AT_VDD    = CASES / "write_sharp_long_hold_one_at_vdd.sp"
 
 CROSSED     = "Error: the storage node crossed 0.9 VDD before WWL fell through VDD/2"
 INSIDE      = "Error: the storage node starts less than 50 mV below 0.9 VDD"
@@ -123,15 +126,53 @@ def test_oxide_peak_is_the_highest_cell(tmp_path, deck, holder):
     assert figure(log, "t1_oxide_peak_v") == pytest.approx(highest, abs=1e-5)
 
 
+def test_sharp_long_held_one_at_vdd_holds_the_oxide_peak(tmp_path):
+    build_netlist()
+    log = ngspice(SHARP_LONG_AT_VDD, tmp_path)
+    peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
+    highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
+    assert peaks["long_hold"] == highest
+    assert highest - runner_up > 0.05
+    assert figure(log, "t1_oxide_peak_v") == pytest.approx(highest, abs=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Sharpest edges
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sharp(tmp_path_factory):
+    build_netlist()
+    return ngspice(SHARP_1V32, tmp_path_factory.mktemp("sharp"))
+
+
+def test_sharp_clear_is_the_least_clear(sharp):
+    # The ramps are linear, so WWL spends exactly clear_least within 10% of VWLN.
+    assert not re.search(r"(?m)^\s*Error", sharp), sharp[-3000:]
+    assert figure(sharp, "clear_ns") == pytest.approx(0.3, abs=1e-3)
+
+
+def test_sharp_oxide_peak_is_a_written_one_against_vwln(sharp):
+    # A written '1' sits at WBL = VDD while WWL is at VWLN: 1.32 V + 0.6 V.
+    supply, negative = figure(sharp, "supply"), figure(sharp, "negative_rail")
+    assert (supply, negative) == (pytest.approx(1.32), pytest.approx(-0.6))
+    assert figure(sharp, "t1_oxide_peak_v") == pytest.approx(supply - negative, abs=2e-3)
+
+
+def test_driver_clear_is_shorter_than_the_least(typical):
+    # The testbench drivers give a harsher clear than the datasheet's least.
+    assert 0.2 < figure(typical, "clear_ns") < 0.3
+
+
 # ------------------------------------------------------------------------------
 # Broken input
 # ------------------------------------------------------------------------------
 
-def test_missing_cell_netlist_fails(tmp_path):
-    # Copy the bench alone, so its include of the cell netlist finds nothing.
-    bench = tmp_path / "benches" / "write.sp"
-    bench.parent.mkdir()
-    shutil.copy(BENCH, bench)
-    log = ngspice(bench, tmp_path)
+@pytest.mark.parametrize("deck", ["write.sp", "write_sharp.sp"])
+def test_missing_cell_netlist_fails(tmp_path, deck):
+    # Copy the benches alone, so their include of the cell netlist finds nothing.
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    log = ngspice(tmp_path / "benches" / deck, tmp_path)
     assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
     assert not printed(log, "wat_ns")
+    assert not printed(log, "t1_oxide_peak_v")

@@ -1,0 +1,39 @@
+* gc3t1d wake bench, sharpest edges
+* ------------------------------------------------------------------------------
+* wake_sharp.sp    wake clear and first write from ideal sources
+* ------------------------------------------------------------------------------
+
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include ../build/netlist/gc3t1d.spice
+.option gmin=1e-15 abstol=1e-15
+.include wake_cycle.inc
+
+* ------------------------------------------------------------------------------
+* Ideal sources
+* ------------------------------------------------------------------------------
+
+* Every edge is a linear ramp from rail to rail in sharpest_edge, the least
+* that the datasheet allows. WWL stays within 10% of its swing of VWLN for
+* exactly wake_least in the wake clear and clear_least in the write's clear.
+.param sharpest_edge = 20p
+.param wake_least    = 1n
+.param clear_least   = 0.3n
+.param wake_rise     = {wake_start + 0.8*sharpest_edge + wake_least}
+.param clear_rise    = {clear_start + 0.8*sharpest_edge + clear_least}
+
+* word lines
+vword  WWL 0 pwl(0 {vdd}
++                {wake_start} {vdd} {wake_start+sharpest_edge} {vwln}
++                {wake_rise} {vwln} {wake_rise+sharpest_edge} {vdd}
++                {clear_start} {vdd} {clear_start+sharpest_edge} {vwln}
++                {clear_rise} {vwln} {clear_rise+sharpest_edge} {vdd}
++                {word_down} {vdd} {word_down+sharpest_edge} {vwln}
++                {close_start} {vwln} {close_start+sharpest_edge} {vdd})
+vplate RWL 0 pulse(0 {vdd} {plate_up} {sharpest_edge} {sharpest_edge} {plate_down-plate_up-sharpest_edge} 1)
+
+* write bit lines
+vdata      WBL      0 pulse(0 {vdd} {data_start} {sharpest_edge} {sharpest_edge} 1 1)
+vdata_zero WBL_ZERO 0 0
+vdata_rest WBL_REST 0 0
+
+.end

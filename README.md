@@ -46,13 +46,16 @@ PyPI.
 
 ## Command line
 
-    radiant cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o build/gds/gc3t1d.gds
+    radiant cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o build/gc3t1d.gds
 
-This writes the GDS and `build/gds/gc3t1d.json`. The device sizes are options
+This writes the GDS and `build/gc3t1d.json`, and creates `build/` and any
+other missing folder of the output path. The device sizes are options
 (`--write-w`, `--write-l`, `--diode-w`, `--diode-l`, `--read-w`, `--read-l`,
-in um). An unknown device or kit, a size below the kit's minimum or an output
-that cannot be written gives a one-line error and writes nothing. Devices are
-cached under `build/devices/` by a hash of their generator parameters.
+in um). An unknown device or kit, a size below the kit's minimum, or an output
+that cannot be written (a path under an existing file, or an output that is an
+existing folder) gives a one-line error and writes nothing, not even the
+folders. Devices are cached under `build/devices/` by a hash of their
+generator parameters.
 
 ## Make targets
 
@@ -62,6 +65,7 @@ cached under `build/devices/` by a hash of their generator parameters.
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
 | `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
+| `edges`         | the sharp-edge write and wake benches over edge and clear time, outside CI |
 | `test`          | the tests                                               |
 
 ## Documents
