@@ -18,8 +18,8 @@
 .param sharpest_edge = 20p
 .param wake_least    = 1n
 .param clear_least   = 0.3n
-.param wake_rise     = {wake_start + 0.8*sharpest_edge + wake_least}
-.param clear_rise    = {clear_start + 0.8*sharpest_edge + clear_least}
+.param wake_rise     = {wake_least + wake_start + 0.8*sharpest_edge}
+.param clear_rise    = {clear_least + clear_start + 0.8*sharpest_edge}
 
 * word lines
 vword  WWL 0 pwl(0 {vdd}

@@ -17,7 +17,7 @@
 * exactly clear_least, the datasheet's least clear.
 .param sharpest_edge = 20p
 .param clear_least   = 0.3n
-.param clear_rise    = {clear_start + 0.8*sharpest_edge + clear_least}
+.param clear_rise    = {clear_least + clear_start + 0.8*sharpest_edge}
 
 * word lines
 vword  WWL 0 pwl(0 {vdd}
