@@ -44,9 +44,10 @@ else
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 endif
 
-# Sharp-edge benches over their edge and least clear, at the oxide rows' points.
+# Sharp-edge benches over edge time at the oxide rows' points. CLEARS below the
+# datasheet's 0.3 ns (CLEARS=0.1n,0.2n,0.3n) show its margin, and rows then fail.
 EDGES  ?= 5p,10p,20p,50p
-CLEARS ?= 0.1n,0.2n,0.3n
+CLEARS ?= 0.3n
 
 edges: layout netlist
 	signoff sim $(CONFIG) write_sharp wake_sharp --corner tt,ss,ff,sf,fs \

@@ -65,7 +65,7 @@ generator parameters.
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
 | `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
-| `edges`         | the sharp-edge write and wake benches over edge and clear time, outside CI |
+| `edges`         | the sharp-edge write and wake benches over edge time (`EDGES=`, `CLEARS=`), outside CI |
 | `test`          | the tests                                               |
 
 ## Documents
