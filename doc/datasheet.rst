@@ -67,19 +67,42 @@ pull-down nfet in a deep n-well with its p-well at VWLN, because an nfet in
 the substrate with its source at -0.6 V forward-biases its source junction.
 The testbench drivers model that device with its body at VWLN.
 
+Table 2 gives the limits that the periphery must meet at every cell of a row,
+the farthest included. An edge is counted from rail to rail. WWL counts as at
+VWLN while it is within 10% of its swing of VWLN.
+
+.. list-table:: Table 2. Edge and clear limits at the cell.
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Note
+   * - Edge of WWL, RWL and WBL
+     - at least 20 ps
+     - 16 ps from 10% to 90%
+   * - Clear before each write, WWL at VWLN
+     - at least 0.3 ns
+     - RWL low, every WBL at 0 V (section 3.1)
+   * - Clear after power-up or a lapsed refresh, WWL at VWLN
+     - at least 1 ns
+     - RWL low, every WBL at 0 V (section 3.2)
+
 3 Operation
 ===========
 
 3.1 Write
 ---------
 
-A write rewrites the whole row. Table 2 gives the write cycle. It opens with a
+A write rewrites the whole row. Table 3 gives the write cycle. It opens with a
 clear pulse, which pulls every storage node of the row toward 0 V through T1
 before the plate rises. On the schematic netlist a '1' held at 0.82 V falls to
 0.65 to 0.77 V in the clear. Without the clear, the plate lifts that '1' to
-1.9 V, and T1's gate sees up to 2.02 V when WWL falls.
+1.9 V, and T1's gate sees up to 2.02 V when WWL falls. How far the clear
+protects T1 depends on its length and on the word-line edges, so Table 2 sets
+a least clear of 0.3 ns and a sharpest edge of 20 ps, and section 5.2 gives
+the margin of each.
 
-.. list-table:: Table 2. Write cycle (times from the start of the cycle).
+.. list-table:: Table 3. Write cycle (times from the start of the cycle).
    :header-rows: 1
 
    * - Phase
@@ -115,14 +138,14 @@ power-up, or after a row has gone unrefreshed for longer than its retention,
 a storage node may therefore sit at VDD with RWL low. A plate rise would then
 boost it to about 2.3 V. Before any RWL of such a row rises, the row must be
 cleared for 1 ns with RWL low, every WBL at 0 V and WWL at VWLN. The first
-write follows the cycle of Table 2.
+write follows the cycle of Table 3.
 
 4 Bitcell
 =========
 
-Table 3 lists the devices of gc3t1d. S is the storage node.
+Table 4 lists the devices of gc3t1d. S is the storage node.
 
-.. list-table:: Table 3. Bitcell devices.
+.. list-table:: Table 4. Bitcell devices.
    :header-rows: 1
 
    * - Device
@@ -160,9 +183,9 @@ neighbouring rows share the VDD and VSS rails. A 4x4 tile of the layout of
 commit cd6430d, mirrored in this way, had no error in Magic's full rules or in
 the kit's KLayout deck, run through ``signoff`` on a scratch configuration
 that listed the tile alone. The tiler will carry this check into the sign-off.
-Table 4 gives the layers of the ports.
+Table 5 gives the layers of the ports.
 
-.. list-table:: Table 4. Bitcell ports.
+.. list-table:: Table 5. Bitcell ports.
    :header-rows: 1
 
    * - Port
@@ -184,14 +207,17 @@ Table 4 gives the layers of the ports.
 5 Measured figures
 ==================
 
-The figures below come from run A of ``doc/runs.rst``: ``signoff run
-signoff/gc16x16.toml`` on commit c21d9e3, on the netlist that Magic extracted
-from the gc3t1d layout. Table 5 gives the write access time at the ss corner,
-from WWL falling through VDD/2 to S rising through 0.9 VDD, with the '1' written
-into S = 0 V. The written cell shares its WBL with 15 holding cells and its WWL
-and RWL with 15 row-mates, all extracted.
+5.1 Write access and stress
+---------------------------
 
-.. list-table:: Table 5. Write access time at ss (ns).
+The figures of this section come from run B of the gc16x16 run budget
+(section 1): ``signoff run signoff/gc16x16.toml`` on commit cba0e73, on the
+netlist that Magic extracted from the gc3t1d layout. Table 6 gives the write
+access time at the ss corner, from WWL falling through VDD/2 to S rising
+through 0.9 VDD, with the '1' written into S = 0 V. The written cell shares its
+WBL with 15 holding cells and its WWL and RWL with 15 row-mates, all extracted.
+
+.. list-table:: Table 6. Write access time at ss (ns).
    :header-rows: 1
 
    * - Temperature
@@ -211,9 +237,16 @@ and RWL with 15 row-mates, all extracted.
      - 0.410
      - 0.366
 
-Table 6 gives the other rows of run A.
+The write and wake benches run in two forms. The driver form drives WWL, RWL
+and every WBL through inverters built from kit devices. The sharp form drives
+them from ideal sources with the 20 ps edges and the least clears of Table 2.
+The driver form's clears at the cell are shorter than Table 2 allows (0.159
+to 0.238 ns before a write and 0.861 to 0.924 ns after power-up, in run B),
+so it tests a harsher clear than the periphery may give, with the inverters'
+own edges. Table 7 gives the other rows of run B. Each stress row is judged at
+1.32 V, at the five corners and at -40, 27 and 85 C.
 
-.. list-table:: Table 6. Other rows.
+.. list-table:: Table 7. Other rows.
    :header-rows: 1
 
    * - Row
@@ -232,15 +265,78 @@ Table 6 gives the other rows of run A.
      - at most 2 ns
      - 1.394 ns
      - ss, -40 C, 1.08 V
-   * - T1 gate to S in a write
+   * - T1 gate to S in a write, driver form
      - at most 1.98 V
      - 1.940 V
-     - ss, -40 C, 1.32 V
-   * - T1 gate to S while a charged row is cleared and written
+     - ss, -40 C
+   * - T1 gate to S in a write, sharp form
+     - at most 1.98 V
+     - 1.920 V
+     - every point
+   * - T1 gate to S while a charged row is cleared and written, driver form
      - at most 1.98 V
      - 1.940 V
-     - ss, -40 C, 1.32 V
-   * - S while a charged row is cleared and written
+     - ss, -40 C
+   * - T1 gate to S while a charged row is cleared and written, sharp form
+     - at most 1.98 V
+     - 1.920 V
+     - every point
+   * - S while a charged row is cleared and written, driver form
      - at most 1.8 V
      - 1.653 V
-     - fs, 85 C, 1.32 V
+     - fs, 85 C
+   * - S while a charged row is cleared and written, sharp form
+     - at most 1.8 V
+     - 1.696 V
+     - fs, 85 C
+
+In the sharp form the stress on T1 is 1.920 V at every point, which is VDD
+less VWLN. Every cell written with '1' holds S at its WBL, at VDD, while WWL
+sits at VWLN, and the boosted long-held '1' stays below that level when the
+clear lasts 0.3 ns. The driver form adds about 20 mV to it.
+
+5.2 Margin of the edge and clear limits
+---------------------------------------
+
+Run C of the gc16x16 run budget (section 1) is ``make edges
+CLEARS=0.1n,0.2n,0.3n`` on commit 2eeb7a1. It runs the sharp form of both
+benches at edges of 5, 10, 20 and 50 ps and clears of 0.1, 0.2 and 0.3 ns
+before the write, with the 1 ns wake clear, at the points of the stress rows.
+Table 8 gives the highest voltage from T1's gate to S in a write, over the
+five corners and three temperatures.
+
+.. list-table:: Table 8. T1 gate to S in a write, sharp form, 1.32 V (V).
+   :header-rows: 1
+
+   * - Clear
+     - 5 ps
+     - 10 ps
+     - 20 ps
+     - 50 ps
+   * - 0.3 ns
+     - 1.934
+     - 1.920
+     - 1.920
+     - 1.920
+   * - 0.2 ns
+     - 1.965
+     - 1.935
+     - 1.920
+     - 1.920
+   * - 0.1 ns
+     - 2.030
+     - 2.000
+     - 1.978
+     - 1.951
+
+Every value above 1.920 V is at sf, where T1 is slow to pull the long-held '1'
+down, and at 85 C except for the 5 ps edge with the 0.3 ns clear (-40 C).
+At the limits of Table 2 the row keeps 60 mV, and a 5 ps edge still keeps
+46 mV. A clear of 0.1 ns passes the 1.98 V rating at 10 ps and sharper, and
+comes within 3 mV of it at 20 ps.
+
+In the same run the wake bench's stress on T1 stays at 1.920 V at every point
+with clears of 0.3 ns, and reaches 1.959 V with a 5 ps edge and a 0.1 ns clear
+(sf, -40 C). Its highest S is 1.707 V (5 ps, fs, 85 C), 1.696 V at 20 ps and
+1.676 V at 50 ps, against the 1.8 V row, and it moves by less than 0.1 mV
+with the clear before the write.

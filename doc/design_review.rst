@@ -16,8 +16,10 @@ reason for none, and the test or run that covers it. A finding whose covering
 part is not built yet names the row of ``signoff/pending`` that holds it.
 
 Run A is ``signoff run signoff/gc16x16.toml`` on commit c21d9e3, made by
-``.ci/run`` in a fresh clone on two cores. Its figures are those of the
-extracted ``gc3t1d``. The schematic-level figures come from
+``.ci/run`` in a fresh clone on two cores. Run B is the same command on commit
+cba0e73, and run C is ``make edges CLEARS=0.1n,0.2n,0.3n`` on commit 2eeb7a1,
+both described in section 1 of the gc16x16 run budget. Their figures are those
+of the extracted ``gc3t1d``. The schematic-level figures come from
 ``signoff sim --schematic`` runs of the write and wake benches and from
 single-point ngspice decks of the same cell, as each entry says.
 
@@ -185,7 +187,7 @@ shortest run that shows it.
    * - R1
      - Rewriting a '1' with RWL raised first: the plate lifts a '1' held at
        0.82 V to 1.90 V, and as WWL falls T1's gate-to-S voltage reaches
-       2.017 V (sf, 85 C, 1.32 V, schematic netlist), 92 ps above the 1.98 V
+       2.017 V (sf, 85 C, 1.32 V, schematic netlist), 37 mV above the 1.98 V
        rating. A fresh '1' at 0.68 V peaks at 1.926 V.
      - high
      - Each write opens with a clear pulse: WWL at VWLN for 0.3 ns with RWL
@@ -193,7 +195,8 @@ shortest run that shows it.
        before the plate rises. The write cycle of ``doc/datasheet.rst``
        replaces Table 5 of the radiant-cells architecture (section 5).
      - Project row ``write_oxide_stress`` (write bench, five corners, three
-       temperatures, 1.32 V): at most 1.940 V in run A.
+       temperatures, 1.32 V): at most 1.940 V in runs A and B, and 1.920 V in
+       the sharp form (finding 19).
      - fixed
    * - R2
      - After power-up every S charges to VDD through T1's drain junction,
@@ -237,13 +240,81 @@ shortest run that shows it.
      - Retention bench.
      - not yet built: ``gc16x16:spec:retention_ff_85c``
 
-4 Findings made while building
+4 Findings of the third round
+=============================
+
+Table 3 lists the findings that were made on the extracted bitcell under the
+write cycle with its clear pulse, and by a reviewer who read the changed
+architecture.
+
+.. list-table:: Table 3. Third-round findings.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 18
+     - No fixed sense time serves every corner: a '0' written at sf, -40 C
+       reads at up to 0.76 V, and its RBL fall comes within 150 mV of the
+       slowest '1'.
+     - high
+     - A replica column times SAE, and VREF sits near VDD - 0.15 V.
+     - Read-window study of the column and the read-margin study with the
+       replica column.
+     - not yet built: ``studies:read_margin``
+   * - 19
+     - The clear pulse protects T1 only as far as the word-line edges allow.
+       On the schematic cell with ideal 50 ps edges T1 saw 2.005 V (sf, 85 C,
+       1.32 V).
+     - medium
+     - The datasheet sets the clear before a write at 0.3 ns or more with WWL
+       at VWLN at every cell, and the edges of WWL, RWL and WBL at 20 ps or
+       slower (its Table 2). The write and wake benches run in a sharp form
+       at exactly those limits as well as with the testbench drivers.
+     - Rows ``write_oxide_stress_sharp`` (1.920 V), ``wake_oxide_stress_sharp``
+       (1.920 V) and ``wake_storage_peak_sharp`` (1.696 V) in run B beside
+       the driver rows (1.940, 1.940 and 1.653 V). Run C: 1.934 V at 5 ps with
+       the 0.3 ns clear, and 2.000 V at 10 ps with a 0.1 ns clear.
+       ``test_sharp_clear_is_the_least_clear`` and
+       ``test_sharp_clears_are_the_least_clears`` hold the clears of the sharp
+       form at 0.3 and 1 ns.
+     - fixed
+   * - 20
+     - Latch kickback pulls a floating RBL down by about 150 mV while a stiff
+       VREF does not move, so a latch read '1' with RBL 75 mV above VREF.
+     - high
+     - VREF reaches each latch through a node loaded like RBL, or the
+       read-margin study runs VREF at both ends of its permitted source.
+     - Read-margin study with the replica column.
+     - not yet built: ``studies:read_margin``
+   * - 21
+     - A '1' read late inside its retention reads near 1.9 to 2.0 V, above
+       ``storage_peak``.
+     - medium
+     - Retention also ends when a '1' rises through V_S1max, and
+       ``storage_peak`` is judged on a '1' at V_S1max.
+     - Retention and read benches.
+     - not yet built: ``gc16x16:spec:retention_ff_85c``,
+       ``gc16x16:spec:read_access_ss``
+   * - 22
+     - The run budget cannot close by cutting short forms, because some 764
+       runs pay about 6 core-seconds of model load each.
+     - medium
+     - Each planted fault names a project row at one point, and the first
+       retention and offset runs are timed before more benches are built.
+     - The recorded cost per run of runs A and B, and the fault entries.
+     - partly covered; fault entries not yet built: ``faults:*``
+
+5 Findings made while building
 ==============================
 
-Table 3 lists what was found while the bitcell and its write bench were
-built.
+Table 4 lists what was found while the bitcell and its benches were built.
 
-.. list-table:: Table 3. Findings made while building.
+.. list-table:: Table 4. Findings made while building.
    :header-rows: 1
    :widths: 4 26 7 25 23 15
 
@@ -284,3 +355,15 @@ built.
      - ``test_zero_starting_below_target_voids_the_run`` in
        ``tests/test_write_bench.py``.
      - fixed
+   * - B4
+     - The testbench drivers hold WWL at VWLN for only 0.159 to 0.238 ns of
+       the 0.3 ns clear before a write, and for 0.861 to 0.924 ns of the 1 ns
+       wake clear (run B).
+     - low
+     - None to the drivers, whose shorter clear is the harsher test. The
+       sharp form runs the write and wake benches at exactly the datasheet's
+       least clears, and the datasheet states the clears at the cell.
+     - ``test_driver_clear_is_shorter_than_the_least`` and
+       ``test_driver_clears_are_shorter_than_the_least``, and the sharp rows
+       in run B.
+     - covered
