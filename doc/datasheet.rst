@@ -243,7 +243,10 @@ them from ideal sources with the 20 ps edges and the least clears of Table 2.
 The driver form's clears at the cell are shorter than Table 2 allows (0.159
 to 0.238 ns before a write and 0.861 to 0.924 ns after power-up, in run B),
 so it tests a harsher clear than the periphery may give, with the inverters'
-own edges. Table 7 gives the other rows of run B. Each stress row is judged at
+own edges. Both forms join the 16 cells of the row at one WWL node and one RWL
+node, so every cell sees the edge and the clear as driven. The resistance of
+the slice's own word lines is not in these benches yet. Table 7 gives the
+other rows of run B. Each stress row is judged at
 1.32 V, at the five corners and at -40, 27 and 85 C.
 
 .. list-table:: Table 7. Other rows.

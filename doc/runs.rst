@@ -47,15 +47,58 @@ Table 1 gives its parts. Core-minutes are cores times wall time.
 Each bench run costs about 6 core-seconds, most of it spent loading the kit's
 models. The tests run 14 more ngspice decks on the schematic netlist.
 
+Run B is ``signoff run signoff/gc16x16.toml -v`` on commit cba0e73, on all
+eight cores. It ran the write and wake benches in their driver and sharp
+forms, 66 runs in all, and ended ``SIGNOFF OPEN`` after 22 s of wall time and
+2.6 core-minutes of processor time. Its figures are those of the datasheet,
+section 5.1.
+
+Run C is ``make edges CLEARS=0.1n,0.2n,0.3n`` on commit 2eeb7a1, on all eight
+cores, outside CI. It ran the sharp forms of the write and wake benches at
+four edges, three clears, five corners and three temperatures, 360 runs in
+92 s of wall time and 11.8 core-minutes of processor time. Its figures are
+those of the datasheet, section 5.2. Rows fail in it by design, at clears
+shorter than the datasheet allows.
+
+Run D is ``bash .ci/run`` on commit 7f8b2dd, in a fresh clone with an empty
+HOME and ``CI=true``, pinned to two cores with ``taskset -c 0,1``. Table 2
+gives its parts.
+
+.. list-table:: Table 2. Run D, two cores.
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Wall time (s)
+     - Core-minutes
+   * - Tests (98)
+     - 17 ngspice decks
+     - 79
+     - 2.6
+   * - Benches: write (21), wake (15), write_sharp (15), wake_sharp (15)
+     - 66
+     - 79
+     - 2.6
+   * - DRC, LVS and extraction of gc3t1d
+     - 1 cell
+     - 3
+     - 0.1
+   * - Whole ``.ci/run``, with package installs, layout and netlist
+     -
+     - 169
+     - 5.6
+
+Each bench run cost about 2.4 core-seconds in run D.
+
 2 Against the budget
 ====================
 
 Table 12 of the radiant-cells architecture (section 13) allows 12 core-minutes
 for 27 runs of the write, read and energy benches and 8 for DRC, LVS and
-extraction of four cells. Run A spent 3.1 core-minutes on 36 bench runs, of which the 15 wake runs
-and the 12 oxide-stress runs of the write bench are project rows that the
-table did not count, and 0.3 core-minutes on the one cell built so far. The
-read, energy, retention, offset, pattern and strike benches and the faults are
-not built yet, so the budget's total of about 130 core-minutes is not yet
-tested. Run A used 8.8 of the 120 core-minutes that 60 minutes on two cores
-allow.
+extraction of four cells. Run D spent 2.6 core-minutes on 66 bench runs, of
+which the 15 wake runs, the 12 oxide-stress runs of the write bench and the
+30 runs of the sharp forms are project rows that the table did not count, and
+0.1 core-minutes on the one cell built so far. The read, energy, retention,
+offset, pattern and strike benches and the faults are not built yet, so the
+budget's total of about 130 core-minutes is not yet tested. Run D used 5.6 of
+the 120 core-minutes that 60 minutes on two cores allow.

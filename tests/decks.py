@@ -30,6 +30,18 @@ def ngspice(deck, folder):
     return done.stdout + done.stderr
 
 
+def run_on_netlist(deck, folder):
+    """Build the cell netlist if needed and run deck in folder."""
+    build_netlist()
+    return ngspice(deck, folder)
+
+
+def run_without_netlist(deck_name, folder):
+    """Run a bench from a copy of the benches alone, whose cell netlist include finds nothing."""
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    return ngspice(folder / "benches" / deck_name, folder)
+
+
 def figure(log, name):
     found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
     assert found, f"no {name} in the log:\n{log[-3000:]}"

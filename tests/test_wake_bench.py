@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
 
 import pytest
 
-from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
+from decks import CASES, figure, printed, run_on_netlist, run_without_netlist
 
 TYPICAL   = CASES / "wake_tt_1v32_27c.sp"
 ZERO_HIGH = CASES / "wake_zero_starts_high.sp"
@@ -34,14 +33,12 @@ def per_cell(log, quantity):
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    build_netlist()
-    return ngspice(TYPICAL, tmp_path_factory.mktemp("typical"))
+    return run_on_netlist(TYPICAL, tmp_path_factory.mktemp("typical"))
 
 
 @pytest.fixture(scope="module")
 def zero_high(tmp_path_factory):
-    build_netlist()
-    return ngspice(ZERO_HIGH, tmp_path_factory.mktemp("zero_high"))
+    return run_on_netlist(ZERO_HIGH, tmp_path_factory.mktemp("zero_high"))
 
 
 # ------------------------------------------------------------------------------
@@ -87,8 +84,7 @@ def test_zero_cell_starting_high_holds_every_figure(zero_high):
 
 @pytest.fixture(scope="module")
 def sharp(tmp_path_factory):
-    build_netlist()
-    return ngspice(SHARP, tmp_path_factory.mktemp("sharp"))
+    return run_on_netlist(SHARP, tmp_path_factory.mktemp("sharp"))
 
 
 def test_sharp_clears_are_the_least_clears(sharp):
@@ -118,9 +114,7 @@ def test_driver_clears_are_shorter_than_the_least(typical):
 
 @pytest.mark.parametrize("deck", ["wake.sp", "wake_sharp.sp"])
 def test_missing_cell_netlist_fails(tmp_path, deck):
-    # Copy the benches alone, so their include of the cell netlist finds nothing.
-    shutil.copytree(ROOT / "benches", tmp_path / "benches")
-    log = ngspice(tmp_path / "benches" / deck, tmp_path)
+    log = run_without_netlist(deck, tmp_path)
     assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
     for name in FIGURES:
         assert not printed(log, name)

@@ -3,14 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
 
 import pytest
 
-from decks import CASES, ROOT, build_netlist, figure, ngspice, printed
+from decks import CASES, ROOT, figure, printed, run_on_netlist, run_without_netlist
 
 BENCH = ROOT / "benches" / "write.sp"
-SHARP = ROOT / "benches" / "write_sharp.sp"
 
 STARTS_HIGH          = CASES / "write_storage_starts_high.sp"
 STARTS_CLEAR         = CASES / "write_storage_starts_clear_of_guard.sp"
@@ -39,8 +37,7 @@ CELLS = ["dut", "zero", "fresh", "long_hold"]
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    build_netlist()
-    return ngspice(BENCH, tmp_path_factory.mktemp("typical"))
+    return run_on_netlist(BENCH, tmp_path_factory.mktemp("typical"))
 
 
 # ------------------------------------------------------------------------------
@@ -48,24 +45,21 @@ def typical(tmp_path_factory):
 # ------------------------------------------------------------------------------
 
 def test_storage_starting_above_target_voids_the_run(tmp_path):
-    build_netlist()
-    log = ngspice(STARTS_HIGH, tmp_path)
+    log = run_on_netlist(STARTS_HIGH, tmp_path)
     assert figure(log, "storage_at_start") > 0.9 * 1.2
     assert CROSSED in log.splitlines()
     assert not printed(log, "wat_ns")
 
 
 def test_storage_just_clear_of_the_guard_runs(tmp_path):
-    build_netlist()
-    log = ngspice(STARTS_CLEAR, tmp_path)
+    log = run_on_netlist(STARTS_CLEAR, tmp_path)
     assert GUARD - 0.005 < figure(log, "storage_at_start") < GUARD
     assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
     assert printed(log, "wat_ns")
 
 
 def test_storage_just_inside_the_guard_voids_the_run(tmp_path):
-    build_netlist()
-    log = ngspice(STARTS_INSIDE, tmp_path)
+    log = run_on_netlist(STARTS_INSIDE, tmp_path)
     assert GUARD < figure(log, "storage_at_start") < GUARD + 0.005
     assert INSIDE in log.splitlines()
     assert not printed(log, "wat_ns")
@@ -92,8 +86,7 @@ def test_full_write_time_takes_a_later_zero(typical):
 
 
 def test_full_write_time_takes_a_later_one(tmp_path):
-    build_netlist()
-    log = ngspice(HOT_LOW_SUPPLY, tmp_path)
+    log = run_on_netlist(HOT_LOW_SUPPLY, tmp_path)
     assert "Doing analysis at TEMP = 85.000000" in log
     assert figure(log, "supply") == pytest.approx(1.08)
     one = figure(log, "wat_ns")
@@ -102,8 +95,7 @@ def test_full_write_time_takes_a_later_one(tmp_path):
 
 
 def test_zero_starting_below_target_voids_the_run(tmp_path):
-    build_netlist()
-    log = ngspice(ZERO_STARTS_LOW, tmp_path)
+    log = run_on_netlist(ZERO_STARTS_LOW, tmp_path)
     assert figure(log, "zero_at_start") < 0.6
     assert ZERO_INSIDE in log.splitlines()
     assert not printed(log, "wat_zero_ns")
@@ -117,8 +109,7 @@ def test_zero_starting_below_target_voids_the_run(tmp_path):
 @pytest.mark.parametrize("deck, holder", [(FRESH_ONE_AT_VDD, "fresh"), (LONG_HOLD_ONE_AT_VDD, "long_hold")],
                          ids=["fresh", "long_hold"])
 def test_oxide_peak_is_the_highest_cell(tmp_path, deck, holder):
-    build_netlist()
-    log = ngspice(deck, tmp_path)
+    log = run_on_netlist(deck, tmp_path)
     peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
     highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
     assert peaks[holder] == highest
@@ -127,8 +118,7 @@ def test_oxide_peak_is_the_highest_cell(tmp_path, deck, holder):
 
 
 def test_sharp_long_held_one_at_vdd_holds_the_oxide_peak(tmp_path):
-    build_netlist()
-    log = ngspice(SHARP_LONG_AT_VDD, tmp_path)
+    log = run_on_netlist(SHARP_LONG_AT_VDD, tmp_path)
     peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
     highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
     assert peaks["long_hold"] == highest
@@ -142,8 +132,7 @@ def test_sharp_long_held_one_at_vdd_holds_the_oxide_peak(tmp_path):
 
 @pytest.fixture(scope="module")
 def sharp(tmp_path_factory):
-    build_netlist()
-    return ngspice(SHARP_1V32, tmp_path_factory.mktemp("sharp"))
+    return run_on_netlist(SHARP_1V32, tmp_path_factory.mktemp("sharp"))
 
 
 def test_sharp_clear_is_the_least_clear(sharp):
@@ -170,9 +159,7 @@ def test_driver_clear_is_shorter_than_the_least(typical):
 
 @pytest.mark.parametrize("deck", ["write.sp", "write_sharp.sp"])
 def test_missing_cell_netlist_fails(tmp_path, deck):
-    # Copy the benches alone, so their include of the cell netlist finds nothing.
-    shutil.copytree(ROOT / "benches", tmp_path / "benches")
-    log = ngspice(tmp_path / "benches" / deck, tmp_path)
+    log = run_without_netlist(deck, tmp_path)
     assert re.search(r"(?m)^Error: Could not find include file \S*gc3t1d\.spice", log), log[-3000:]
     assert not printed(log, "wat_ns")
     assert not printed(log, "t1_oxide_peak_v")
