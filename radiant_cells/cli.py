@@ -74,16 +74,13 @@ def make_folders(folder):
 
 
 def write_outputs(outputs):
-    """Write each (path, writer) atomically; on any error remove what this call made."""
-    written, created = [], []
+    """Write every (path, writer) atomically, making missing folders; on an error remove those folders."""
+    created = []
     try:
-        for path, write in outputs:
+        for path, _ in outputs:
             created = make_folders(path.parent) + created
-            geometry.write_atomically(path, write)
-            written.append(path)
+        geometry.write_atomically(outputs)
     except BaseException:
-        for path in written:
-            path.unlink(missing_ok=True)
         for folder in created:
             try:
                 folder.rmdir()

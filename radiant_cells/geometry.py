@@ -136,20 +136,26 @@ def public_mode():
     return 0o666 & ~mask
 
 
-def write_atomically(path, write):
-    """Call write(temporary) beside path and rename the result onto it.
+def write_atomically(outputs):
+    """Call write(temporary) beside each (path, write) of outputs, then rename every result.
 
-    A failure leaves no partial file, and the file gets the umask's ordinary mode."""
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
-    os.close(handle)
+    Nothing is renamed until every write has succeeded, so a failure leaves no
+    partial file and no earlier file replaced. Each file gets the umask's ordinary mode."""
+    temporaries = []
     try:
-        write(temporary)
-        os.chmod(temporary, public_mode())
-        os.replace(temporary, path)
+        for path, write in outputs:
+            path = Path(path)
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".part")
+            os.close(handle)
+            temporaries.append((temporary, path))
+            write(temporary)
+            os.chmod(temporary, public_mode())
+        for temporary, path in temporaries:
+            os.replace(temporary, path)
     finally:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
+        for temporary, _ in temporaries:
+            if os.path.exists(temporary):
+                os.unlink(temporary)
 
 
 def write_layout(layout, cell, path):

@@ -141,6 +141,19 @@ def test_failed_write_removes_files_and_folders_it_made(tmp_path):
     assert os.listdir(tmp_path) == []
 
 
+def test_failed_write_replaces_no_earlier_file(tmp_path):
+    first, second = tmp_path / "first.txt", tmp_path / "second.txt"
+    first.write_text("old")
+
+    def fail(temporary):
+        raise OSError("disk full")
+
+    with pytest.raises(OSError):
+        cli.write_outputs([(first, lambda temporary: Path(temporary).write_text("new")), (second, fail)])
+    assert sorted(os.listdir(tmp_path)) == ["first.txt"]
+    assert first.read_text() == "old"
+
+
 def test_failed_write_keeps_folders_that_were_there(tmp_path):
     (tmp_path / "kept").mkdir()
     (tmp_path / "kept" / "old.txt").write_text("old")
