@@ -129,12 +129,13 @@ def test_failure_reports_one_line_and_writes_nothing(cache, tmp_path, arguments,
 # Outputs after a failed write
 # ------------------------------------------------------------------------------
 
+def fail(temporary):
+    raise OSError("disk full")
+
+
 def test_failed_write_removes_files_and_folders_it_made(tmp_path):
     first = tmp_path / "made" / "deeper" / "first.txt"
     second = tmp_path / "made" / "other" / "second.txt"
-
-    def fail(temporary):
-        raise OSError("disk full")
 
     with pytest.raises(OSError, match="disk full"):
         cli.write_outputs([(first, lambda temporary: Path(temporary).write_text("one")), (second, fail)])
@@ -145,9 +146,6 @@ def test_failed_write_replaces_no_earlier_file(tmp_path):
     first, second = tmp_path / "first.txt", tmp_path / "second.txt"
     first.write_text("old")
 
-    def fail(temporary):
-        raise OSError("disk full")
-
     with pytest.raises(OSError):
         cli.write_outputs([(first, lambda temporary: Path(temporary).write_text("new")), (second, fail)])
     assert sorted(os.listdir(tmp_path)) == ["first.txt"]
@@ -157,9 +155,6 @@ def test_failed_write_replaces_no_earlier_file(tmp_path):
 def test_failed_write_keeps_folders_that_were_there(tmp_path):
     (tmp_path / "kept").mkdir()
     (tmp_path / "kept" / "old.txt").write_text("old")
-
-    def fail(temporary):
-        raise OSError("disk full")
 
     with pytest.raises(OSError):
         cli.write_outputs([(tmp_path / "kept" / "new" / "a.txt", fail)])

@@ -106,22 +106,14 @@ def test_zero_starting_below_target_voids_the_run(tmp_path):
 # T1 oxide peak
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("deck, holder", [(FRESH_ONE_AT_VDD, "fresh"), (LONG_HOLD_ONE_AT_VDD, "long_hold")],
-                         ids=["fresh", "long_hold"])
+@pytest.mark.parametrize("deck, holder", [(FRESH_ONE_AT_VDD, "fresh"), (LONG_HOLD_ONE_AT_VDD, "long_hold"),
+                                          (SHARP_LONG_AT_VDD, "long_hold")],
+                         ids=["fresh", "long_hold", "sharp_long_hold"])
 def test_oxide_peak_is_the_highest_cell(tmp_path, deck, holder):
     log = run_on_netlist(deck, tmp_path)
     peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
     highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
     assert peaks[holder] == highest
-    assert highest - runner_up > 0.05
-    assert figure(log, "t1_oxide_peak_v") == pytest.approx(highest, abs=1e-5)
-
-
-def test_sharp_long_held_one_at_vdd_holds_the_oxide_peak(tmp_path):
-    log = run_on_netlist(SHARP_LONG_AT_VDD, tmp_path)
-    peaks = {cell: figure(log, f"{cell}_t1_oxide_peak") for cell in CELLS}
-    highest, runner_up = sorted(peaks.values(), reverse=True)[:2]
-    assert peaks["long_hold"] == highest
     assert highest - runner_up > 0.05
     assert figure(log, "t1_oxide_peak_v") == pytest.approx(highest, abs=1e-5)
 
