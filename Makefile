@@ -6,10 +6,12 @@ PYTHON  ?= python3
 RADIANT ?= $(PYTHON) -m radiant_cells.cli
 CONFIG  ?= signoff/gc16x16.toml
 
-CELLS    := gc3t1d
+CELLS    := gc3t1d sa_pair_gr pf_pair_gr
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds
+SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
-.PHONY: all layout netlist signoff edges test clean
+.PHONY: all layout netlist layout-check signoff edges pair-sweep test clean
 
 all: layout netlist
 
@@ -21,8 +23,26 @@ include xschem/netlist.mk
 
 layout: $(LAYOUTS)
 
-build/gds/gc3t1d.gds: $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
+build/gds/gc3t1d.gds: $(SOURCES)
 	$(RADIANT) cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o $@
+
+# sense-amplifier input pair in a p-tap ring
+build/gds/sa_pair.gds: $(SOURCES)
+	$(RADIANT) pair --dev nfet_01v8_lvt --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 -o $@
+
+build/gds/sa_pair_gr.gds: build/gds/sa_pair.gds
+	$(RADIANT) ring --kind ptap --around $< -o $@
+
+# pfet pair in an n-tap ring
+build/gds/pf_pair.gds: $(SOURCES)
+	$(RADIANT) pair --dev pfet_01v8_lvt --w 1.0 --l 0.5 --fingers 4 --pattern ABAB --dummies 1 -o $@
+
+build/gds/pf_pair_gr.gds: build/gds/pf_pair.gds
+	$(RADIANT) ring --kind ntap --around $< -o $@
+
+# every pair has a closed ring and a dummy finger at each end
+layout-check: $(PAIRS)
+	$(RADIANT) check $(PAIRS)
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -52,6 +72,10 @@ CLEARS ?= 0.3n
 edges: layout netlist
 	signoff sim $(CONFIG) write_sharp wake_sharp --corner tt,ss,ff,sf,fs \
 	    --at sharpest_edge=$(EDGES) --at clear_least=$(CLEARS) --at temp=-40,27,85 --at vdd=1.32
+
+# DRC and LVS of pairs and rings over sizes, patterns and ring kinds, outside CI.
+pair-sweep:
+	$(PYTHON) studies/pair_sweep.py --table doc/pair_sweep.inc
 
 test:
 	$(PYTHON) -m pytest -q

@@ -312,7 +312,8 @@ architecture.
 5 Findings made while building
 ==============================
 
-Table 4 lists what was found while the bitcell and its benches were built.
+Table 4 lists what was found while the bitcell, its benches and the pair and
+guard-ring primitives were built.
 
 .. list-table:: Table 4. Findings made while building.
    :header-rows: 1
@@ -367,3 +368,20 @@ Table 4 lists what was found while the bitcell and its benches were built.
        ``test_driver_clears_are_shorter_than_the_least``, and the sharp rows
        in run B.
      - covered
+   * - B5
+     - In sa_pair_gr (ABBA, four fingers of 1.0 um by 0.5 um, one shorted
+       dummy at each end) A's drain carries 1.16 um2 of diffusion and B's
+       0.29 um2, because ABBA puts both end diffusions on DA and each dummy
+       repeats that net on its outer side. Unequal junction capacitance on the
+       latch's inner nodes gives a dynamic offset that a static offset
+       measurement does not see.
+     - medium
+     - None in the pair, whose pattern and dummies follow the plan. An ABAB
+       row of four fingers gives both drains 0.87 um2. The sense amplifier's
+       read-margin study, which adds the dynamic part of the offset, runs on
+       the extracted latch with the pair as drawn, and a shortfall there is
+       reviewed with the pattern as one of the changes.
+     - ``test_drain_diffusion_is_the_hand_figure`` in
+       ``tests/test_05_primitives.py`` (both patterns), then the read-margin
+       study.
+     - open: ``studies:read_margin``

@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# __init__.py    layout primitives for gain-cell memory on SKY130
+# ------------------------------------------------------------------------------
+
+from .primitives import guard_ring, pair
+
+__all__ = ["pair", "guard_ring"]

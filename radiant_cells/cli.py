@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import devices, geometry, kit
+from . import devices, geometry, kit, layout_check, primitives
 from .cells import gc3t1d
 
 CELLS = {"3t1d": "gc3t1d"}
@@ -43,6 +43,24 @@ def parser():
         cell.add_argument("--" + name.replace("_", "-"), type=float, default=getattr(defaults, name),
                           help=f"{name.replace('_', ' ')} in um (default %(default)s)")
     cell.add_argument("-o", "--output", required=True, help="GDS to write; a JSON description goes beside it")
+
+    pair = commands.add_parser("pair", help="draw a matched pair")
+    pair.add_argument("--dev", required=True, help="device: " + ", ".join(kit.DEVICES))
+    pair.add_argument("--w", type=float, required=True, help="finger width in um")
+    pair.add_argument("--l", type=float, required=True, help="gate length in um")
+    pair.add_argument("--fingers", type=int, default=4, help="active fingers of both sides (default %(default)s)")
+    pair.add_argument("--pattern", default="ABBA", help="ABBA or ABAB (default %(default)s)")
+    pair.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end (default %(default)s)")
+    pair.add_argument("-o", "--output", required=True, help="GDS to write; its top cell takes the file's name")
+
+    ring = commands.add_parser("ring", help="draw a guard ring around the top cell of a GDS")
+    ring.add_argument("--kind", required=True, help="ptap or ntap")
+    ring.add_argument("--around", required=True, help="GDS whose top cell the ring closes around")
+    ring.add_argument("--port", default="B", help="the ring's port, tied to the cell's met2 of that name (default %(default)s)")
+    ring.add_argument("-o", "--output", required=True, help="GDS to write; its top cell takes the file's name")
+
+    check = commands.add_parser("check", help="check that every pair has a closed ring and dummy fingers")
+    check.add_argument("layouts", nargs="+", help="GDS files")
     return top
 
 
@@ -93,14 +111,37 @@ def write_outputs(outputs):
 # Commands
 # ------------------------------------------------------------------------------
 
-def draw_cell(arguments):
-    if arguments.kind not in CELLS:
-        raise Failure(f"unknown cell kind {arguments.kind!r}; known: {', '.join(CELLS)}")
+def gds_output(arguments):
+    """The GDS output and its JSON description, refused before any drawing if unwritable."""
     output = Path(arguments.output)
     if output.suffix.lower() != ".gds":
         raise Failure(f"{output}: the output must end in .gds")
     described = output.with_suffix(".json")
     check_outputs(output, described)
+    return output, described
+
+
+def write_cell(layout, cell, output, described, description):
+    text = json.dumps(description, indent=2, sort_keys=True) + "\n"
+    write_outputs([(output, lambda temporary: geometry.write_layout(layout, cell, temporary)),
+                   (described, lambda temporary: Path(temporary).write_text(text))])
+
+
+def outline(cell):
+    box = cell.dbbox()
+    return {"width_um": round(box.width(), 4), "height_um": round(box.height(), 4),
+            "area_um2": round(box.width() * box.height(), 4)}
+
+
+def port_table(cell):
+    return {name: [{"layer": metal, "at": [round(point.x, 4), round(point.y, 4)]} for metal, point in places]
+            for name, places in sorted(primitives.ports(cell).items())}
+
+
+def draw_cell(arguments):
+    if arguments.kind not in CELLS:
+        raise Failure(f"unknown cell kind {arguments.kind!r}; known: {', '.join(CELLS)}")
+    output, described = gds_output(arguments)
     sizes = gc3t1d.Sizes(write=arguments.write, read=arguments.read, diode=arguments.diode,
                          write_w=arguments.write_w, write_l=arguments.write_l,
                          diode_w=arguments.diode_w, diode_l=arguments.diode_l,
@@ -108,21 +149,67 @@ def draw_cell(arguments):
     layout = geometry.new_layout()
     cell, description = gc3t1d.draw(layout, sizes, name=CELLS[arguments.kind], cache=arguments.cache)
     description["sizes"] = {key: getattr(sizes, key) for key in sizes.__dataclass_fields__}
-    text = json.dumps(description, indent=2, sort_keys=True) + "\n"
-    write_outputs([(output, lambda temporary: geometry.write_layout(layout, cell, temporary)),
-                   (described, lambda temporary: Path(temporary).write_text(text))])
-    return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um"
+    write_cell(layout, cell, output, described, description)
+    return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
 
 
-COMMANDS = {"cell": draw_cell}
+def draw_pair(arguments):
+    output, described = gds_output(arguments)
+    primitives.segments(arguments.fingers, arguments.pattern, arguments.dummies)
+    layout = geometry.new_layout()
+    cell = primitives.pair(arguments.dev, arguments.w, arguments.l, fingers=arguments.fingers,
+                           pattern=arguments.pattern, dummies=arguments.dummies, name=output.stem,
+                           layout=layout, cache=arguments.cache)
+    description = {"cell": cell.name, "kit": kit.NAME, "primitive": "pair", "device": arguments.dev,
+                   "w_um": arguments.w, "l_um": arguments.l, "fingers": arguments.fingers,
+                   "pattern": arguments.pattern, "dummies": arguments.dummies, **outline(cell),
+                   "ports": port_table(cell)}
+    write_cell(layout, cell, output, described, description)
+    return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
+
+
+def draw_ring(arguments):
+    if arguments.kind not in primitives.RINGS:
+        raise Failure(f"unknown ring kind {arguments.kind!r}; known: {', '.join(primitives.RINGS)}")
+    around = Path(arguments.around)
+    if not around.is_file():
+        raise Failure(f"{around}: no such file")
+    output, described = gds_output(arguments)
+    layout = geometry.new_layout()
+    try:
+        layout.read(str(around))
+    except RuntimeError as error:
+        raise Failure(f"{around}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise Failure(f"{around}: {len(tops)} top cells, expected one")
+    if abs(layout.dbu - geometry.DBU) > 1e-12:
+        raise Failure(f"{around}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
+    cell = tops[0]
+    inner = cell.name
+    cell.name = output.stem
+    primitives.guard_ring(cell, arguments.kind, port=arguments.port)
+    description = {"cell": cell.name, "kit": kit.NAME, "primitive": "guard_ring", "kind": arguments.kind,
+                   "around": inner, "port": arguments.port, **outline(cell), "ports": port_table(cell)}
+    write_cell(layout, cell, output, described, description)
+    return f"{output}: {cell.name}, {arguments.kind} ring, {description['width_um']:g} x {description['height_um']:g} um", 0
+
+
+def check_layouts(arguments):
+    lines, passed = layout_check.report(arguments.layouts)
+    return "\n".join(lines), 0 if passed else 1
+
+
+COMMANDS = {"cell": draw_cell, "pair": draw_pair, "ring": draw_ring, "check": check_layouts}
 
 
 def main(argv=None):
     try:
         arguments = parser().parse_args(argv)
         kit.check_kit(arguments.kit)
-        print(COMMANDS[arguments.command](arguments))
-        return 0
+        text, status = COMMANDS[arguments.command](arguments)
+        print(text)
+        return status
     except (Failure, ValueError, RuntimeError, OSError) as error:
         print(f"radiant: {error}", file=sys.stderr)
         return 2

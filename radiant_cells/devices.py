@@ -54,7 +54,7 @@ class Device:
 
     def parameters(self):
         """The generator's parameters as ordered (key, value) pairs."""
-        return (("w", _number(self.w)), ("l", _number(self.l)), ("nf", self.nf),
+        return (("w", kit.number(self.w)), ("l", kit.number(self.l)), ("nf", self.nf),
                 ("topc", self.topc), ("botc", self.botc), *FIXED)
 
     def key(self):
@@ -64,10 +64,6 @@ class Device:
 
     def cell_name(self):
         return f"{self.model}_{self.key()[:8]}"
-
-
-def _number(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 # ------------------------------------------------------------------------------

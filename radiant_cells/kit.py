@@ -131,6 +131,11 @@ def check_device(model, w, l):
             raise ValueError(f"{model} {name.upper()} = {value:g} um is off the {RULES['grid']:g} um grid")
 
 
+def number(value):
+    """A length in um as the generators and netlists take it: three decimals at most."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def check_kit(name):
     if name != NAME:
         raise ValueError(f"unknown kit {name!r}; this package draws for {NAME} only")

@@ -31,6 +31,18 @@ FAILURES = {
     "output_not_gds":    (["cell", "3t1d"],                          "out/gc3t1d.oas",        ".gds"),
 }
 
+PAIR = ["--dev", "nfet_01v8_lvt", "--w", "1.0", "--l", "0.5"]
+
+# arguments from a bare folder, output path, message words
+PRIMITIVE_FAILURES = {
+    "abba_with_six":     (["pair", *PAIR, "--fingers", "6", "--pattern", "ABBA"], "build/sa_pair.gds",    "multiple of 4"),
+    "abab_with_three":   (["pair", *PAIR, "--fingers", "3", "--pattern", "ABAB"], "build/sa_pair.gds",    "even number"),
+    "unknown_pattern":   (["pair", *PAIR, "--pattern", "AABB"],                   "build/sa_pair.gds",    "AABB"),
+    "unknown_ring":      (["ring", "--kind", "deep", "--around", "pair.gds"],     "build/sa_pair_gr.gds", "deep"),
+    "missing_around":    (["ring", "--kind", "ptap", "--around", "absent.gds"],   "build/sa_pair_gr.gds", "absent.gds"),
+    "unreadable_around": (["ring", "--kind", "ptap", "--around", "x.gds"],        "build/sa_pair_gr.gds", "x.gds"),
+}
+
 
 @pytest.fixture(scope="session")
 def cache(tmp_path_factory):
@@ -40,6 +52,18 @@ def cache(tmp_path_factory):
 def radiant(cache, *arguments):
     command = [sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache), *arguments]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def radiant_in(folder, cache, *arguments):
+    command = [sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache), *arguments]
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+
+
+def top_cells(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return [cell.name for cell in layout.top_cells()]
 
 
 # ------------------------------------------------------------------------------
@@ -123,6 +147,74 @@ def test_failure_reports_one_line_and_writes_nothing(cache, tmp_path, arguments,
     assert os.listdir(tmp_path / "out") == []
     assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
     assert (tmp_path / "notes.txt").read_text() == "not a folder\n"
+
+
+# ------------------------------------------------------------------------------
+# Pair, ring and check
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def readme_flow(cache, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("readme")
+    drawn = radiant_in(folder, cache, "pair", *PAIR, "--fingers", "4", "--pattern", "ABBA", "--dummies", "1",
+                       "-o", "build/sa_pair.gds")
+    ringed = radiant_in(folder, cache, "ring", "--kind", "ptap", "--around", "build/sa_pair.gds",
+                        "-o", "build/sa_pair_gr.gds")
+    return folder, drawn, ringed
+
+
+def test_readme_pair_and_ring_exit_zero(readme_flow):
+    _, drawn, ringed = readme_flow
+    for done in (drawn, ringed):
+        assert done.returncode == 0, done.stderr
+        assert done.stderr == ""
+
+
+def test_readme_outputs_take_their_file_names(readme_flow):
+    folder, _, _ = readme_flow
+    assert sorted(os.listdir(folder / "build")) == ["sa_pair.gds", "sa_pair.json", "sa_pair_gr.gds", "sa_pair_gr.json"]
+    assert top_cells(folder / "build" / "sa_pair.gds") == ["sa_pair"]
+    assert top_cells(folder / "build" / "sa_pair_gr.gds") == ["sa_pair_gr"]
+    assert json.loads((folder / "build" / "sa_pair_gr.json").read_text())["around"] == "sa_pair"
+
+
+def test_check_passes_the_ringed_pair(readme_flow, cache):
+    folder, _, _ = readme_flow
+    done = radiant_in(folder, cache, "check", "build/sa_pair_gr.gds")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "FAIL" not in done.stdout
+    assert done.stdout.splitlines()[-1].endswith("PASS")
+
+
+def test_check_fails_the_bare_pair(readme_flow, cache):
+    folder, _, _ = readme_flow
+    done = radiant_in(folder, cache, "check", "build/sa_pair.gds")
+    assert done.returncode == 1, done.stderr
+    assert [line for line in done.stdout.splitlines() if line.startswith("build/sa_pair.gds") and "FAIL" in line]
+
+
+def test_check_fails_a_missing_file(cache, tmp_path):
+    done = radiant_in(tmp_path, cache, "check", "absent.gds")
+    assert done.returncode == 1, done.stderr
+    assert [line for line in done.stdout.splitlines() if "absent.gds" in line and "FAIL" in line]
+
+
+@pytest.mark.parametrize("arguments, output, words", PRIMITIVE_FAILURES.values(), ids=PRIMITIVE_FAILURES.keys())
+def test_primitive_failure_reports_one_line_and_writes_nothing(readme_flow, cache, tmp_path, arguments, output, words):
+    folder, _, _ = readme_flow
+    (tmp_path / "pair.gds").write_bytes((folder / "build" / "sa_pair.gds").read_bytes())
+    (tmp_path / "x.gds").write_text("not a layout\n")
+    before = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*"))
+
+    done = radiant_in(tmp_path, cache, *arguments, "-o", output)
+
+    assert done.returncode == 2
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1, done.stderr
+    assert lines[0].startswith("radiant:")
+    assert words in lines[0]
+    assert done.stdout == ""
+    assert sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*")) == before
 
 
 # ------------------------------------------------------------------------------

@@ -14,10 +14,12 @@ NETLIST_DIR ?= build/netlist
 XSCHEM_HOME ?= build/xschem-home
 
 # subckt port order
-PORTS_gc3t1d := WWL WBL RWL RBL VDD VSS
+PORTS_gc3t1d     := WWL WBL RWL RBL VDD VSS
+PORTS_sa_pair_gr := GA GB DA DB S B
+PORTS_pf_pair_gr := GA GB DA DB S B
 
 # cells to netlist
-NETLIST_CELLS := gc3t1d
+NETLIST_CELLS := gc3t1d sa_pair_gr pf_pair_gr
 NETLISTS      := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 # ======================================================================

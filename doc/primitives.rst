@@ -1,0 +1,230 @@
+.. ------------------------------------------------------------------------------
+.. primitives.rst    matched pairs, guard rings and the layout check
+.. ------------------------------------------------------------------------------
+
+=================================
+Pair and guard-ring primitives
+=================================
+
+1 Description
+=============
+
+``pair()`` draws a matched pair of SKY130 MOS devices, A and B, in one row of
+fingers with dummy fingers at both ends. ``guard_ring()`` closes a p-tap or
+n-tap ring around any cell and ties the cell's body port to it. The sense
+amplifier's input pair is drawn from these two. Every finger is a copy of one
+single-finger device from Magic's sky130 generator. Copies one finger pitch
+apart overlap exactly on the diffusion between their gates, so a run of them is
+one unbroken diffusion. The package draws the gate buses, contacts and wiring
+with klayout.db. The layout check (section 5) proves from the GDS alone that
+every pair has a closed ring and a dummy finger at each end, because RC
+extraction cannot see either.
+
+2 Pair
+======
+
+2.1 Finger order
+----------------
+
+The pattern is given finger by finger. Neighbouring fingers share the
+diffusion between them. A and B share the source S, and two fingers of one side
+share that side's drain. Where a drain of B meets a drain of A the diffusion
+breaks, with the kit's diffusion spacing between the runs. Table 1 gives the
+two patterns.
+
+.. list-table:: Table 1. Patterns (four fingers, one dummy at each end).
+   :header-rows: 1
+   :widths: 10 22 34 34
+
+   * - Pattern
+     - Fingers
+     - Row, left to right
+     - Diffusions, left to right
+   * - ABBA
+     - a multiple of 4, so that each side has an even count
+     - dummy A B B A dummy, one run; A and B have one centroid
+     - DA DA S DB S DA DA
+   * - ABAB
+     - an even number of 2 or more
+     - dummy A B, break, A B dummy; B's centroid lies one pitch right of A's
+     - DA DA S DB, DA S DB DB
+
+W is the width of one finger and L its gate length, so each side has
+fingers / 2 gates of W by L. The finger pitch is the generator's, L plus
+0.29 um.
+
+2.2 Wiring
+----------
+
+The gates stand vertically and the row runs along x. A's gates are joined by a
+poly bus above the row and B's by one below it. Each bus is contacted above or
+below every finger of its side and spans every active finger, so both buses
+have the same length. Each bus carries an li1 strap that leaves the row at both
+ends for met1 pads. Every drain and source diffusion rises or falls on a met1
+stripe to met2 tracks: DA and S above the row, DB and S below it. The wiring of
+B is therefore the mirror image of the wiring of A.
+
+2.3 Dummies
+-----------
+
+``dummies`` fingers stand at each end of the row on the same pitch and the same
+diffusion. A dummy's gate rises and falls to poly heads outside the row, which
+met2 tracks labelled B join above and below. Its other diffusion is tied to the
+end diffusion that it shares, so its source and drain are shorted and it
+carries no current. ``signoff`` merges parallel devices but keeps such a dummy
+in its LVS, so the schematic lists the dummies as devices (section 6).
+
+The pattern sets how much diffusion each drain carries. In sa_pair_gr (ABBA,
+four fingers of 1.0 um by 0.5 um, one dummy at each end) DA has 1.16 um2 of
+source and drain diffusion (two end diffusions and the two dummies' outer
+ones, each 0.29 um by 1.0 um), DB has 0.29 um2 and S has 0.58 um2, as the
+drawn layout gives. An ABAB row of four fingers gives DA and DB equal
+diffusion. The sense amplifier's offset bench and read-margin study measure
+the pair as drawn (design review, finding B5).
+
+2.4 Ports
+---------
+
+Table 2 lists the ports of a pair. ``guard_ring()`` labels its ring with the
+same B.
+
+.. list-table:: Table 2. Pair ports.
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Meaning
+   * - GA, GB
+     - met1
+     - gates of A and B, pads at both ends of each bus
+   * - DA, DB
+     - met2
+     - drains of A and B, tracks above and below the row
+   * - S
+     - met2
+     - common source, tracks above and below the row
+   * - B
+     - met2
+     - dummy gates, tracks above and below the row; the body once ringed
+
+3 Guard ring
+============
+
+``guard_ring(cell, kind, port="B")`` draws, in the cell itself, a rectangular
+tap ring 0.41 um wide with a row of contacts along its middle, li1 and met1
+over them, and the implant of its kind. A ``ptap`` ring is p+ tap in the
+substrate. An ``ntap`` ring is n+ tap in an n-well that also fills the inside
+when the cell holds n-well, so that the cell's pfets share the ring's well. The
+cell's met2 shape labelled ``port`` is tied to both sides of the ring by a met2
+strap and a via at each side, which puts the dummy gates of a pair on the ring.
+Table 3 gives the least distance from each layer of the cell to the ring's
+tap, which is the kit's spacing of that layer to the ring's own layers.
+
+.. list-table:: Table 3. Clearance of the ring's tap (um).
+   :header-rows: 1
+
+   * - Layer of the cell
+     - ptap
+     - ntap
+   * - diffusion and tap
+     - 0.27
+     - 0.27
+   * - poly
+     - 0.075
+     - 0.075
+   * - poly contact
+     - 0.235
+     - 0.235
+   * - li1, met1
+     - 0.05
+     - 0.05
+   * - implant of the other kind
+     - 0.125
+     - 0.125
+   * - n-well
+     - 0.34
+     - inside the ring's well
+
+4 Command line and Python
+=========================
+
+The README gives the commands. ``radiant pair`` writes the GDS, whose top cell
+takes the file's name, and a JSON description beside it with the parameters,
+outline and ports. ``radiant ring --around`` reads a GDS with one top cell,
+renames that cell after its output and rings it. In Python, ``pair()`` returns
+a klayout.db cell and ``guard_ring()`` rings it in place::
+
+    from radiant_cells import pair, guard_ring
+    sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
+    guard_ring(sa, kind="ptap")
+
+Odd fingers, an ABBA count that is not a multiple of 4, an unknown pattern or
+ring kind, and a missing or unreadable GDS for ``--around`` each give a
+one-line error, and nothing is written.
+
+5 Layout check
+==============
+
+``radiant check GDS ...`` reads each GDS alone with klayout.db, flattens its
+one top cell and finds every pair by the GDS property that ``pair()`` sets on
+its diffusion (attribute 1, ``radiant_cells pair``). Diffusion of one pair that
+lies within the diffusion spacing of other diffusion of a pair counts as one
+pair. For each pair the check requires:
+
+* a tap polygon with a hole that holds the pair's diffusion and gates (a
+  closed ring), of one implant, and for an n-tap ring inside n-well;
+* at least 0.27 um from the pair's diffusion to that ring at the closest
+  point;
+* at each end of the row, at least one gate whose poly is connected, through
+  contacts, li1 and metal, to the ring's tap (a dummy finger).
+
+It prints one line for each pair and a total, and exits 0 only when every pair
+passes. A missing or unreadable file, a file with more than one top cell and a
+file with no pair each fail. ``make layout-check`` runs it on the sample
+cells, and the planted fault ``guard_ring_deleted`` in
+``signoff/gc16x16.toml`` builds sa_pair_gr without its ring and requires the
+check to fail.
+
+6 Sample cells
+==============
+
+Table 4 lists the sample cells, which ``make layout`` draws with the commands
+of the README and which ``signoff`` checks for DRC and LVS against the xschem
+schematics ``xschem/sa_pair_gr.sch`` and ``xschem/pf_pair_gr.sch``.
+
+.. list-table:: Table 4. Sample cells.
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - W / L (um)
+     - Fingers, pattern, dummies
+     - Ring
+     - Size (um)
+   * - sa_pair_gr
+     - nfet_01v8_lvt
+     - 1.0 / 0.5
+     - 4, ABBA, 1
+     - ptap
+     - 7.86 x 6.51 (51.17 um2)
+   * - pf_pair_gr
+     - pfet_01v8_lvt
+     - 1.0 / 0.5
+     - 4, ABAB, 1
+     - ntap
+     - 8.535 x 6.62 (56.50 um2)
+
+Each schematic holds one device for each side, of W = 2 um in two fingers, and
+one device for each dummy, shorted on the drain whose diffusion it shares.
+
+7 Sweep
+=======
+
+``make pair-sweep`` draws 22 ringed pairs over W from 0.42 to 4 um, L from
+0.15 to 1 um, 2 to 8 fingers, both patterns, one and two dummies, four device
+models and both ring kinds (ptap around nfets, ntap around pfets). It writes
+their schematics from the parameters alone (``primitives.netlist()``), runs
+``signoff run build/sweep/pairs.toml --only drc,lvs`` on a configuration that
+lists them, runs the layout check on each, and writes Table 5. RUN_SENTENCE
+
+.. include:: pair_sweep.inc

@@ -1,0 +1,485 @@
+# ------------------------------------------------------------------------------
+# primitives.py    matched pairs and guard rings
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import klayout.db as db
+
+from . import devices, geometry, kit
+from .geometry import rect, snap
+
+R = kit.RULES
+PATTERNS = ("ABBA", "ABAB")
+RINGS = ("ptap", "ntap")
+PAIR_PORTS = ("GA", "GB", "DA", "DB", "S", "B")
+
+# GDS property on every diffusion shape of a pair, by which the layout check finds it.
+PAIR_PROPERTY = (1, "radiant_cells pair")
+
+
+# ------------------------------------------------------------------------------
+# Finger order
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Finger:
+    side: str       # "A", "B" or "dummy"
+    left: str       # net of the diffusion on its left
+    right: str      # net of the diffusion on its right
+
+
+def order(fingers, pattern):
+    """The active fingers from left to right, as a string of A and B."""
+    if pattern not in PATTERNS:
+        raise ValueError(f"unknown pattern {pattern!r}; known: {', '.join(PATTERNS)}")
+    if fingers < 2 or fingers % 2:
+        raise ValueError(f"fingers must be an even number of 2 or more, not {fingers}")
+    if pattern == "ABBA":
+        if fingers % 4:
+            raise ValueError(f"ABBA needs a multiple of 4 fingers, so that each side has an even count; not {fingers}")
+        return "ABBA" * (fingers // 4)
+    return "AB" * (fingers // 2)
+
+
+def segments(fingers, pattern, dummies):
+    """Fingers in runs of unbroken diffusion, dummies included.
+
+    Neighbouring fingers share the diffusion between them: A and B share the
+    source, two fingers of one side share its drain. A drain of B beside a drain
+    of A cannot be shared, so the diffusion breaks there. A dummy shares the end
+    diffusion of the row and repeats its net on its other side, so that it is shorted."""
+    if dummies < 1:
+        raise ValueError(f"dummies must be 1 or more, not {dummies}")
+    letters = order(fingers, pattern)
+    runs, run = [], []
+    for index, side in enumerate(letters):
+        drain = "D" + side
+        following = letters[index + 1] if index + 1 < len(letters) else None
+        if run and run[-1].right not in ("S", drain):
+            runs.append(run)
+            run = []
+        if run:
+            left = run[-1].right
+        else:
+            # the right diffusion must suit the next finger
+            left = "S" if following == side else drain
+        right = drain if left == "S" else "S"
+        run.append(Finger(side, left, right))
+    runs.append(run)
+    first, last = runs[0][0].left, runs[-1][-1].right
+    runs[0] = [Finger("dummy", first, first)] * dummies + runs[0]
+    runs[-1] = runs[-1] + [Finger("dummy", last, last)] * dummies
+    return runs
+
+
+def netlist(name, device, w, l, fingers=4, pattern="ABBA", dummies=1):
+    """The schematic of a pair as a SPICE subcircuit, from its parameters alone.
+
+    Each side is one device of its fingers; each dummy is a device of its own,
+    shorted on the end diffusion that it shares, with its gate on B."""
+    kit.check_device(device, w, l)
+    runs = segments(fingers, pattern, dummies)
+    model = kit.PREFIX + device
+    size = lambda count: f"L={kit.number(l)} W={kit.number(w * count)} nf={count}"
+    lines = [f".subckt {name} {' '.join(PAIR_PORTS)}"]
+    for side, gate in (("A", "GA"), ("B", "GB")):
+        lines.append(f"X{side} D{side} {gate} S B {model} {size(fingers // 2)}")
+    shorted = [finger.left for run in runs for finger in run if finger.side == "dummy"]
+    for index, net in enumerate(shorted, 1):
+        lines.append(f"XD{index} {net} B {net} B {model} {size(1)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Generator devices
+# ------------------------------------------------------------------------------
+
+class Unit:
+    """One single-finger generator device, copied flat into a cell as often as needed.
+
+    Copies one finger pitch apart overlap exactly on the diffusion between their
+    gates, with its contacts, so a run of them is one unbroken diffusion. The
+    generator's own multi-finger devices are not used, because below a least
+    gate length it adds gate contacts to every finger."""
+
+    def __init__(self, layout, device, cache):
+        self.device = device
+        self.dbu = layout.dbu
+        self.source = devices.place(layout, device, cache)
+        gates = (geometry.region(self.source, "poly", False) & geometry.region(self.source, "diff", False)).merged()
+        if gates.count() != 1:
+            raise RuntimeError(f"{self.source.name} has {gates.count()} gates, expected one")
+        self.gate = gates.bbox().to_dtype(self.dbu)
+        self.diff = geometry.region(self.source, "diff", False).bbox().to_dtype(self.dbu)
+        stripes = geometry.region(self.source, "li", False).merged()
+        self.stripes = sorted((polygon.bbox().to_dtype(self.dbu) for polygon in stripes.each()),
+                              key=lambda box: box.left)
+        if len(self.stripes) != 2:
+            raise RuntimeError(f"{self.source.name} has {len(self.stripes)} diffusion stripes, expected two")
+        self.pitch = snap((self.diff.width() + self.gate.width()) / 2)
+
+    def draw(self, cell, x, count):
+        """Copy count fingers into cell with the run's diffusion starting at x.
+
+        Returns the gates and the count + 1 diffusion stripes, left to right."""
+        layout = cell.layout()
+        gates, stripes = [], []
+        for index in range(count):
+            shift = db.DVector(snap(x - self.diff.left + index * self.pitch), 0)
+            trans = db.Trans(round(shift.x / self.dbu), 0)
+            for name in kit.LAYERS:
+                index_ = geometry.layer(layout, name)
+                for shape in self.source.shapes(index_).each():
+                    if shape.is_box() or shape.is_polygon() or shape.is_path():
+                        cell.shapes(index_).insert(shape.polygon.transformed(trans))
+            gates.append(self.gate.moved(shift))
+            stripes += [stripe.moved(shift) for stripe in self.stripes[index > 0:]]
+        return gates, stripes, x + self.diff.width() + (count - 1) * self.pitch
+
+
+# ------------------------------------------------------------------------------
+# Pair
+# ------------------------------------------------------------------------------
+
+def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=None, cache=devices.CACHE):
+    """Draw a matched pair and return its cell, with ports GA, GB, DA, DB, S and B.
+
+    Fingers run along x with their gates vertical. A's gates are joined by a
+    poly bus above the row and B's by one below it, each contacted at every
+    finger of its side and brought out on met1 at both ends. Drains and sources
+    rise or fall on met1 stripes to met2 tracks: DA and S above, DB and S below,
+    so that each side sees the mirror image of the other's wiring. The dummy
+    gates rise and fall to poly heads at both ends, joined on met2 tracks
+    labelled B, which a guard ring ties to its tap."""
+    kit.check_device(device, w, l)
+    runs = segments(fingers, pattern, dummies)
+    owned = layout is None
+    if owned:
+        layout = geometry.new_layout()
+    if name is None:
+        name = f"pair_{device}_w{_tag(w)}_l{_tag(l)}_f{fingers}_{pattern.lower()}_d{dummies}"
+    cell = layout.create_cell(name)
+    property_id = layout.properties_id({PAIR_PROPERTY[0]: PAIR_PROPERTY[1]})
+
+    # fingers and their diffusion stripes, left to right
+    unit = Unit(layout, devices.Device(device, w, l, nf=1, topc=0, botc=0), cache)
+    gates, stripes = [], []
+    x = 0.0
+    for run in runs:
+        run_gates, run_stripes, right = unit.draw(cell, x, len(run))
+        gates += list(zip(run, run_gates))
+        nets = [run[0].left] + [finger.right for finger in run]
+        for index, (net, stripe) in enumerate(zip(nets, run_stripes)):
+            # a stripe is a dummy's outer diffusion unless an active finger touches it
+            touches = [run[index - 1].side] if index > 0 else []
+            touches += [run[index].side] if index < len(run) else []
+            outer = all(side == "dummy" for side in touches)
+            stripes.append((net, stripe, outer))
+        x = right + R["diff_space"]
+    _merge(cell, property_id)
+    diff_top = w / 2
+    diff_bottom = -w / 2
+
+    active = [gate for finger, gate in gates if finger.side != "dummy"]
+    left_dummies = [gate for finger, gate in gates[:dummies]]
+    right_dummies = [gate for finger, gate in gates[-dummies:]]
+    # the gate buses cover every active gate and the enclosure of its contact
+    reach = R["licon"] / 2 + R["poly_enclose_licon"]
+    span = (min(min(gate.left, gate.center().x - reach) for gate in active),
+            max(max(gate.right, gate.center().x + reach) for gate in active))
+    wired = [(net, stripe) for net, stripe, outer in stripes if not outer]
+    track_span = (wired[0][1].center().x - _via_half_x(), wired[-1][1].center().x + _via_half_x())
+
+    # outline of the wiring
+    contact = R["licon"]
+    half = contact / 2
+    bus = contact + 2 * R["poly_enclose_licon_end"]
+    bus_gap = R["poly_endcap"] + R["poly_space"]
+    track = R["via"] + 2 * R["met2_enclose_via"]
+    track_pitch = track + R["met2_space"]
+    outer_x = (stripes[0][1].left - R["li_space"] - half - R["li_enclose_licon_end"],
+               stripes[-1][1].right + R["li_space"] + half + R["li_enclose_licon_end"])
+    heads_x = (outer_x[0] - _pad_met1() - R["met1_space"], outer_x[1] + _pad_met1() + R["met1_space"])
+
+    ports, targets = {}, {}
+    for sign, side, drain, gate_port in ((1, "A", "DA", "GA"), (-1, "B", "DB", "GB")):
+        edge = diff_top if sign > 0 else diff_bottom
+        bus_near = edge + sign * bus_gap
+        bus_center = bus_near + sign * bus / 2
+        bus_far = bus_near + sign * bus
+
+        # gate bus over the active span, contacted at every finger of this side
+        rect(cell, "poly", span[0], bus_near, span[1], bus_far)
+        own = [gate for finger, gate in gates if finger.side == side]
+        for gate in own:
+            rect(cell, "poly", gate.left, edge, gate.right, bus_near)
+            geometry.licon(cell, gate.center().x, bus_center)
+        npc = R["npc_enclose_licon"] + half
+        rect(cell, "npc", min(g.center().x for g in own) - npc, bus_center - npc,
+             max(g.center().x for g in own) + npc, bus_center + npc)
+
+        # gate strap on li out to met1 at both ends
+        rect(cell, "li", outer_x[0] - half, bus_center - half, outer_x[1] + half, bus_center + half)
+        for end_x in outer_x:
+            _met1_pad(cell, end_x, bus_center)
+        ports[gate_port] = ("met1", db.DBox(outer_x[0] - half, bus_center - half, outer_x[0] + half, bus_center + half))
+
+        # met2 tracks: the drain, then the source, then the dummies
+        drain_y = bus_far + sign * (R["met1_space"] + track / 2 + _via_pad_y() / 2)
+        source_y = drain_y + sign * track_pitch
+        dummy_y = source_y + sign * track_pitch
+        for net, y in ((drain, drain_y), ("S", source_y)):
+            box = rect(cell, "met2", track_span[0], y - track / 2, track_span[1], y + track / 2)
+            if net == drain or sign > 0:
+                ports[net] = ("met2", box)
+
+        for net, stripe in wired:
+            if net in (drain, "S"):
+                targets.setdefault(stripe.center().x, (stripe, []))[1].append(drain_y if net == drain else source_y)
+
+        # dummy heads at both ends, joined on their own track
+        for group, head_x in ((left_dummies, heads_x[0]), (right_dummies, heads_x[1])):
+            for gate in group:
+                rect(cell, "poly", gate.left, edge, gate.right, dummy_y)
+            head_reach = half + R["poly_enclose_licon_end"]
+            low = min([head_x - head_reach] + [gate.left for gate in group])
+            high = max([head_x + head_reach] + [gate.right for gate in group])
+            rect(cell, "poly", low, dummy_y - bus / 2, high, dummy_y + bus / 2)
+            geometry.licon(cell, head_x, dummy_y)
+            rect(cell, "npc", head_x - npc, dummy_y - npc, head_x + npc, dummy_y + npc)
+            rect(cell, "li", head_x - half, dummy_y - half - R["li_enclose_licon_end"], head_x + half,
+                 dummy_y + half + R["li_enclose_licon_end"])
+            geometry.mcon(cell, head_x, dummy_y)
+            geometry.via(cell, head_x, dummy_y, vertical=True, vertical2=False)
+            _met1_pad(cell, head_x, dummy_y)
+        dummy_track = rect(cell, "met2", heads_x[0] - _via_half_x(), dummy_y - track / 2,
+                           heads_x[1] + _via_half_x(), dummy_y + track / 2)
+        if sign > 0:
+            ports["B"] = ("met2", dummy_track)
+
+    # drain and source stripes up or down to their tracks
+    for stripe, ys in targets.values():
+        _stripe(cell, stripe, ys)
+
+    # dummy diffusions shorted to the end diffusion of the row
+    bridge = R["li_width"]
+    for group in (stripes[:dummies + 1], stripes[-dummies - 1:]):
+        low = min(stripe.left for _, stripe, _ in group)
+        high = max(stripe.right for _, stripe, _ in group)
+        top = max(stripe.top for _, stripe, _ in group)
+        rect(cell, "li", low, top - bridge, high, top)
+
+    # the pair's own implant and threshold layers, merged across diffusion breaks
+    for implant in ("nsdm", "psdm", "lvtn", "nwell"):
+        shapes = geometry.region(cell, implant, False)
+        if not shapes.is_empty():
+            geometry.replace(cell, implant, db.Region(shapes.bbox()))
+
+    for port, (metal, box) in ports.items():
+        geometry.label(cell, metal, port, box.center().x, box.center().y)
+    if owned:
+        # A cell does not keep its layout alive, so the new layout rides on the cell.
+        cell.owned_layout = layout
+    return cell
+
+
+def _merge(cell, property_id):
+    """Merge the overlapping copies of every layer; the diffusion keeps the pair's property."""
+    layout = cell.layout()
+    for name in kit.LAYERS:
+        index = geometry.layer(layout, name)
+        shapes = db.Region(cell.shapes(index)).merged()
+        cell.shapes(index).clear()
+        for polygon in shapes.each():
+            if name == "diff":
+                cell.shapes(index).insert(polygon, property_id)
+            else:
+                cell.shapes(index).insert(polygon)
+
+
+def _tag(value):
+    return kit.number(value).replace(".", "p")
+
+
+def _via_half_x():
+    return R["via"] / 2 + R["met2_enclose_via_end"]
+
+
+def _via_pad_y():
+    return R["via"] + 2 * R["met1_enclose_via_end"]
+
+
+def _pad_met1():
+    return R["mcon"] / 2 + R["met1_enclose_mcon_end"]
+
+
+def _met1_pad(cell, x, y):
+    """An mcon with a met1 pad of at least the least met1 area."""
+    geometry.square(cell, "mcon", x, y, R["mcon"])
+    side = max(R["mcon"] + 2 * R["met1_enclose_mcon_end"], (R["met1_area"]) ** 0.5)
+    half = snap(side / 2 + R["grid"])
+    return rect(cell, "met1", x - half, y - half, x + half, y + half)
+
+
+def _stripe(cell, stripe, targets):
+    """mcons along one diffusion stripe, and a met1 stripe from it to a via at each target y."""
+    x = stripe.center().x
+    pitch = R["mcon"] + R["mcon_space"]
+    length = stripe.height() - 2 * R["li_enclose_licon_end"]
+    count = max(1, int((length - R["mcon"]) / pitch + 1e-9) + 1)
+    first = stripe.center().y - (count - 1) * pitch / 2
+    for index in range(count):
+        geometry.square(cell, "mcon", x, first + index * pitch, R["mcon"])
+    width = R["mcon"] + 2 * R["met1_enclose_mcon"]
+    pad = _via_pad_y() / 2
+    low = min([first - R["mcon"] / 2 - R["met1_enclose_mcon_end"]] + [y - pad for y in targets])
+    high = max([first + (count - 1) * pitch + R["mcon"] / 2 + R["met1_enclose_mcon_end"]] + [y + pad for y in targets])
+    rect(cell, "met1", x - width / 2, low, x + width / 2, high)
+    for y in targets:
+        geometry.via(cell, x, y, vertical=True, vertical2=False)
+
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+
+def guard_ring(cell, kind, port="B"):
+    """Draw a closed tap ring around everything in cell, in place, and return cell.
+
+    ptap is a p+ tap in the substrate; ntap is an n+ tap in an n-well that also
+    fills the inside when the cell holds n-well, so that its p devices share the
+    ring's well. The ring carries met1 over its contacts, labelled port, and
+    every met2 shape of the cell labelled port is tied to it by a met2 strap
+    across to both sides and a via at each."""
+    if kind not in RINGS:
+        raise ValueError(f"unknown ring kind {kind!r}; known: {', '.join(RINGS)}")
+    layout = cell.layout()
+    inner = _clearance(cell, kind)
+    width = R["licon"] + 2 * R["tap_enclose_licon"]
+    outer = inner.enlarged(width, width)
+    ring = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    grow = lambda size: (db.Region(outer.enlarged(size, size).to_itype(layout.dbu))
+                         - db.Region(inner.enlarged(-size, -size).to_itype(layout.dbu)))
+    implant = R["implant_enclose_diff"]
+
+    ties = _ties(cell, port)
+    _insert(cell, "tap", ring)
+    _insert(cell, "psdm" if kind == "ptap" else "nsdm", grow(implant))
+    if kind == "ntap":
+        enclose = R["nwell_enclose_diff"]
+        well = db.Region(outer.enlarged(enclose, enclose).to_itype(layout.dbu))
+        if geometry.region(cell, "nwell").is_empty():
+            well -= db.Region(inner.enlarged(-enclose, -enclose).to_itype(layout.dbu))
+        _insert(cell, "nwell", well)
+
+    # contacts along the middle of the ring
+    middle = inner.enlarged(width / 2, width / 2)
+    _contacts(cell, middle, "licon", R["licon"], R["licon_space"], R["tap_enclose_licon"])
+    _contacts(cell, middle, "mcon", R["mcon"], R["mcon_space"], R["tap_enclose_licon"])
+    li_half = R["licon"] / 2
+    _insert(cell, "li", db.Region(middle.enlarged(li_half, li_half).to_itype(layout.dbu))
+            - db.Region(middle.enlarged(-li_half, -li_half).to_itype(layout.dbu)))
+    met_half = R["mcon"] / 2 + R["met1_enclose_mcon"]
+    _insert(cell, "met1", db.Region(middle.enlarged(met_half, met_half).to_itype(layout.dbu))
+            - db.Region(middle.enlarged(-met_half, -met_half).to_itype(layout.dbu)))
+
+    # ties from the cell's port to the ring, on met2 down to the ring's met1
+    via_half = _via_half_x()
+    for box in ties:
+        rect(cell, "met2", middle.left - via_half, box.bottom, middle.right + via_half, box.top)
+        for x in (middle.left, middle.right):
+            geometry.via(cell, x, box.center().y, vertical=True, vertical2=False)
+
+    geometry.label(cell, "met1", port, middle.left, middle.center().y)
+    return cell
+
+
+def _clearance(cell, kind):
+    """The ring's inner tap edge, clear of every layer of the cell by the kit's spacing.
+
+    The ring's li and met1 lie inside the tap by their contacts' enclosures, so
+    those layers need less."""
+    li_inset = R["tap_enclose_licon"]
+    met1_inset = R["tap_enclose_licon"] + R["licon"] / 2 - R["mcon"] / 2 - R["met1_enclose_mcon"]
+    spacing = {
+        "diff":  R["diff_space"],
+        "tap":   R["diff_space"],
+        "poly":  R["poly_space_diff"],
+        "licon": R["poly_licon_space_pdiff"],
+        "li":    R["li_space"] - li_inset,
+        "met1":  R["met1_space"] - met1_inset,
+        "nsdm":  R["implant_enclose_diff"] if kind == "ptap" else 0.0,
+        "psdm":  R["implant_enclose_diff"] if kind == "ntap" else 0.0,
+        "nwell": R["nwell_space_diff"] if kind == "ptap" else 0.0,
+        "lvtn":  0.0,
+        "npc":   0.0,
+    }
+    inner = db.DBox()
+    for name, space in spacing.items():
+        shapes = geometry.region(cell, name)
+        if not shapes.is_empty():
+            inner += shapes.bbox().to_dtype(cell.layout().dbu).enlarged(space, space)
+    if inner.empty():
+        raise ValueError(f"{cell.name} is empty; there is nothing to ring")
+    return db.DBox(snap(inner.left - R["grid"] / 2), snap(inner.bottom - R["grid"] / 2),
+                   snap(inner.right + R["grid"] / 2), snap(inner.top + R["grid"] / 2))
+
+
+def _ties(cell, port):
+    """The met2 shapes of cell under a label named port."""
+    layout = cell.layout()
+    index = layout.find_layer(*kit.LABELS["met2"])
+    if index is None:
+        return []
+    metal = geometry.region(cell, "met2", False).merged()
+    found = []
+    for text in cell.shapes(index).each(db.Shapes.STexts):
+        if text.text_string != port:
+            continue
+        point = db.Point(text.text.x, text.text.y)
+        for polygon in metal.each():
+            if polygon.inside(point) or polygon.bbox().contains(point):
+                found.append(polygon.bbox().to_dtype(layout.dbu))
+    return found
+
+
+def _insert(cell, name, region):
+    cell.shapes(geometry.layer(cell.layout(), name)).insert(region.merged())
+
+
+def _contacts(cell, middle, name, size, space, end):
+    """Cuts along each side of a rectangle's outline, clear of its corners by end."""
+    pitch = size + space
+    for (x1, y1), (x2, y2) in (((middle.left, middle.bottom), (middle.right, middle.bottom)),
+                               ((middle.left, middle.top), (middle.right, middle.top)),
+                               ((middle.left, middle.bottom), (middle.left, middle.top)),
+                               ((middle.right, middle.bottom), (middle.right, middle.top))):
+        length = abs(x2 - x1) + abs(y2 - y1)
+        usable = length - 2 * (size / 2 + end) - (2 * (size + space) if y1 == y2 else 0)
+        count = max(1, int(usable / pitch) + 1)
+        start = snap((length - (count - 1) * pitch) / 2)
+        for index in range(count):
+            offset = start + index * pitch
+            x = x1 + offset if y1 == y2 else x1
+            y = y1 if y1 == y2 else y1 + offset
+            geometry.square(cell, name, x, y, size)
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+def ports(cell):
+    """Every port label of cell itself, as {name: [(metal, DPoint)]}."""
+    layout = cell.layout()
+    found = {}
+    for metal, (number, datatype) in kit.LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each(db.Shapes.STexts):
+            found.setdefault(shape.text_string, []).append(
+                (metal, db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)))
+    return found

@@ -7,9 +7,11 @@ places and wires them with klayout.db and writes GDS and a JSON description of
 what it placed. Schematics are xschem drawings, netlisted in the build, and
 benches are ngspice decks.
 
-The first cell is the bitcell `gc3t1d` (3.87 um x 2.095 um, 8.11 um2). The sense
-amplifier, precharge, column, slice, primitives and views are not built yet.
-`signoff/pending` lists everything that is still open.
+The first cell is the bitcell `gc3t1d` (3.87 um x 2.095 um, 8.11 um2). The
+first primitives are matched pairs and guard rings, with a layout check that
+proves every pair ringed and flanked by dummy fingers. The sense amplifier,
+precharge, column, slice, the mirror and tile primitives and the views are not
+built yet. `signoff/pending` lists everything that is still open.
 
 ## Set-up and run
 
@@ -20,8 +22,9 @@ On a fresh machine, from the repository root:
 
 The first command installs the package and its Python dependencies. The second
 installs the Debian packages it needs, runs the tests (`python3 -m pytest -q`),
-builds every layout and netlist from source (`make layout netlist`) and runs the
-sign-off (`signoff run signoff/gc16x16.toml`).
+builds every layout and netlist from source (`make layout netlist`), runs the
+layout check on the ringed pairs (`make layout-check`) and runs the sign-off
+(`signoff run signoff/gc16x16.toml`).
 
 ## Tools
 
@@ -57,19 +60,42 @@ existing folder) gives a one-line error and writes nothing, not even the
 folders. Devices are cached under `build/devices/` by a hash of their
 generator parameters.
 
+Pairs and guard rings:
+
+    radiant pair --dev nfet_01v8_lvt --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 -o build/sa_pair.gds
+    radiant ring --kind ptap --around build/sa_pair.gds -o build/sa_pair_gr.gds
+    radiant check build/sa_pair_gr.gds
+
+`--w` is the width of one finger and `--fingers` counts the active fingers of
+both sides. ABBA needs a multiple of 4 fingers and ABAB an even number.
+`--dummies` dummy fingers stand at each end. `radiant ring` closes a `ptap` or
+`ntap` ring around the top cell of a GDS, ties its met2 port `B` to the ring,
+and names the new top cell after its output. Each writes a JSON description
+beside the GDS. Odd fingers, an unknown pattern or ring kind, and a missing or
+unreadable GDS for `--around` give a one-line error and write nothing.
+`radiant check` exits 0 only when every pair in every file given has a closed
+ring and a dummy finger at each end. The same from Python:
+
+    from radiant_cells import pair, guard_ring
+    sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
+    guard_ring(sa, kind="ptap")
+
 ## Make targets
 
 | Target          | Action                                                  |
 |-----------------|---------------------------------------------------------|
 | `layout`        | GDS of every cell under `build/gds/`                    |
+| `layout-check`  | the layout check on the ringed sample pairs             |
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
 | `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
 | `edges`         | the sharp-edge write and wake benches over edge time (`EDGES=`, `CLEARS=`), outside CI |
+| `pair-sweep`    | DRC and LVS of 22 ringed pairs, and the table in `doc/pair_sweep.inc`, outside CI |
 | `test`          | the tests                                               |
 
 ## Documents
 
-`doc/datasheet.rst` describes the pins and the measured figures, and
-`doc/design_review.rst` lists every design-review finding with the test or run
-that covers it.
+`doc/datasheet.rst` describes the pins and the measured figures,
+`doc/primitives.rst` the pair and guard-ring primitives and their layout check,
+and `doc/design_review.rst` lists every design-review finding with the test or
+run that covers it.
