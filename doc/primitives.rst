@@ -225,6 +225,9 @@ one device for each dummy, shorted on the drain whose diffusion it shares.
 models and both ring kinds (ptap around nfets, ntap around pfets). It writes
 their schematics from the parameters alone (``primitives.netlist()``), runs
 ``signoff run build/sweep/pairs.toml --only drc,lvs`` on a configuration that
-lists them, runs the layout check on each, and writes Table 5. RUN_SENTENCE
+lists them, runs the layout check on each, and writes Table 5. In run E, the
+sweep on the commit that Table 5 names, every cell was clean in DRC (the
+kit's KLayout deck and Magic's full rules) and in LVS, and passed the layout
+check. The cells' names in the table are the sweep's own.
 
 .. include:: pair_sweep.inc
