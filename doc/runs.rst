@@ -90,6 +90,11 @@ gives its parts.
 
 Each bench run cost about 2.4 core-seconds in run D.
 
+Run E is ``make pair-sweep`` on commit 7920a80, on all eight cores, outside
+CI. It drew 22 ringed pairs and ran ``signoff run --only drc,lvs`` and the
+layout check on them in 6 s of wall time and 0.3 core-minutes of processor
+time. Its table is Table 5 of the primitives document.
+
 2 Against the budget
 ====================
 

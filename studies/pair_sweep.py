@@ -95,7 +95,7 @@ def configuration(drawn):
 # Results
 # ------------------------------------------------------------------------------
 
-def results(report, drawn):
+def results(report, drawn, layouts=WORK / "gds"):
     """Per cell: DRC and LVS verdicts, area, and the layout check's verdict."""
     checks = report["checks"]
     for needed in ("drc", "lvs"):
@@ -114,7 +114,7 @@ def results(report, drawn):
         area = report["figures"].get(f"{name}.area_um2")
         if area is None:
             raise RuntimeError(f"{REPORT} has no area of {name}")
-        found = layout_check.check(WORK / "gds" / f"{name}.gds")
+        found = layout_check.check(Path(layouts) / f"{name}.gds")
         verdicts["layout check"] = "pass" if all(pair.passed for pair in found) else "FAIL"
         rows.append((name, combination, kind, area, verdicts))
     return rows
