@@ -179,7 +179,9 @@ pair. For each pair the check requires:
   contacts, li1 and metal, to the ring's tap (a dummy finger).
 
 It prints one line for each pair and a total, and exits 0 only when every pair
-passes. A missing or unreadable file, a file with more than one top cell and a
+passes. A pair drawn by other means than ``pair()`` carries no property and is
+not checked, and the check does not look at how a dummy's diffusions are
+tied. A missing or unreadable file, a file with more than one top cell and a
 file with no pair each fail. ``make layout-check`` runs it on the sample
 cells, and the planted fault ``guard_ring_deleted`` in
 ``signoff/gc16x16.toml`` builds sa_pair_gr without its ring and requires the
@@ -215,7 +217,9 @@ schematics ``xschem/sa_pair_gr.sch`` and ``xschem/pf_pair_gr.sch``.
      - 8.535 x 6.62 (56.50 um2)
 
 Each schematic holds one device for each side, of W = 2 um in two fingers, and
-one device for each dummy, shorted on the drain whose diffusion it shares.
+one device for each dummy, shorted on the drain whose diffusion it shares. Both
+cells were clean in DRC and LVS, and passed the layout check, in run F of the
+run log.
 
 7 Sweep
 =======

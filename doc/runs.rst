@@ -95,6 +95,13 @@ CI. It drew 22 ringed pairs and ran ``signoff run --only drc,lvs`` and the
 layout check on them in 6 s of wall time and 0.3 core-minutes of processor
 time. Its table is Table 5 of the primitives document.
 
+Run F is ``bash .ci/run`` on commit 761d15e, in a fresh clone with an empty
+HOME and ``CI=true``, pinned to two cores with ``taskset -c 0,1``. It ran 186
+tests in 100 s, built gc3t1d, sa_pair_gr and pf_pair_gr, passed the layout
+check, and ran the sign-off, in which the three cells were clean in DRC and LVS
+and the planted fault ``guard_ring_deleted`` was caught. The whole run took
+181 s, 6.0 core-minutes, and ended ``SIGNOFF OPEN``.
+
 2 Against the budget
 ====================
 
@@ -103,7 +110,8 @@ for 27 runs of the write, read and energy benches and 8 for DRC, LVS and
 extraction of four cells. Run D spent 2.6 core-minutes on 66 bench runs, of
 which the 15 wake runs, the 12 oxide-stress runs of the write bench and the
 30 runs of the sharp forms are project rows that the table did not count, and
-0.1 core-minutes on the one cell built so far. The read, energy, retention,
-offset, pattern and strike benches and the faults are not built yet, so the
-budget's total of about 130 core-minutes is not yet tested. Run D used 5.6 of
+0.1 core-minutes on the one cell built then. The read, energy, retention,
+offset, pattern and strike benches and three of the four planted faults are not
+built yet, so the budget's total of about 130 core-minutes is not yet tested.
+Run F, with the two sample pairs and the layout-check fault added, used 6.0 of
 the 120 core-minutes that 60 minutes on two cores allow.

@@ -172,20 +172,10 @@ def draw_ring(arguments):
     if arguments.kind not in primitives.RINGS:
         raise Failure(f"unknown ring kind {arguments.kind!r}; known: {', '.join(primitives.RINGS)}")
     around = Path(arguments.around)
-    if not around.is_file():
-        raise Failure(f"{around}: no such file")
     output, described = gds_output(arguments)
-    layout = geometry.new_layout()
-    try:
-        layout.read(str(around))
-    except RuntimeError as error:
-        raise Failure(f"{around}: not a readable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Failure(f"{around}: {len(tops)} top cells, expected one")
+    layout, cell = geometry.read_top(around)
     if abs(layout.dbu - geometry.DBU) > 1e-12:
         raise Failure(f"{around}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
-    cell = tops[0]
     inner = cell.name
     cell.name = output.stem
     primitives.guard_ring(cell, arguments.kind, port=arguments.port)

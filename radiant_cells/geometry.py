@@ -126,6 +126,30 @@ def licon(cell, x, y):
 
 
 # ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+class LayoutError(ValueError):
+    """A layout file that is missing, unreadable or not of one top cell."""
+
+
+def read_top(path):
+    """Read a layout file and return (layout, its one top cell)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 

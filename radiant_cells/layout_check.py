@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
-from pathlib import Path
 
 import klayout.db as db
 
-from . import kit
+from . import geometry, kit
 from .primitives import PAIR_PROPERTY
 
 R = kit.RULES
@@ -48,18 +47,10 @@ class Pair:
 
 def read(path):
     """The layout's one top cell, flattened, in a layout of its own."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
+        layout, top = geometry.read_top(path)
+    except geometry.LayoutError as error:
+        raise CheckError(str(error)) from None
     top.flatten(-1, True)
     return layout, top
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from radiant_cells import geometry, kit
+from radiant_cells import geometry, kit, primitives
 from radiant_cells.cells import gc3t1d
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,19 +48,6 @@ def region(cell, name):
     return geometry.region(cell, name).merged()
 
 
-def labels(cell):
-    """Every text on a metal label layer of the cell itself, as text: [(metal, point)]."""
-    layout = cell.layout()
-    found = {}
-    for metal, (number, datatype) in kit.LABELS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each(db.Shapes.STexts):
-            found.setdefault(shape.text_string, []).append((metal, db.Point(shape.text.x, shape.text.y)))
-    return found
-
-
 # ------------------------------------------------------------------------------
 # Outline
 # ------------------------------------------------------------------------------
@@ -95,7 +82,7 @@ def test_every_shape_lies_inside_outline(bitcell):
 
 def test_six_port_labels_in_top_cell(bitcell):
     _, cell, description = bitcell
-    assert sorted(labels(cell)) == sorted(PORTS)
+    assert sorted(primitives.ports(cell)) == sorted(PORTS)
     assert sorted(description["ports"]) == sorted(PORTS)
 
 
@@ -104,11 +91,11 @@ def test_port_label_sits_on_its_metal(bitcell, port, metal):
     layout, cell, description = bitcell
     assert metal in kit.ROUTING
     assert description["ports"][port]["layer"] == metal
-    found = labels(cell)[port]
+    found = primitives.ports(cell)[port]
     assert [placed for placed, _ in found] == [metal]
     point = found[0][1]
     # label over its metal
-    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    probe = db.Region(db.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001).to_itype(layout.dbu))
     assert (probe - geometry.region(cell, metal)).is_empty()
 
 

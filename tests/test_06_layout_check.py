@@ -142,21 +142,18 @@ def test_clean_pair_passes(clean, name, dummies):
 # Rings
 # ------------------------------------------------------------------------------
 
-def test_ring_gap_just_past_spacing_fails(clean, tmp_path):
-    layout, cell = opened(clean["ptap_abba"])
-    cut_gap(cell)
-    result = only(written(layout, cell, tmp_path / "gap.gds"))
-    assert not result.passed
-    assert any("no closed ring" in fault for fault in result.faults)
-
-
-def test_ring_missing_its_right_side_fails(clean, tmp_path):
-    layout, cell = opened(clean["ptap_abba"])
+def cut_right_side(cell):
     outer, hole = ring_edges(cell)
     edit(cell, "tap", db.DBox(hole.right, outer.bottom - 0.1, outer.right + 0.1, outer.top + 0.1))
+
+
+@pytest.mark.parametrize("damage", [cut_gap, cut_right_side], ids=["gap_just_past_spacing", "right_side_missing"])
+def test_open_ring_fails(clean, tmp_path, damage):
+    layout, cell = opened(clean["ptap_abba"])
+    damage(cell)
     result = only(written(layout, cell, tmp_path / "open.gds"))
     assert not result.passed
-    assert any("no closed ring" in fault for fault in result.faults)
+    assert result.faults == ["no closed ring around it"]
 
 
 def test_ring_without_implant_fails(clean, tmp_path):
