@@ -376,11 +376,12 @@ guard-ring primitives were built.
        latch's inner nodes gives a dynamic offset that a static offset
        measurement does not see.
      - medium
-     - None in the pair, whose pattern and dummies follow the plan. An ABAB
-       row of four fingers gives both drains 0.87 um2. The sense amplifier's
-       read-margin study, which adds the dynamic part of the offset, runs on
-       the extracted latch with the pair as drawn, and a shortfall there is
-       reviewed with the pattern as one of the changes.
+     - None in the pair. The architecture (section 3) sets an ABBA input
+       pair with a dummy finger at each end, and an ABAB row of four fingers
+       gives both drains 0.87 um2. The sense amplifier's read-margin study,
+       which adds the dynamic part of the offset, runs on the extracted latch
+       with the pair as drawn. If its margin falls short, a change of pattern
+       is one of the fixes that is reviewed.
      - ``test_drain_diffusion_is_the_hand_figure`` in
        ``tests/test_05_primitives.py`` (both patterns), then the read-margin
        study.

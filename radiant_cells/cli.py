@@ -155,7 +155,6 @@ def draw_cell(arguments):
 
 def draw_pair(arguments):
     output, described = gds_output(arguments)
-    primitives.segments(arguments.fingers, arguments.pattern, arguments.dummies)
     layout = geometry.new_layout()
     cell = primitives.pair(arguments.dev, arguments.w, arguments.l, fingers=arguments.fingers,
                            pattern=arguments.pattern, dummies=arguments.dummies, name=output.stem,

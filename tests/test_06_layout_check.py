@@ -262,9 +262,11 @@ def test_missing_gds_raises(tmp_path):
         layout_check.check(tmp_path / "absent.gds")
 
 
-def test_garbled_gds_raises():
+def test_garbled_gds_raises(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes((CASES / "garbled_layout.txt").read_bytes())
     with pytest.raises(CheckError, match="not a readable layout"):
-        layout_check.check(CASES / "garbled.gds")
+        layout_check.check(path)
 
 
 def test_truncated_gds_raises(clean, tmp_path):
