@@ -380,8 +380,8 @@ guard-ring primitives were built.
        pair with a dummy finger at each end, and an ABAB row of four fingers
        gives both drains 0.87 um2. The sense amplifier's read-margin study,
        which adds the dynamic part of the offset, runs on the extracted latch
-       with the pair as drawn. If its margin falls short, a change of pattern
-       is one of the fixes that is reviewed.
+       with the pair as drawn. If its margin falls short, the pattern is one
+       of the things that may change.
      - ``test_drain_diffusion_is_the_hand_figure`` in
        ``tests/test_05_primitives.py`` (both patterns), then the read-margin
        study.
