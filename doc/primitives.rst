@@ -77,9 +77,10 @@ in its LVS, so the schematic lists the dummies as devices (section 6).
 The pattern sets how much diffusion each drain carries. In sa_pair_gr (ABBA,
 four fingers of 1.0 um by 0.5 um, one dummy at each end) DA has 1.16 um2 of
 source and drain diffusion (two end diffusions and the two dummies' outer
-ones, each 0.29 um by 1.0 um), DB has 0.29 um2 and S has 0.58 um2, as the
-drawn layout gives. An ABAB row of four fingers gives DA and DB equal
-diffusion. The sense amplifier's offset bench and read-margin study measure
+ones, each 0.29 um by 1.0 um), DB has 0.29 um2 and S has 0.58 um2. An ABAB
+row of four fingers gives DA and DB 0.87 um2 each. These are hand figures,
+and ``test_drain_diffusion_is_the_hand_figure`` measures them on the drawn
+layout in every test run, run F among them. The sense amplifier's offset bench and read-margin study measure
 the pair as drawn (design review, finding B5).
 
 2.4 Ports
@@ -192,7 +193,8 @@ check to fail.
 
 Table 4 lists the sample cells, which ``make layout`` draws with the commands
 of the README and which ``signoff`` checks for DRC and LVS against the xschem
-schematics ``xschem/sa_pair_gr.sch`` and ``xschem/pf_pair_gr.sch``.
+schematics ``xschem/sa_pair_gr.sch`` and ``xschem/pf_pair_gr.sch``. The sizes
+are those of run F, whose sign-off gave the same areas.
 
 .. list-table:: Table 4. Sample cells.
    :header-rows: 1

@@ -125,6 +125,16 @@ def licon(cell, x, y):
     square(cell, "licon", x, y, R["licon"])
 
 
+def copy_shapes(source, cell, trans):
+    """Copy every drawn shape of source on the kit's layers into cell, transformed."""
+    layout = cell.layout()
+    for name in kit.LAYERS:
+        index = layer(layout, name)
+        for shape in source.shapes(index).each():
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                cell.shapes(index).insert(shape.polygon.transformed(trans))
+
+
 # ------------------------------------------------------------------------------
 # Input
 # ------------------------------------------------------------------------------

@@ -55,14 +55,6 @@ def read(path):
     return layout, top
 
 
-def _layer(layout, name):
-    return layout.layer(*kit.LAYERS[name])
-
-
-def _region(layout, top, name):
-    return db.Region(top.begin_shapes_rec(_layer(layout, name))).merged()
-
-
 # ------------------------------------------------------------------------------
 # Nets
 # ------------------------------------------------------------------------------
@@ -77,7 +69,7 @@ class Nets:
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
         for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"):
-            self.layers[name] = self.l2n.make_layer(_layer(layout, name), name)
+            self.layers[name] = self.l2n.make_layer(geometry.layer(layout, name), name)
         self.layers["sd"] = self.layers["diff"] - self.layers["poly"]
         self.l2n.register(self.layers["sd"], "sd")
         for name in self.layers:
@@ -106,11 +98,11 @@ def check(path):
     groups = _pairs(layout, top)
     if not groups:
         raise CheckError(f"{path}: no pair found; a pair's diffusion carries the property {PAIR_PROPERTY[1]!r}")
-    poly = _region(layout, top, "poly")
-    tap = _region(layout, top, "tap")
-    psdm = _region(layout, top, "psdm")
-    nsdm = _region(layout, top, "nsdm")
-    nwell = _region(layout, top, "nwell")
+    poly = geometry.region(top, "poly").merged()
+    tap = geometry.region(top, "tap").merged()
+    psdm = geometry.region(top, "psdm").merged()
+    nsdm = geometry.region(top, "nsdm").merged()
+    nwell = geometry.region(top, "nwell").merged()
     nets = Nets(layout, top)
     results = []
     for diffusion in groups:
@@ -161,7 +153,7 @@ def check(path):
 
 def _pairs(layout, top):
     """Marked diffusion, grouped into one region for each pair."""
-    index = _layer(layout, "diff")
+    index = geometry.layer(layout, "diff")
     marked = db.Region()
     key, value = PAIR_PROPERTY
     for shape in top.shapes(index).each():

@@ -124,16 +124,10 @@ class Unit:
         """Copy count fingers into cell with the run's diffusion starting at x.
 
         Returns the gates and the count + 1 diffusion stripes, left to right."""
-        layout = cell.layout()
         gates, stripes = [], []
         for index in range(count):
             shift = db.DVector(snap(x - self.diff.left + index * self.pitch), 0)
-            trans = db.Trans(round(shift.x / self.dbu), 0)
-            for name in kit.LAYERS:
-                index_ = geometry.layer(layout, name)
-                for shape in self.source.shapes(index_).each():
-                    if shape.is_box() or shape.is_polygon() or shape.is_path():
-                        cell.shapes(index_).insert(shape.polygon.transformed(trans))
+            geometry.copy_shapes(self.source, cell, db.Trans(round(shift.x / self.dbu), 0))
             gates.append(self.gate.moved(shift))
             stripes += [stripe.moved(shift) for stripe in self.stripes[index > 0:]]
         return gates, stripes, x + self.diff.width() + (count - 1) * self.pitch
@@ -440,7 +434,7 @@ def _ties(cell, port):
             continue
         point = db.Point(text.text.x, text.text.y)
         for polygon in metal.each():
-            if polygon.inside(point) or polygon.bbox().contains(point):
+            if polygon.inside(point):
                 found.append(polygon.bbox().to_dtype(layout.dbu))
     return found
 

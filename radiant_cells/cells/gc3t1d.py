@@ -68,11 +68,7 @@ class Placed:
     def draw(self, cell, x, y):
         """Copy the device into cell with its gate centred on (x, y)."""
         shift = db.Trans(round(x / self.dbu), round(y / self.dbu))
-        for name in kit.LAYERS:
-            index = geometry.layer(cell.layout(), name)
-            for shape in self.source.shapes(index).each():
-                if shape.is_box() or shape.is_polygon() or shape.is_path():
-                    cell.shapes(index).insert(shape.polygon.transformed(shift * self.trans))
+        geometry.copy_shapes(self.source, cell, shift * self.trans)
         self.trans = shift * self.trans
         move = db.DVector(x, y)
         self.gate, self.diff, self.well, self.li = (box.moved(move) for box in (self.gate, self.diff, self.well, self.li))
