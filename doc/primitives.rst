@@ -27,10 +27,13 @@ extraction cannot see either.
 ----------------
 
 The pattern is given finger by finger. Neighbouring fingers share the
-diffusion between them. A and B share the source S, and two fingers of one side
-share that side's drain. Where a drain of B meets a drain of A the diffusion
-breaks, with the kit's diffusion spacing between the runs. Table 1 gives the
-two patterns.
+diffusion between them where their nets agree, and the diffusion breaks, with
+the kit's diffusion spacing between the runs, where they do not. In ABBA every
+finger turns its drain toward its one neighbour of the other side. The sources
+then lie at both ends of the row and between the two fingers of one side, and
+every drain diffusion is the end of a run, so DA and DB carry equal diffusion.
+In ABAB, A and B share the source S, and the diffusion breaks where a drain of
+B meets a drain of A. Table 1 gives the two patterns.
 
 .. list-table:: Table 1. Patterns (four fingers, one dummy at each end).
    :header-rows: 1
@@ -42,8 +45,8 @@ two patterns.
      - Diffusions, left to right
    * - ABBA
      - a multiple of 4, so that each side has an even count
-     - dummy A B B A dummy, one run; A and B have one centroid
-     - DA DA S DB S DA DA
+     - dummy A, break, B B, break, A dummy; A and B have one centroid
+     - S S DA, DB S DB, DA S S
    * - ABAB
      - an even number of 2 or more
      - dummy A B, break, A B dummy; B's centroid lies one pitch right of A's
@@ -75,13 +78,15 @@ carries no current. ``signoff`` merges parallel devices but keeps such a dummy
 in its LVS, so the schematic lists the dummies as devices (section 6).
 
 The pattern sets how much diffusion each drain carries. In sa_pair_gr (ABBA,
-four fingers of 1.0 um by 0.5 um, one dummy at each end) DA has 1.16 um2 of
-source and drain diffusion (two end diffusions and the two dummies' outer
-ones, each 0.29 um by 1.0 um), DB has 0.29 um2 and S has 0.58 um2. An ABAB
-row of four fingers gives DA and DB 0.87 um2 each. These are hand figures,
-and ``test_drain_diffusion_is_the_hand_figure`` measures them on the drawn
-layout in every test run, run F among them. The sense amplifier's offset bench and read-margin study measure
-the pair as drawn (design review, finding B5).
+four fingers of 1.0 um by 0.5 um, one dummy at each end) DA and DB each have
+0.58 um2 of diffusion (two run ends, each 0.29 um by 1.0 um), and S has
+1.45 um2 (both row ends, both dummies' outer diffusions and the diffusion
+between the B fingers). An ABAB row of four fingers gives DA and DB 0.87 um2
+each. These are hand figures, and ``test_drain_diffusion_is_the_hand_figure``
+measures them on the drawn layout in every test run. Equal drain diffusion
+matters in the sense amplifier, where the drains are the latch's inner nodes
+and unequal capacitance on them gives an input offset (design review, finding
+B5).
 
 2.4 Ports
 ---------
@@ -106,7 +111,7 @@ same B.
      - common source, tracks above and below the row
    * - B
      - met2
-     - dummy gates, tracks above and below the row; the body once ringed
+     - dummy gates, tracks above and below the row, both labelled; the body once ringed
 
 3 Guard ring
 ============
@@ -116,8 +121,9 @@ tap ring 0.41 um wide with a row of contacts along its middle, li1 and met1
 over them, and the implant of its kind. A ``ptap`` ring is p+ tap in the
 substrate. An ``ntap`` ring is n+ tap in an n-well that also fills the inside
 when the cell holds n-well, so that the cell's pfets share the ring's well. The
-cell's met2 shape labelled ``port`` is tied to both sides of the ring by a met2
-strap and a via at each side, which puts the dummy gates of a pair on the ring.
+cell's met2 shapes labelled ``port`` are each tied to both sides of the ring by
+a met2 strap and a via at each side, which puts the dummy gates of a pair on
+the ring at both ends of every dummy.
 Table 3 gives the least distance from each layer of the cell to the ring's
 tap, which is the kit's spacing of that layer to the ring's own layers.
 

@@ -45,26 +45,35 @@ def order(fingers, pattern):
 def segments(fingers, pattern, dummies):
     """Fingers in runs of unbroken diffusion, dummies included.
 
-    Neighbouring fingers share the diffusion between them: A and B share the
-    source, two fingers of one side share its drain. A drain of B beside a drain
-    of A cannot be shared, so the diffusion breaks there. A dummy shares the end
-    diffusion of the row and repeats its net on its other side, so that it is shorted."""
+    Neighbouring fingers share the diffusion between them where their nets
+    agree, and the diffusion breaks where they do not. In ABBA every finger
+    turns its drain to its one neighbour of the other side, so sources lie at
+    both ends and between two fingers of one side, and every drain diffusion
+    is the end of a run: DA and DB carry the same diffusion. In ABAB A and B
+    share the source and a drain of B beside a drain of A breaks the run. A
+    dummy shares the end diffusion of the row and repeats its net on its other
+    side, so that it is shorted."""
     if dummies < 1:
         raise ValueError(f"dummies must be 1 or more, not {dummies}")
     letters = order(fingers, pattern)
     runs, run = [], []
     for index, side in enumerate(letters):
         drain = "D" + side
+        previous = letters[index - 1] if index > 0 else None
         following = letters[index + 1] if index + 1 < len(letters) else None
-        if run and run[-1].right not in ("S", drain):
+        if pattern == "ABBA":
+            left = drain if previous not in (None, side) else "S"
+            right = drain if following not in (None, side) else "S"
+        else:
+            if run and run[-1].right in ("S", drain):
+                left = run[-1].right
+            else:
+                # the right diffusion must suit the next finger
+                left = "S" if following == side else drain
+            right = drain if left == "S" else "S"
+        if run and run[-1].right != left:
             runs.append(run)
             run = []
-        if run:
-            left = run[-1].right
-        else:
-            # the right diffusion must suit the next finger
-            left = "S" if following == side else drain
-        right = drain if left == "S" else "S"
         run.append(Finger(side, left, right))
     runs.append(run)
     first, last = runs[0][0].left, runs[-1][-1].right
@@ -120,14 +129,14 @@ class Unit:
             raise RuntimeError(f"{self.source.name} has {len(self.stripes)} diffusion stripes, expected two")
         self.pitch = snap((self.diff.width() + self.gate.width()) / 2)
 
-    def draw(self, cell, x, count):
-        """Copy count fingers into cell with the run's diffusion starting at x.
+    def draw(self, cell, x, count, y=0.0):
+        """Copy count fingers into cell with the run's diffusion starting at x, centred on y.
 
         Returns the gates and the count + 1 diffusion stripes, left to right."""
         gates, stripes = [], []
         for index in range(count):
-            shift = db.DVector(snap(x - self.diff.left + index * self.pitch), 0)
-            geometry.copy_shapes(self.source, cell, db.Trans(round(shift.x / self.dbu), 0))
+            shift = db.DVector(snap(x - self.diff.left + index * self.pitch), snap(y - self.diff.center().y))
+            geometry.copy_shapes(self.source, cell, db.Trans(round(shift.x / self.dbu), round(shift.y / self.dbu)))
             gates.append(self.gate.moved(shift))
             stripes += [stripe.moved(shift) for stripe in self.stripes[index > 0:]]
         return gates, stripes, x + self.diff.width() + (count - 1) * self.pitch
@@ -197,7 +206,7 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
                stripes[-1][1].right + R["li_space"] + half + R["li_enclose_licon_end"])
     heads_x = (outer_x[0] - _pad_met1() - R["met1_space"], outer_x[1] + _pad_met1() + R["met1_space"])
 
-    ports, targets = {}, {}
+    ports, targets, dummy_tracks = {}, {}, []
     for sign, side, drain, gate_port in ((1, "A", "DA", "GA"), (-1, "B", "DB", "GB")):
         edge = diff_top if sign > 0 else diff_bottom
         bus_near = edge + sign * bus_gap
@@ -248,10 +257,9 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
             geometry.mcon(cell, head_x, dummy_y)
             geometry.via(cell, head_x, dummy_y, vertical=True, vertical2=False)
             _met1_pad(cell, head_x, dummy_y)
-        dummy_track = rect(cell, "met2", heads_x[0] - _via_half_x(), dummy_y - track / 2,
-                           heads_x[1] + _via_half_x(), dummy_y + track / 2)
-        if sign > 0:
-            ports["B"] = ("met2", dummy_track)
+        # both dummy tracks carry the label, so that a guard ring ties each
+        dummy_tracks.append(rect(cell, "met2", heads_x[0] - _via_half_x(), dummy_y - track / 2,
+                                 heads_x[1] + _via_half_x(), dummy_y + track / 2))
 
     # drain and source stripes up or down to their tracks
     for stripe, ys in targets.values():
@@ -273,6 +281,8 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
 
     for port, (metal, box) in ports.items():
         geometry.label(cell, metal, port, box.center().x, box.center().y)
+    for box in dummy_tracks:
+        geometry.label(cell, "met2", "B", box.center().x, box.center().y)
     if owned:
         # A cell does not keep its layout alive, so the new layout rides on the cell.
         cell.owned_layout = layout

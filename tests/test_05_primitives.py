@@ -91,10 +91,12 @@ def gates(cell):
 
 
 def metal_under(cell, port):
-    """The merged metal polygons under a port's label, in database units."""
-    [(metal, point)] = primitives.ports(cell)[port]
-    probe = db.DBox(point, point).enlarged(0.001, 0.001).to_itype(cell.layout().dbu)
-    return list(region(cell, metal).interacting(db.Region(probe)).each())
+    """The merged metal polygons under a port's labels, in database units."""
+    found = []
+    for metal, point in primitives.ports(cell)[port]:
+        probe = db.DBox(point, point).enlarged(0.001, 0.001).to_itype(cell.layout().dbu)
+        found += list(region(cell, metal).interacting(db.Region(probe)).each())
+    return found
 
 
 def only_hole(tap):
@@ -109,10 +111,9 @@ def only_hole(tap):
 # Finger order
 # ------------------------------------------------------------------------------
 
-def test_abba_four_is_one_run_with_dummies_at_both_ends():
+def test_abba_four_turns_every_drain_to_a_break():
     runs = segments(4, "ABBA", 1)
-    assert len(runs) == 1
-    assert nets(runs[0]) == ["DA", "DA", "S", "DB", "S", "DA", "DA"]
+    assert [nets(run) for run in runs] == [["S", "S", "DA"], ["DB", "S", "DB"], ["DA", "S", "S"]]
     assert sides(runs) == ["dummy", "A", "B", "B", "A", "dummy"]
 
 
@@ -124,11 +125,11 @@ def test_abab_four_breaks_between_drains_of_b_and_a():
     assert sides(runs) == ["dummy", "A", "B", "A", "B", "dummy"]
 
 
-def test_abba_eight_is_one_run_of_ten():
+def test_abba_eight_shares_sources_between_fingers_of_one_side():
     runs = segments(8, "ABBA", 1)
-    assert len(runs) == 1
     assert sides(runs) == ["dummy", "A", "B", "B", "A", "A", "B", "B", "A", "dummy"]
-    assert nets(runs[0]) == ["DA", "DA", "S", "DB", "S", "DA", "S", "DB", "S", "DA", "DA"]
+    assert [nets(run) for run in runs] == [["S", "S", "DA"], ["DB", "S", "DB"], ["DA", "S", "DA"],
+                                           ["DB", "S", "DB"], ["DA", "S", "S"]]
 
 
 def test_abab_two_is_one_run_of_four():
@@ -177,8 +178,10 @@ def test_six_ports_on_their_metals(sample):
     found = primitives.ports(cell)
     assert sorted(found) == sorted(PORTS)
     for port, metal in PORTS.items():
-        assert [placed for placed, _ in found[port]] == [metal], port
-        assert len(metal_under(cell, port)) == 1, port
+        # both dummy tracks carry B
+        count = 2 if port == "B" else 1
+        assert [placed for placed, _ in found[port]] == [metal] * count, port
+        assert len(metal_under(cell, port)) == count, port
 
 
 def test_gate_centroids_of_a_and_b(sample):
@@ -264,19 +267,21 @@ def test_readme_usage_draws_a_pair_that_passes_the_check(cache, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_row_length_is_the_hand_figure(cache):
-    # Six fingers of L = 0.5 at a pitch of L + 0.29, with 0.29 um of end diffusion
-    # beyond the outer gates: 6 x 0.79 + 0.29 = 5.03 um of unbroken diffusion.
+    # Three runs of two fingers of L = 0.5 at a pitch of L + 0.29, each with 0.29 um
+    # of end diffusion beyond its outer gate, 2 x 0.79 + 0.29 = 1.87 um, and two
+    # breaks of 0.27 um between them: 3 x 1.87 + 2 x 0.27 = 6.15 um.
     cell = pair("nfet_01v8_lvt", w=W, l=L, pattern="ABBA", cache=cache)
     row = region(cell, "diff").bbox().to_dtype(cell.layout().dbu)
-    assert row.width() == pytest.approx(5.03, abs=1e-6)
+    assert row.width() == pytest.approx(6.15, abs=1e-6)
     assert row.height() == pytest.approx(W, abs=1e-6)
 
 
-@pytest.mark.parametrize("pattern, expected", [("ABBA", {"DA": 1.16, "DB": 0.29, "S": 0.58}),
+@pytest.mark.parametrize("pattern, expected", [("ABBA", {"DA": 0.58, "DB": 0.58, "S": 1.45}),
                                                ("ABAB", {"DA": 0.87, "DB": 0.87, "S": 0.58})])
 def test_drain_diffusion_is_the_hand_figure(cache, tmp_path, pattern, expected):
-    # Each diffusion between or beyond gates is 0.29 um by W. ABBA puts both end
-    # diffusions and both shorted dummies' outer ones on DA: 4 x 0.29 = 1.16 um2.
+    # Each diffusion between or beyond gates is 0.29 um by W. ABBA gives each
+    # drain two run ends, 0.58 um2, and the source both row ends, both shorted
+    # dummies' outer diffusions and the one between the B fingers: 1.45 um2.
     # ABAB's two runs give each drain one end, one break side and one dummy's: 0.87 um2.
     cell = pair("nfet_01v8_lvt", w=W, l=L, pattern=pattern, cache=cache)
     guard_ring(cell, "ptap")
