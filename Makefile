@@ -6,12 +6,12 @@ PYTHON  ?= python3
 RADIANT ?= $(PYTHON) -m radiant_cells.cli
 CONFIG  ?= signoff/gc16x16.toml
 
-CELLS    := gc3t1d sa_pair_gr pf_pair_gr
+CELLS    := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds
+PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds build/gds/sa_latch.gds
 SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
-.PHONY: all layout netlist layout-check signoff edges pair-sweep test clean
+.PHONY: all layout netlist layout-check offset-estimate signoff edges pair-sweep test clean
 
 all: layout netlist
 
@@ -25,6 +25,13 @@ layout: $(LAYOUTS)
 
 build/gds/gc3t1d.gds: $(SOURCES)
 	$(RADIANT) cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o $@
+
+# sense amplifier and precharge device of a column
+build/gds/sa_latch.gds: $(SOURCES)
+	$(RADIANT) cell sa_latch -o $@
+
+build/gds/precharge.gds: $(SOURCES)
+	$(RADIANT) cell precharge -o $@
 
 # sense-amplifier input pair in a p-tap ring
 build/gds/sa_pair.gds: $(SOURCES)
@@ -43,6 +50,12 @@ build/gds/pf_pair_gr.gds: build/gds/pf_pair.gds
 # every pair has a closed ring and a dummy finger at each end
 layout-check: $(PAIRS)
 	$(RADIANT) check $(PAIRS)
+
+# worst offset sample at tt, 85 C, 1.32 V against its DC sweep, after signoff run
+OFFSET_RUNS ?= build/signoff/$(basename $(notdir $(CONFIG)))/spec/offset/tt_temp_85_vdd_1.32_sample_*
+
+offset-estimate:
+	$(PYTHON) -m radiant_cells.estimates compare $(OFFSET_RUNS)
 
 # ------------------------------------------------------------------------------
 # Netlist

@@ -9,9 +9,10 @@ import sys
 from pathlib import Path
 
 from . import devices, geometry, kit, layout_check, primitives
-from .cells import gc3t1d
+from .cells import gc3t1d, precharge, sa_latch
 
-CELLS = {"3t1d": "gc3t1d"}
+CELLS = {"3t1d": "gc3t1d", "sa_latch": "sa_latch", "precharge": "precharge"}
+BITCELL_OPTIONS = ("write", "read", "diode", "write_w", "write_l", "diode_w", "diode_l", "read_w", "read_l")
 
 
 class Failure(Exception):
@@ -33,15 +34,15 @@ def parser():
     top.add_argument("--cache", default=str(devices.CACHE), help="device cache folder (default %(default)s)")
     commands = top.add_subparsers(dest="command", parser_class=Parser, required=True)
 
-    cell = commands.add_parser("cell", help="draw a bitcell")
-    cell.add_argument("kind", help="bitcell kind: " + ", ".join(CELLS))
+    cell = commands.add_parser("cell", help="draw a bitcell or a column cell")
+    cell.add_argument("kind", help="cell kind: " + ", ".join(CELLS))
     defaults = gc3t1d.Sizes()
-    cell.add_argument("--write", default=defaults.write, help="write device (default %(default)s)")
-    cell.add_argument("--read", default=defaults.read, help="read devices (default %(default)s)")
-    cell.add_argument("--diode", default=defaults.diode, help="gated diode (default %(default)s)")
-    for name in ("write_w", "write_l", "diode_w", "diode_l", "read_w", "read_l"):
-        cell.add_argument("--" + name.replace("_", "-"), type=float, default=getattr(defaults, name),
-                          help=f"{name.replace('_', ' ')} in um (default %(default)s)")
+    cell.add_argument("--write", help=f"bitcell write device (default {defaults.write})")
+    cell.add_argument("--read", help=f"bitcell read devices (default {defaults.read})")
+    cell.add_argument("--diode", help=f"bitcell gated diode (default {defaults.diode})")
+    for name in BITCELL_OPTIONS[3:]:
+        cell.add_argument("--" + name.replace("_", "-"), type=float,
+                          help=f"bitcell {name.replace('_', ' ')} in um (default {getattr(defaults, name)})")
     cell.add_argument("-o", "--output", required=True, help="GDS to write; a JSON description goes beside it")
 
     pair = commands.add_parser("pair", help="draw a matched pair")
@@ -141,13 +142,15 @@ def port_table(cell):
 def draw_cell(arguments):
     if arguments.kind not in CELLS:
         raise Failure(f"unknown cell kind {arguments.kind!r}; known: {', '.join(CELLS)}")
+    given = {name: getattr(arguments, name) for name in BITCELL_OPTIONS if getattr(arguments, name) is not None}
+    if given and arguments.kind != "3t1d":
+        option = "--" + next(iter(given)).replace("_", "-")
+        raise Failure(f"{option} sizes the bitcell and does not apply to {arguments.kind}")
     output, described = gds_output(arguments)
-    sizes = gc3t1d.Sizes(write=arguments.write, read=arguments.read, diode=arguments.diode,
-                         write_w=arguments.write_w, write_l=arguments.write_l,
-                         diode_w=arguments.diode_w, diode_l=arguments.diode_l,
-                         read_w=arguments.read_w, read_l=arguments.read_l)
+    module = {"3t1d": gc3t1d, "sa_latch": sa_latch, "precharge": precharge}[arguments.kind]
+    sizes = module.Sizes(**given)
     layout = geometry.new_layout()
-    cell, description = gc3t1d.draw(layout, sizes, name=CELLS[arguments.kind], cache=arguments.cache)
+    cell, description = module.draw(layout, sizes, name=CELLS[arguments.kind], cache=arguments.cache)
     description["sizes"] = {key: getattr(sizes, key) for key in sizes.__dataclass_fields__}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0

@@ -17,9 +17,11 @@ XSCHEM_HOME ?= build/xschem-home
 PORTS_gc3t1d     := WWL WBL RWL RBL VDD VSS
 PORTS_sa_pair_gr := GA GB DA DB S B
 PORTS_pf_pair_gr := GA GB DA DB S B
+PORTS_sa_latch   := RBL VREF SAE Q QB VDD VSS
+PORTS_precharge  := RBL PRE_B VDD
 
 # cells to netlist
-NETLIST_CELLS := gc3t1d sa_pair_gr pf_pair_gr
+NETLIST_CELLS := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge
 NETLISTS      := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
 
 # ======================================================================

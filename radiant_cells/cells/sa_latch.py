@@ -1,0 +1,385 @@
+# ------------------------------------------------------------------------------
+# sa_latch.py    StrongARM latch sense amplifier layout
+# ------------------------------------------------------------------------------
+
+import dataclasses
+
+import klayout.db as db
+
+from .. import devices, geometry, kit, primitives
+from ..geometry import rect, snap
+from . import gc3t1d
+
+R = kit.RULES
+PORTS = ("RBL", "VREF", "SAE", "Q", "QB", "VDD", "VSS")
+
+# inner nets labelled in the top cell, so that benches reach them by name in any extraction
+PROBES = ("DA", "DB", "OUTA", "OUTB", "TAIL")
+
+
+@dataclasses.dataclass(frozen=True)
+class Sizes:
+    pair: str = "nfet_01v8_lvt"
+    nfet: str = "nfet_01v8_lvt"
+    pfet: str = "pfet_01v8_lvt"
+    pair_w: float = 1.0
+    pair_l: float = 0.5
+    fingers: int = 8
+    dummies: int = 1
+    tail_w: float = 0.42
+    tail_l: float = 0.35
+    latch_w: float = 2.0
+    latch_l: float = 0.3
+    pfet_w: float = 1.0
+    pfet_l: float = 0.35
+    output_w: float = 0.5
+    output_l: float = 0.15
+
+    def __post_init__(self):
+        for role, model, kind in (("pair", self.pair, "n"), ("nfet", self.nfet, "n"), ("pfet", self.pfet, "p")):
+            if model not in kit.DEVICES:
+                raise ValueError(f"unknown {role} device {model!r}; known: {', '.join(kit.DEVICES)}")
+            if kit.DEVICES[model]["type"] != kind:
+                raise ValueError(f"the {role} device must be a {kind}fet, not {model}")
+        kit.check_device(self.pair, self.pair_w, self.pair_l)
+        for w, l in ((self.tail_w, self.tail_l), (self.latch_w, self.latch_l), (self.output_w, self.output_l)):
+            kit.check_device(self.nfet, w, l)
+        kit.check_device(self.pfet, self.pfet_w, self.pfet_l)
+        primitives.segments(self.fingers, "ABBA", self.dummies)
+
+
+def pitch(cache=devices.CACHE):
+    """The bitcell's width, which is the column pitch."""
+    layout = geometry.new_layout()
+    _, description = gc3t1d.draw(layout, cache=cache)
+    return description["width_um"]
+
+
+# ------------------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------------------
+
+class Pair:
+    """The input pair in its p-tap ring, turned so that its fingers run along y.
+
+    A (RBL) lies on the left and B (VREF) on the right."""
+
+    def __init__(self, layout, sizes, cache):
+        self.cell = primitives.pair(sizes.pair, sizes.pair_w, sizes.pair_l, fingers=sizes.fingers,
+                                    pattern="ABBA", dummies=sizes.dummies, name="sa_latch_pair",
+                                    layout=layout, cache=cache)
+        primitives.guard_ring(self.cell, "ptap")
+        self.dbu = layout.dbu
+        self.tap = geometry.region(self.cell, "tap", False).bbox().to_dtype(self.dbu)
+        self.box = self.cell.dbbox()
+        self.ports = primitives.ports(self.cell)
+        self.tracks = geometry.region(self.cell, "met2", False).merged()
+
+    def place(self, cell, x, tap_bottom):
+        """Copy the pair into cell turned by 90 degrees, its ring centred on x with its tap bottom at tap_bottom."""
+        turn = db.DTrans(db.DTrans.R90)
+        turned = turn * self.tap
+        self.trans = db.DTrans(snap(x - turned.center().x), snap(tap_bottom - turned.bottom)) * turn
+        itrans = db.ICplxTrans(db.DCplxTrans(self.trans), self.dbu)
+        layout = cell.layout()
+        for name in kit.LAYERS:
+            index = geometry.layer(layout, name)
+            for shape in self.cell.shapes(index).each():
+                # the diffusion keeps the pair's property, by which the layout check finds it
+                cell.shapes(index).insert(shape.polygon.transformed(itrans), shape.prop_id)
+        self.box = self.trans * self.box
+        self.tap = self.trans * self.tap
+
+    def pad(self, port, end):
+        """A gate port's met1 pad at the low or the high end of the turned row."""
+        [(_, point)] = [place for place in self.ports[port] if place[0] == "met1"]
+        row = geometry.region(self.cell, "diff", False).bbox().to_dtype(self.dbu)
+        x = point.x if end == "low" else 2 * row.center().x - point.x
+        return self.trans * db.DPoint(x, point.y)
+
+    def track(self, port, mirrored=False):
+        """The turned met2 track of a port; mirrored gives its copy on the other side of the row."""
+        [(_, point)] = [place for place in self.ports[port] if place[0] == "met2"]
+        if mirrored:
+            point = db.DPoint(point.x, -point.y)
+        found = [polygon.bbox() for polygon in self.tracks.each()
+                 if polygon.inside(db.Point(round(point.x / self.dbu), round(point.y / self.dbu)))]
+        if len(found) != 1:
+            raise RuntimeError(f"{len(found)} met2 tracks under {port} of the pair, expected one")
+        return self.trans * found[0].to_dtype(self.dbu)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
+    """Draw the sense amplifier into layout and return (cell, description).
+
+    From the bottom: the VDD rail over an n-tap, two pfet strips in one n-well
+    (A on the left, B mirrored on the right), a routing channel, the row of
+    nfets, the VSS rail on the bottom side of the pair's ring, and the input
+    pair turned upright in its ring. Wires that cross the channel are li1 and
+    the channel's tracks are met1. Q and QB leave on met2 at the bottom edge,
+    RBL and VREF on met2 at the top edge, and SAE runs on met1 over the full
+    width, so that latches placed side by side share it."""
+    cell = layout.create_cell(name)
+    width = 2 * pitch(cache)
+    middle = width / 2
+    mirror = lambda x: snap(width - x)
+    half = R["licon"] / 2
+    li = R["li_width"] / 2
+    implant = R["implant_enclose_diff"]
+    bar = R["licon"] + 2 * R["poly_enclose_licon_end"]
+    bar_gap = R["poly_endcap"] + R["poly_space"]
+    track = R["mcon"] + 2 * R["met1_enclose_mcon_end"]
+    track_pitch = track + R["met1_space"]
+    via_pitch = R["via"] + 2 * R["met1_enclose_via_end"] + R["met1_space"]
+    tap_height = R["licon"] + 2 * R["tap_enclose_licon"]
+
+    # ------------------------------------------------------------------
+    # pfet strips
+    # ------------------------------------------------------------------
+
+    pfet = primitives.Unit(layout, devices.Device(sizes.pfet, sizes.pfet_w, sizes.pfet_l, topc=0, botc=0), cache)
+    tap_bottom = R["nwell_enclose_diff"]
+    tap_y = tap_bottom + tap_height / 2
+    pdiff_bottom = snap(tap_bottom + tap_height + max(R["diff_space"], 2 * implant))
+    pdiff_top = pdiff_bottom + sizes.pfet_w
+    strip = pfet.diff.width() + 3 * pfet.pitch
+    strip_gap = 2 * (R["diff_space"] + R["li_width"])
+    x0 = snap((width - 2 * strip - strip_gap) / 2)
+    # A: Q | XQP | VDD | XPA | OUTA | XRA | VDD | XRC | DA
+    gates_a, stripes_a, _ = pfet.draw(cell, x0, 4, pdiff_bottom + sizes.pfet_w / 2)
+    gates_b, stripes_b, _ = pfet.draw(cell, snap(width - x0 - strip), 4, pdiff_bottom + sizes.pfet_w / 2)
+    stripe_x = [stripe.center().x for stripe in stripes_a]
+    bar_y = pdiff_top + bar_gap + bar / 2
+    for gates in (gates_a, gates_b):
+        for gate in gates:
+            rect(cell, "poly", gate.left, pdiff_top, gate.right, bar_y)
+        rect(cell, "poly", gates[0].left, bar_y - bar / 2, gates[1].right, bar_y + bar / 2)
+        rect(cell, "poly", gates[2].left, bar_y - bar / 2, gates[3].right, bar_y + bar / 2)
+
+    # ------------------------------------------------------------------
+    # channel tracks and the nfet row
+    # ------------------------------------------------------------------
+
+    junction_y = snap(bar_y + track_pitch)
+    low_y = junction_y + track_pitch
+    high_y = low_y + track_pitch
+    sae_y = high_y + track_pitch
+    nbar_y = sae_y + track_pitch
+    ndiff_bottom = snap(nbar_y + bar / 2 + bar_gap)
+
+    latch = primitives.Unit(layout, devices.Device(sizes.nfet, sizes.latch_w, sizes.latch_l, topc=0, botc=0), cache)
+    output = primitives.Unit(layout, devices.Device(sizes.nfet, sizes.output_w, sizes.output_l, topc=0, botc=0), cache)
+    tail = primitives.Unit(layout, devices.Device(sizes.nfet, sizes.tail_w, sizes.tail_l, topc=0, botc=0), cache)
+    nfets = {}
+    for side, place in (("A", lambda x: x), ("B", mirror)):
+        # output nfet drain under Q, latch nfet drain under OUTA, so both cross the channel straight
+        for role, unit, drain_x in (("output", output, stripe_x[0]), ("latch", latch, stripe_x[2])):
+            offset = unit.stripes[0].center().x - unit.diff.left
+            left = place(drain_x) - offset if side == "A" else place(drain_x) - unit.diff.width() + offset
+            gates, stripes, _ = unit.draw(cell, snap(left), 1, ndiff_bottom + unit.diff.height() / 2)
+            nfets[side, role] = (gates[0], stripes)
+    gates, stripes, _ = tail.draw(cell, snap(middle - tail.diff.width() / 2), 1, ndiff_bottom + sizes.tail_w / 2)
+    nfets["tail"] = (gates[0], stripes)
+    ndiff_top = ndiff_bottom + max(sizes.latch_w, sizes.output_w, sizes.tail_w)
+
+    # gate bars of the nfets, joined per side, and the tail's gate head
+    for side in ("A", "B"):
+        joined = [nfets[side, "output"][0], nfets[side, "latch"][0]]
+        for gate in joined:
+            rect(cell, "poly", gate.left, nbar_y, gate.right, ndiff_bottom)
+        rect(cell, "poly", min(g.left for g in joined), nbar_y - bar / 2, max(g.right for g in joined), nbar_y + bar / 2)
+    tail_gate = nfets["tail"][0]
+    rect(cell, "poly", tail_gate.left, nbar_y - bar / 2, tail_gate.right, ndiff_bottom)
+
+    # columns of the channel, left half; the right half mirrors them
+    q_x = stripe_x[0]
+    cross_x = stripe_x[1]
+    outa_x = stripe_x[2]
+    junction_nfet_x = nfets["A", "latch"][1][1].center().x
+    junction_x = stripe_x[4]
+    sae_x = snap((junction_nfet_x + junction_x) / 2)
+
+    contacts = []
+    for x, y in ((cross_x, bar_y), (sae_x, bar_y), (mirror(cross_x), bar_y), (mirror(sae_x), bar_y),
+                 (cross_x, nbar_y), (middle, nbar_y), (mirror(cross_x), nbar_y)):
+        geometry.licon(cell, x, y)
+        contacts.append((x, y))
+    npc = R["npc_enclose_licon"] + half
+    for y in (bar_y, nbar_y):
+        xs = [x for x, cy in contacts if cy == y]
+        rect(cell, "npc", min(xs) - npc, y - npc, max(xs) + npc, y + npc)
+
+    # li1 across the channel
+    reach = half + R["li_enclose_licon_end"]
+    for place in (lambda x: x, mirror):
+        _li(cell, place(q_x), pdiff_top, ndiff_bottom)
+        _li(cell, place(cross_x), bar_y - reach, nbar_y + reach)
+        _li(cell, place(outa_x), pdiff_top, ndiff_bottom)
+        _li(cell, place(junction_nfet_x), junction_y - half, ndiff_bottom)
+        _li(cell, place(sae_x), bar_y - reach, sae_y + half)
+        _li(cell, place(junction_x), pdiff_top, junction_y + half)
+    _li(cell, middle, sae_y - half, nbar_y + reach)
+
+    # met1 tracks: DA and DB junctions, then OUTA and OUTB twisted at the middle
+    # so that each output lies low on its own side and high on the other, and
+    # both see the same neighbours; SAE runs over the full width above them.
+    for x1, x2 in ((junction_nfet_x, junction_x), (mirror(junction_x), mirror(junction_nfet_x))):
+        _track(cell, x1, x2, junction_y, contacts=(x1, x2))
+    twist = snap(R["mcon"] + 2 * R["met1_enclose_mcon_end"] + R["met1_space"])
+    _track(cell, outa_x, middle - twist, low_y, contacts=(outa_x, middle - twist))
+    rect(cell, "li", middle - twist - li, low_y - half, middle + twist + li, low_y + half)
+    _li(cell, middle + twist, low_y - half, high_y + half)
+    _track(cell, middle + twist, mirror(cross_x), high_y, contacts=(middle + twist, mirror(cross_x)))
+    _track(cell, cross_x, middle, high_y, contacts=(cross_x,))
+    _track(cell, middle, middle, low_y)
+    rect(cell, "met1", middle - li - R["met1_enclose_mcon"], low_y, middle + li + R["met1_enclose_mcon"], high_y)
+    _track(cell, middle, mirror(outa_x), low_y, contacts=(mirror(outa_x),))
+    reach = R["mcon"] / 2 + R["met1_enclose_mcon_end"]
+    sae = rect(cell, "met1", 0, sae_y - reach, width, sae_y + reach)
+    for x in (sae_x, middle, mirror(sae_x)):
+        geometry.square(cell, "mcon", x, sae_y, R["mcon"])
+    for x in (q_x, mirror(q_x)):
+        geometry.mcon(cell, x, junction_y)
+        geometry.via(cell, x, junction_y, vertical=False, vertical2=True)
+
+    # ------------------------------------------------------------------
+    # n-tap, n-well and VDD
+    # ------------------------------------------------------------------
+
+    well_top = max(pdiff_top + R["nwell_enclose_diff"], geometry.region(cell, "nwell", False).bbox().top * layout.dbu)
+    rect(cell, "nwell", 0, 0, width, well_top)
+    tap_left, tap_right = R["nwell_enclose_diff"], width - R["nwell_enclose_diff"]
+    rect(cell, "tap", tap_left, tap_bottom, tap_right, tap_bottom + tap_height)
+    rect(cell, "nsdm", tap_left - implant, tap_bottom - implant, tap_right + implant, tap_bottom + tap_height + implant)
+    _row_contacts(cell, tap_left + R["tap_enclose_licon"] + half, tap_right - R["tap_enclose_licon"] - half, tap_y)
+    rect(cell, "li", tap_left + R["tap_enclose_licon"] - R["li_enclose_licon_end"], tap_y - li,
+         tap_right - R["tap_enclose_licon"] + R["li_enclose_licon_end"], tap_y + li)
+    for x in (stripe_x[1], stripe_x[3], mirror(stripe_x[1]), mirror(stripe_x[3])):
+        _li(cell, x, tap_y, pdiff_top)
+    vdd = rect(cell, "met1", 0, 0, width, tap_bottom + tap_height)
+
+    # ------------------------------------------------------------------
+    # input pair, its ring and VSS
+    # ------------------------------------------------------------------
+
+    pair = Pair(layout, sizes, cache)
+    drain_via_y = snap(ndiff_top + track / 2)
+    tail_y = drain_via_y + via_pitch
+    ring_met1 = tap_height / 2 - R["mcon"] / 2 - R["met1_enclose_mcon"]
+    via_half = R["via"] / 2 + R["met1_enclose_via_end"]
+    ring_bottom = snap(max(tail_y + via_half + R["met1_space"] - ring_met1, ndiff_top + R["diff_space"]))
+    pair.place(cell, middle, ring_bottom)
+    ring_li_y = ring_bottom + tap_height / 2
+    vss = rect(cell, "met1", 0, ring_bottom + ring_met1, width, ring_bottom + tap_height - ring_met1)
+
+    # nfet sources up to the ring's tap
+    sources = [nfets["A", "output"][1][1], nfets["B", "output"][1][0], nfets["tail"][1][1]]
+    for stripe in sources:
+        _li(cell, stripe.center().x, stripe.bottom, ring_li_y + li)
+
+    # DA and DB down to the latch nfets' sources
+    probes = {"OUTA": ("met1", db.DPoint(outa_x, low_y)), "OUTB": ("met1", db.DPoint(cross_x, high_y))}
+    for port, mirrored, stripe in (("DA", False, nfets["A", "latch"][1][1]), ("DB", False, nfets["B", "latch"][1][0])):
+        column = pair.track(port, mirrored)
+        x = column.center().x
+        rect(cell, "met2", column.left, drain_via_y, column.right, column.bottom)
+        geometry.via(cell, x, drain_via_y)
+        probes[port] = ("met2", db.DPoint(x, (drain_via_y + column.bottom) / 2))
+        sx = stripe.center().x
+        _li(cell, sx, stripe.bottom, drain_via_y + half)
+        _track(cell, min(x, sx), max(x, sx), drain_via_y, contacts=(sx,))
+
+    # both source tracks down to the tail's drain
+    columns = [pair.track("S"), pair.track("S", mirrored=True)]
+    for column in columns:
+        rect(cell, "met2", column.left, tail_y, column.right, column.bottom)
+        geometry.via(cell, column.center().x, tail_y)
+    tail_drain = nfets["tail"][1][0]
+    _li(cell, tail_drain.center().x, tail_drain.bottom, tail_y + half)
+    _track(cell, min(c.center().x for c in columns), max(c.center().x for c in columns), tail_y,
+           contacts=(tail_drain.center().x,))
+    probes["TAIL"] = ("met1", db.DPoint(tail_drain.center().x, tail_y))
+
+    # RBL and VREF from the gate pads at the top of the turned row
+    top = pair.box.top
+    inputs = {}
+    for port, net in (("GA", "RBL"), ("GB", "VREF")):
+        point = pair.pad(port, "high")
+        geometry.via(cell, point.x, point.y)
+        inputs[net] = _column(cell, point.x, point.y, top)
+
+    # ------------------------------------------------------------------
+    # implants and threshold layers, merged per row
+    # ------------------------------------------------------------------
+
+    rows = {"pfet": db.DBox(0, 0, width, well_top), "nfet": db.DBox(0, well_top, width, ring_bottom)}
+    for implant_layer, row in (("psdm", "pfet"), ("lvtn", "pfet"), ("nsdm", "nfet"), ("lvtn", "nfet")):
+        region = geometry.region(cell, implant_layer, False)
+        inside = region & db.Region(rows[row].to_itype(layout.dbu))
+        if not inside.is_empty():
+            geometry.replace(cell, implant_layer, (region - inside) + db.Region(inside.bbox()))
+
+    # ------------------------------------------------------------------
+    # ports
+    # ------------------------------------------------------------------
+
+    outputs = {net: _column(cell, x, junction_y, 0) for net, x in (("Q", q_x), ("QB", mirror(q_x)))}
+    drawn = {"RBL": ("met2", inputs["RBL"]), "VREF": ("met2", inputs["VREF"]), "SAE": ("met1", sae),
+             "Q": ("met2", outputs["Q"]), "QB": ("met2", outputs["QB"]), "VDD": ("met1", vdd), "VSS": ("met1", vss)}
+    for port in PORTS:
+        metal, box = drawn[port]
+        geometry.label(cell, metal, port, box.center().x, box.center().y)
+    for net in PROBES:
+        metal, point = probes[net]
+        geometry.label(cell, metal, net, point.x, point.y)
+
+    outline = cell.dbbox()
+    description = {
+        "cell": name,
+        "kit": kit.NAME,
+        "width_um": round(outline.width(), 4),
+        "height_um": round(outline.height(), 4),
+        "area_um2": round(outline.width() * outline.height(), 4),
+        "ports": {port: {"layer": metal, "box": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)]}
+                  for port, (metal, box) in drawn.items()},
+    }
+    return cell, description
+
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+def _li(cell, x, y1, y2):
+    half = R["li_width"] / 2
+    return rect(cell, "li", x - half, y1, x + half, y2)
+
+
+def _track(cell, x1, x2, y, contacts=()):
+    """A met1 track from x1 to x2, room for a cut at each end, and mcons at contacts."""
+    reach = R["mcon"] / 2 + R["met1_enclose_mcon_end"]
+    rect(cell, "met1", x1 - reach, y - reach, x2 + reach, y + reach)
+    for x in contacts:
+        geometry.square(cell, "mcon", x, y, R["mcon"])
+
+
+def _column(cell, x, y, end):
+    """A met2 column from a via at (x, y) to the cell edge at end."""
+    half = R["via"] / 2 + R["met2_enclose_via"]
+    return rect(cell, "met2", x - half, min(y, end), x + half, max(y, end))
+
+
+def _row_contacts(cell, x1, x2, y):
+    """licons and mcons along a horizontal tap from x1 to x2, placed symmetrically about its middle."""
+    middle = (x1 + x2) / 2
+    for name, space in (("licon", R["licon_space"]), ("mcon", R["mcon_space"])):
+        size = R[name]
+        pitch = size + space
+        count = int((x2 - x1) / pitch) + 1
+        for index in range(count):
+            offset = snap((index - (count - 1) / 2) * pitch)
+            geometry.square(cell, name, middle + offset, y, size)

@@ -1,0 +1,276 @@
+# ------------------------------------------------------------------------------
+# test_09_offset.py    offset bench, DC estimate and their comparison
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from decks import CASES, ROOT, figure, ngspice, printed, run_without_netlist
+from radiant_cells import estimates
+from radiant_cells.estimates import AGREEMENT, EstimateError
+
+STAND_IN = CASES / "offset_sa_latch.spice"
+SAMPLE   = CASES / "offset_tt_1v32_85c_seed28.sp"
+NOMINAL  = CASES / "offset_tt_1v2_27c.sp"
+
+# sweep case, the reason it must fail
+BAD_SWEEPS = {
+    "offset_sweep_garbled.txt":        "line 5 is not 4 numbers",
+    "offset_sweep_no_header.txt":      "no column vd, da_current, db_current",
+    "offset_sweep_short.txt":          "2 points, fewer than 3",
+    "offset_sweep_no_crossing.txt":    "do not cross between vd = -2 and 2 mV",
+    "offset_sweep_two_crossings.txt":  "cross 2 times",
+    "offset_sweep_swapped.txt":        "inputs or drains are swapped",
+}
+
+POINT = "tt_temp_85_vdd_1.32"
+
+# sample run logs as signoff leaves them
+RUN_LOG = """Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+offset_mv = {offset}
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+"""
+POST_LOG = "offset_dc_mv = {estimate}\n"
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def stand_in_run(case, folder, netlist=None):
+    """Run a case deck on a copy of the benches with the stand-in latch as the cell netlist.
+
+    Returns the log and the run folder, which holds what the deck wrote."""
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "build" / "netlist").mkdir(parents=True)
+    (folder / "build" / "netlist" / "sa_latch.spice").write_text(netlist or STAND_IN.read_text())
+    (folder / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(case, folder / "tests" / "cases" / case.name)
+    run = folder / "run"
+    run.mkdir()
+    # The kit's start-up settings, without which a mismatch sample differs from signoff's.
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    return ngspice(folder / "tests" / "cases" / case.name, run), run
+
+
+def shifted(shift):
+    """The stand-in latch with the RBL fingers' gates at RBL + shift, in volts."""
+    text = STAND_IN.read_text()
+    assert text.count(" RBL  TAIL ") == 4
+    text = text.replace(" RBL  TAIL ", " RBL_SEEN TAIL ")
+    return text.replace("* tail\n", f"vshift RBL_SEEN RBL {shift}\n\n* tail\n")
+
+
+def samples(folder, values, point=POINT):
+    """One run folder for each (number, offset, estimate); None leaves a figure out."""
+    folder.mkdir(exist_ok=True)
+    for number, offset, estimate in values:
+        run = folder / f"{point}_sample_{number}"
+        run.mkdir()
+        (run / "run.log").write_text(RUN_LOG.format(offset=offset) if offset is not None else RUN_LOG.split("\n")[0])
+        if estimate is not None:
+            (run / "post.log").write_text(POST_LOG.format(estimate=estimate))
+    return folder
+
+
+def command(*arguments):
+    return subprocess.run([sys.executable, "-m", "radiant_cells.estimates", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+# ------------------------------------------------------------------------------
+# Sweep file
+# ------------------------------------------------------------------------------
+
+def test_crossing_is_interpolated_between_points():
+    # da - db = 1e-3 (vd - 0.5 mV), between the points at 0 and 1 mV
+    assert estimates.dc_offset_mv(CASES / "offset_sweep_linear.txt") == pytest.approx(0.5, abs=1e-9)
+
+
+def test_bench_sweep_gives_the_crossing_of_its_currents():
+    vd, da, db = estimates.read_sweep(CASES / "offset_sweep_seed28.txt")
+    assert len(vd) == 257
+    assert (vd[0], vd[-1]) == (pytest.approx(-0.128), pytest.approx(0.128))
+    crossing = estimates.dc_offset_mv(CASES / "offset_sweep_seed28.txt")
+    assert crossing == pytest.approx(14.175, abs=1e-3)
+    i = next(i for i, value in enumerate(vd) if 1000*value > crossing)
+    assert da[i - 1] < db[i - 1] and da[i] > db[i]
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(EstimateError, match="cannot be read"):
+        estimates.dc_offset_mv(tmp_path / "offset_sweep.txt")
+
+
+@pytest.mark.parametrize("name, reason", BAD_SWEEPS.items(), ids=BAD_SWEEPS.keys())
+def test_bad_sweep_fails(name, reason):
+    with pytest.raises(EstimateError, match=re.escape(reason)):
+        estimates.dc_offset_mv(CASES / name)
+
+
+def test_sweep_command_reads_the_run_folder(tmp_path):
+    shutil.copy(CASES / "offset_sweep_linear.txt", tmp_path / estimates.SWEEP_FILE)
+    done = subprocess.run([sys.executable, "-m", "radiant_cells.estimates", "sweep"], cwd=ROOT,
+                          env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "offset_dc_mv = 0.500\n"
+
+
+@pytest.mark.parametrize("name", ["offset_sweep_garbled.txt", "offset_sweep_no_crossing.txt", "absent.txt"])
+def test_sweep_command_fails_without_a_crossing(name):
+    done = command("sweep", CASES / name)
+    assert done.returncode != 0
+    assert "offset_dc_mv" not in done.stdout
+
+
+def test_sweep_command_fails_without_a_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert estimates.main(["sweep"]) != 0
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def line_of(slope, count=40):
+    """Samples whose offsets lie on offset_mv = slope * offset_dc_mv, about a spread of estimates."""
+    return [(n, round(slope*(n - 20.5), 6), n - 20.5) for n in range(1, count + 1)]
+
+
+@pytest.mark.parametrize("bound, step, passes", [("low", 0.01, True), ("low", -0.01, False),
+                                                 ("high", -0.01, True), ("high", 0.01, False)],
+                         ids=["just_above_low", "just_below_low", "just_below_high", "just_above_high"])
+def test_band_just_inside_passes_and_just_past_fails(tmp_path, bound, step, passes):
+    slope = getattr(AGREEMENT, bound) + step
+    assert estimates.compare(estimates.read_samples([samples(tmp_path, line_of(slope))]))[0] is passes
+
+
+def test_band_holds_one():
+    assert AGREEMENT.low < 1 < AGREEMENT.high
+    assert AGREEMENT.high < 2 and AGREEMENT.low > 0.5
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0], ids=["doubled", "halved", "swapped"])
+def test_wrong_estimate_fails(tmp_path, scale):
+    # The offsets scatter about the estimates with a slope of 1.1, as in the
+    # extracted latch; the estimates are then scaled.
+    values = [(n, round(1.1*(n - 20.5) + (1.5 if n % 3 else -3.0), 6), scale*(n - 20.5)) for n in range(1, 41)]
+    assert estimates.compare(estimates.read_samples([samples(tmp_path / "right", line_of(1.1))]))[0]
+    passed, line = estimates.compare(estimates.read_samples([samples(tmp_path / "wrong", values)]))
+    assert not passed
+    assert line.endswith("FAIL")
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_slope_does_not_depend_on_the_order_of_samples(tmp_path, order):
+    values = [(n, 0.9*(n - 5) + (0.5 if n % 2 else -0.5), n - 5) for n in range(1, 12)]
+    if order == "falling":
+        values = [(12 - n, offset, estimate) for n, offset, estimate in values]
+    fitted, correlation = estimates.slope(estimates.read_samples([samples(tmp_path, values)]))
+    assert fitted == pytest.approx(0.9, abs=0.01) and correlation > 0.95
+
+
+def test_too_few_samples_fail(tmp_path):
+    folder = samples(tmp_path, line_of(1.0, count=AGREEMENT.least_samples - 1))
+    with pytest.raises(EstimateError, match="fewer than"):
+        estimates.compare(estimates.read_samples([folder]))
+
+
+def test_equal_estimates_fail(tmp_path):
+    folder = samples(tmp_path, [(n, float(n), 4.0) for n in range(1, 41)])
+    with pytest.raises(EstimateError, match="estimates of all 40 samples are equal"):
+        estimates.compare(estimates.read_samples([folder]))
+
+
+def test_compare_command_passes_with_one_line(tmp_path):
+    samples(tmp_path, line_of(1.05))
+    done = command("compare", tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.count("\n") == 1
+    assert f"at {POINT}: 40 samples, slope of offset_mv on offset_dc_mv 1.050" in done.stdout
+    assert done.stdout.endswith("PASS\n")
+
+
+def test_compare_command_takes_sample_folders(tmp_path):
+    samples(tmp_path, line_of(0.5))
+    done = command("compare", *sorted(tmp_path.glob(f"{POINT}_sample_*")))
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "slope of offset_mv on offset_dc_mv 0.500" in done.stdout and done.stdout.endswith("FAIL\n")
+
+
+@pytest.mark.parametrize("case", ["no_folders", "no_estimate", "no_bisection", "two_bisections",
+                                  "not_a_number", "two_points", "not_a_folder"])
+def test_compare_command_fails_on_missing_or_garbled_input(tmp_path, case):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    if case == "no_estimate":
+        samples(folder, [(1, 3.5, 3.0), (2, 4.5, None)])
+    elif case == "no_bisection":
+        samples(folder, [(1, 3.5, 3.0), (2, None, 4.0)])
+    elif case == "two_bisections":
+        samples(folder, [(1, 3.5, 3.0)])
+        log = folder / f"{POINT}_sample_1" / "run.log"
+        log.write_text(log.read_text() + "offset_mv = 2.5\n")
+    elif case == "not_a_number":
+        samples(folder, [(1, "nan", 3.0)])
+    elif case == "two_points":
+        samples(folder, [(1, 3.5, 3.0)])
+        samples(folder, [(2, 3.5, 3.0)], point="tt_temp_-40_vdd_1.08")
+    elif case == "not_a_folder":
+        folder = tmp_path / "absent"
+    done = command("compare", folder)
+    assert done.returncode == 2, done.stdout + done.stderr
+    assert done.stdout == "" and done.stderr.endswith("FAIL\n")
+
+
+def test_compare_command_fails_without_arguments():
+    assert command("compare").returncode == 2
+
+
+# ------------------------------------------------------------------------------
+# Bench on the stand-in latch
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sample(tmp_path_factory):
+    return stand_in_run(SAMPLE, tmp_path_factory.mktemp("sample"))
+
+
+def test_bench_ran_every_step_at_the_sample_point(sample):
+    log, run = sample
+    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
+    # eight transients and the DC sweep
+    assert log.count("Doing analysis at TEMP = 85.000000") == 9
+    assert (run / estimates.SWEEP_FILE).is_file()
+
+
+def test_bisection_and_estimate_agree_on_a_mismatch_sample(sample):
+    # Sample 28 gave the largest offset of 40 at this point in the signoff run of
+    # the stand-in; the pair alone accounts for most of it.
+    log, run = sample
+    offset = figure(log, "offset_mv")
+    estimate = estimates.dc_offset_mv(run / estimates.SWEEP_FILE)
+    assert offset == pytest.approx(18.5)
+    assert 0.7*offset < estimate < offset
+
+
+@pytest.mark.parametrize("shift, expected", [(-0.02, 20.0), (0.02, -20.0)], ids=["rbl_seen_low", "rbl_seen_high"])
+def test_bisection_and_estimate_follow_a_known_input_shift(tmp_path, shift, expected):
+    # Without mismatch the trip point lies within 1 mV of the shift, and the pair is exactly symmetric.
+    log, run = stand_in_run(NOMINAL, tmp_path, shifted(shift))
+    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
+    assert abs(figure(log, "offset_mv") - expected) <= 1.0
+    assert estimates.dc_offset_mv(run / estimates.SWEEP_FILE) == pytest.approx(expected, abs=0.05)
+
+
+def test_missing_cell_netlist_fails(tmp_path):
+    log = run_without_netlist("offset.sp", tmp_path)
+    assert re.search(r"(?m)^Error: Could not find include file \S*sa_latch\.spice", log), log[-3000:]
+    assert not printed(log, "offset_mv")
+    assert not (tmp_path / estimates.SWEEP_FILE).exists()
