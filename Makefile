@@ -11,7 +11,7 @@ LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds build/gds/sa_latch.gds
 SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
-.PHONY: all layout netlist layout-check offset-estimate signoff edges pair-sweep test clean
+.PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep test clean
 
 all: layout netlist
 
@@ -85,6 +85,10 @@ CLEARS ?= 0.3n
 edges: layout netlist
 	signoff sim $(CONFIG) write_sharp wake_sharp --corner tt,ss,ff,sf,fs \
 	    --at sharpest_edge=$(EDGES) --at clear_least=$(CLEARS) --at temp=-40,27,85 --at vdd=1.32
+
+# Offset bench with the offset rows' 40 seeds at the four other corners, outside CI.
+offset-corners: layout netlist
+	signoff sim $(CONFIG) offset --corner ss,ff,sf,fs
 
 # DRC and LVS of pairs and rings over sizes, patterns and ring kinds, outside CI.
 pair-sweep:

@@ -13,9 +13,11 @@ gc16x16 is a 16x16 gain-cell eDRAM slice in SKY130 for a single 1.2 V supply
 (1.08 to 1.32 V). Its bitcell gc3t1d is a 3T1D cell of the mixed
 configuration: a pfet_01v8 write device T1, a gated diode D1 of nfet_01v8, and
 an nfet_01v8_lvt read stack of T2 and T3. The cell is written with RWL high and
-holds with RWL low. Only the bitcell and the pair and guard-ring primitives
-(described apart, in the primitives document) are built so far. The sense
-amplifier, precharge and slice follow, and ``signoff/pending`` lists them.
+holds with RWL low. The bitcell, the column's sense amplifier sa_latch and
+precharge device, and the pair and guard-ring primitives are built so far. The
+sense amplifier and the precharge device are described in the sense document,
+and the primitives in the primitives document. The column and the slice
+follow, and ``signoff/pending`` lists them.
 
 2 Pins
 ======

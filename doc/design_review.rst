@@ -109,14 +109,20 @@ review.
      - medium
      - Project row ``sense_offset_every_sample``; the half-width fault names
        it.
-     - Fault entry ``sense_pair_half_width`` and the offset estimate.
-     - not yet built: ``faults:sense_pair_half_width``
+     - Fault entry ``sense_pair_half_width`` (the RBL input device, its four
+       fingers, at half width), caught by ``sense_offset_every_sample`` in
+       run H; the offset estimate of ``make offset-estimate``.
+     - covered
    * - 10
      - The offset budget was not closed.
      - medium
-     - 26 mV target, equal loading of RBL and VREF, eight fingers if needed.
-     - Offset rows and the DC-sweep estimate.
-     - not yet built: ``gc16x16:spec:sense_offset_3sigma``
+     - Eight fingers, because the four-finger pair gave a 3 sigma of 29.7 mV
+       on the schematic (run G). Cross-coupled nfets of 2.0 um by 0.3 um,
+       which bring the latch's share inside the 8 mV budget (finding B7).
+       Equal loading of RBL and VREF (findings B5 and B6).
+     - ``sense_offset_3sigma`` and ``sense_offset_every_sample`` in run H;
+       the budget against the Monte Carlo in ``doc/sense.rst``, section 4.
+     - covered
    * - 11
      - Widening D1 breaks the 10 um2 area row.
      - medium
@@ -164,9 +170,12 @@ review.
      - Two inverters after the latch leave Q high in reset, so Q never
        rises.
      - medium
-     - Q taken through one inverter or an SR latch.
-     - Read bench at 9 points and a short transient of sa_latch.
-     - not yet built: ``gc16x16:spec:sense_offset_3sigma``
+     - Q taken through one inverter from the output that falls when RBL is
+       below VREF.
+     - ``sense_q_reset``, ``sense_q_fired`` and ``sense_qb_fired`` on the
+       extracted sa_latch at 30 points in run H; the read bench at 9 points
+       when the slice is built.
+     - covered for the latch; ``gc16x16:spec:read_access_ss`` open
 
 3 Cases of the second review of the architecture
 ================================================
@@ -312,8 +321,8 @@ architecture.
 5 Findings made while building
 ==============================
 
-Table 4 lists what was found while the bitcell, its benches and the pair and
-guard-ring primitives were built.
+Table 4 lists what was found while the bitcell, its benches, the pair and
+guard-ring primitives and the sense amplifier were built.
 
 .. list-table:: Table 4. Findings made while building.
    :header-rows: 1
@@ -369,20 +378,53 @@ guard-ring primitives were built.
        in run B.
      - covered
    * - B5
-     - In sa_pair_gr (ABBA, four fingers of 1.0 um by 0.5 um, one shorted
-       dummy at each end) A's drain carries 1.16 um2 of diffusion and B's
-       0.29 um2, because ABBA puts both end diffusions on DA and each dummy
-       repeats that net on its outer side. Unequal junction capacitance on the
-       latch's inner nodes gives a dynamic offset that a static offset
-       measurement does not see.
-     - medium
-     - None in the pair. The architecture (section 3) sets an ABBA input
-       pair with a dummy finger at each end, and an ABAB row of four fingers
-       gives both drains 0.87 um2. The sense amplifier's read-margin study,
-       which adds the dynamic part of the offset, runs on the extracted latch
-       with the pair as drawn. If its margin falls short, the pattern is one
-       of the things that may change.
+     - In the first sa_pair_gr (ABBA, four fingers of 1.0 um by 0.5 um, one
+       shorted dummy at each end) A's drain carried 1.16 um2 of diffusion and
+       B's 0.29 um2, because ABBA put both end diffusions on DA. On the
+       schematic latch without junction areas, 0.5 fF more on DA than on DB
+       moved the offset by 44 mV (run G).
+     - high
+     - ABBA now turns every finger's drain to its one neighbour of the other
+       side, so every drain diffusion is the end of a run and DA and DB carry
+       0.58 um2 each. The row breaks twice more.
      - ``test_drain_diffusion_is_the_hand_figure`` in
-       ``tests/test_05_primitives.py`` (both patterns), then the read-margin
-       study.
-     - open: ``studies:read_margin``
+       ``tests/test_05_primitives.py``; in run H the extracted sa_latch
+       carries 5.17 fF on DA and on DB.
+     - fixed
+   * - B6
+     - The first extracted sa_latch read with a systematic offset of
+       -7.9 mV without mismatch (tt, 27 C, 1.2 V, run G). SAE's track ran
+       beside OUTB's and far from OUTA's (0.48 against 0.23 fF), and the
+       DA and DB junctions lay beside OUTA's track alone. Setting those
+       capacitors equal in the extracted netlist removed the offset.
+     - medium
+     - OUTA and OUTB are twisted at the middle of the channel, so that each
+       lies low on its own side and high on the other, and SAE runs over the
+       full width above both. The offset without mismatch fell to -0.4 mV.
+     - ``test_layer_is_its_own_mirror_image`` and
+       ``test_layer_below_the_pair_is_its_own_mirror_image`` in
+       ``tests/test_11_sa_latch.py``; the offset rows in run H.
+     - fixed
+   * - B7
+     - With cross-coupled nfets of 1.0 um by 0.15 um, the bisection
+       scattered about the pair's DC estimate by 3.3 to 5.2 mV rms over the
+       four offset points of the extracted latch (run G), so the latch's own
+       share was 10 to 16 mV in 3 sigma, against the 8 mV of the
+       architecture's budget.
+     - medium
+     - Cross-coupled nfets of 2.0 um by 0.3 um. The scatter fell to 1.6 to
+       2.6 mV rms (run H), and the latch became 0.13 ns slower at ss,
+       1.08 V.
+     - The offset estimate of ``make offset-estimate`` and the budget table
+       of ``doc/sense.rst``, section 4, from run H.
+     - fixed
+   * - B8
+     - One finger of the eight at half width moves the offset by 2 to 3 mV
+       on the schematic (run G), so no row catches it.
+     - low
+     - None. The offset rows bound the latch as drawn, and the layout and
+       its schematic are compared finger by finger in LVS, so a finger
+       drawn narrow in both is the only way to reach it. The planted fault
+       narrows the whole RBL device, the error that finding 9 names.
+     - None; stated in ``doc/sense.rst``, section 6.
+     - open, not caught

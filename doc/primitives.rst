@@ -200,7 +200,7 @@ check to fail.
 Table 4 lists the sample cells, which ``make layout`` draws with the commands
 of the README and which ``signoff`` checks for DRC and LVS against the xschem
 schematics ``xschem/sa_pair_gr.sch`` and ``xschem/pf_pair_gr.sch``. The sizes
-are those of run F, whose sign-off gave the same areas.
+are those of run H, whose sign-off gave the same areas.
 
 .. list-table:: Table 4. Sample cells.
    :header-rows: 1
@@ -216,7 +216,7 @@ are those of run F, whose sign-off gave the same areas.
      - 1.0 / 0.5
      - 4, ABBA, 1
      - ptap
-     - 7.86 x 6.51 (51.17 um2)
+     - 8.98 x 6.51 (58.46 um2)
    * - pf_pair_gr
      - pfet_01v8_lvt
      - 1.0 / 0.5
@@ -225,9 +225,10 @@ are those of run F, whose sign-off gave the same areas.
      - 8.535 x 6.62 (56.50 um2)
 
 Each schematic holds one device for each side, of W = 2 um in two fingers, and
-one device for each dummy, shorted on the drain whose diffusion it shares. Both
-cells were clean in DRC and LVS, and passed the layout check, in run F of the
-run log.
+one device for each dummy, shorted on the net whose diffusion it shares (S in
+ABBA, a drain in ABAB). Both cells were clean in DRC and LVS, and passed the
+layout check, in run H of the run log. The sense amplifier's input pair
+(``doc/sense.rst``) is a third sample, of eight fingers.
 
 7 Sweep
 =======

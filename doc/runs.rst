@@ -102,6 +102,55 @@ check, and ran the sign-off, in which the three cells were clean in DRC and LVS
 and the planted fault ``guard_ring_deleted`` was caught. The whole run took
 181 s, 6.0 core-minutes, and ended ``SIGNOFF OPEN``.
 
+Run G is the set of design runs of the sense amplifier, made on working files
+that no commit holds, before commit 87f81fc. It holds ``signoff sim`` runs of
+the offset and sense benches on hand-written and xschem netlists of the latch
+at schematic level (40 samples at each of the offset rows' four points, about
+1 core-second a run), the first extracted layouts of sa_latch, and ngspice runs
+of the offset bisection on the extracted netlist with chosen capacitors set
+equal. The figures that the documents take from it are named there as run G.
+
+Run H is ``bash .ci/run`` on commit 9e81e45, in a fresh clone with an empty
+HOME and ``CI=true``, pinned to two cores with ``taskset -c 0,1``. Table 3
+gives its parts. It ended ``SIGNOFF OPEN``, and the offset estimate passed.
+
+.. list-table:: Table 3. Run H, two cores.
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - Wall time (s)
+     - Core-minutes
+   * - Tests (284)
+     -
+     - 149
+     - 5.0
+   * - Package install, layout, netlist, layout check, DRC, LVS and
+       extraction of five cells, and the estimate
+     -
+     - 14
+     - 0.5
+   * - Benches of the rows: write, wake and their sharp forms (66), offset
+       (160), sense (30), precharge (5)
+     - 261
+     - 197
+     - 6.6
+   * - Planted faults: ``guard_ring_deleted`` and ``sense_pair_half_width``
+       (160 offset runs)
+     - 160
+     - 234
+     - 7.8
+   * - Whole ``.ci/run``
+     -
+     - 594
+     - 19.8
+
+Run I is ``make offset-corners`` on the tree of commit 9e81e45 with that
+target added, pinned to six cores with ``taskset -c 2-7``, outside CI. It ran
+the offset bench with the rows' 40 seeds at ss, ff, sf and fs at the rows'
+four points, 640 runs in 151 s of wall time and 13.2 core-minutes of processor
+time. Its figures are those of the sense document, section 4.2.
+
 2 Against the budget
 ====================
 
@@ -115,3 +164,10 @@ offset, pattern and strike benches and three of the four planted faults are not
 built yet, so the budget's total of about 130 core-minutes is not yet tested.
 Run F, with the two sample pairs and the layout-check fault added, used 6.0 of
 the 120 core-minutes that 60 minutes on two cores allow.
+
+Table 12 allows 35 core-minutes for 320 offset runs, the rows' 160 and 160
+more with the pair fault. In run H the fault's 160 runs took 7.8
+core-minutes with its build, about 2.9 core-seconds a run with the post
+script, so the 320 runs cost about 15 core-minutes. A run loads the kit's
+models in well under the 5 s that the table assumed. With the sense and
+precharge benches and both faults, run H used 19.8 of the 120 core-minutes.

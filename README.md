@@ -7,11 +7,13 @@ places and wires them with klayout.db and writes GDS and a JSON description of
 what it placed. Schematics are xschem drawings, netlisted in the build, and
 benches are ngspice decks.
 
-The first cell is the bitcell `gc3t1d` (3.87 um x 2.095 um, 8.11 um2). The
-first primitives are matched pairs and guard rings, with a layout check that
-proves every pair ringed and flanked by dummy fingers. The sense amplifier,
-precharge, column, slice, the mirror and tile primitives and the views are not
-built yet. `signoff/pending` lists everything that is still open.
+The cells built so far are the bitcell `gc3t1d` (3.87 um x 2.095 um,
+8.11 um2), the latch sense amplifier `sa_latch` (two bitcell pitches wide) and
+the column's precharge device `precharge` (one pitch wide). The primitives
+built so far are matched pairs and guard rings, with a layout check that
+proves every pair ringed and flanked by dummy fingers. The column, slice, the
+mirror and tile primitives and the views are not built yet. `signoff/pending`
+lists everything that is still open.
 
 ## Set-up and run
 
@@ -23,8 +25,10 @@ On a fresh machine, from the repository root:
 The first command installs the package and its Python dependencies. The second
 installs the Debian packages it needs, runs the tests (`python3 -m pytest -q`),
 builds every layout and netlist from source (`make layout netlist`), runs the
-layout check on the ringed pairs (`make layout-check`) and runs the sign-off
-(`signoff run signoff/gc16x16.toml`).
+layout check on the ringed pairs (`make layout-check`), runs the sign-off
+(`signoff run signoff/gc16x16.toml`) and then the offset estimate on its offset
+runs (`make offset-estimate`). Its last line is the sign-off's verdict again,
+and it exits with the sign-off's status.
 
 ## Tools
 
@@ -60,6 +64,14 @@ existing folder) gives a one-line error and writes nothing, not even the
 folders. Devices are cached under `build/devices/` by a hash of their
 generator parameters.
 
+The sense amplifier and the precharge device take no options:
+
+    radiant cell sa_latch -o build/gds/sa_latch.gds
+    radiant cell precharge -o build/gds/precharge.gds
+
+The bitcell's size options apply to `3t1d` alone, and any of them with
+another kind gives a one-line error.
+
 Pairs and guard rings:
 
     radiant pair --dev nfet_01v8_lvt --w 1.0 --l 0.5 --fingers 4 --pattern ABBA --dummies 1 -o build/sa_pair.gds
@@ -85,7 +97,9 @@ ring and a dummy finger at each end. The same from Python:
 | Target          | Action                                                  |
 |-----------------|---------------------------------------------------------|
 | `layout`        | GDS of every cell under `build/gds/`                    |
-| `layout-check`  | the layout check on the ringed sample pairs             |
+| `layout-check`  | the layout check on the ringed sample pairs and sa_latch |
+| `offset-estimate` | the offset bisections of the last sign-off against their DC estimates |
+| `offset-corners` | the offset bench with the rows' 40 seeds at ss, ff, sf and fs, outside CI |
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
 | `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
@@ -96,6 +110,7 @@ ring and a dummy finger at each end. The same from Python:
 ## Documents
 
 `doc/datasheet.rst` describes the pins and the measured figures,
+`doc/sense.rst` the sense amplifier and the precharge device,
 `doc/primitives.rst` the pair and guard-ring primitives and their layout check,
 and `doc/design_review.rst` lists every design-review finding with the test or
 run that covers it.
