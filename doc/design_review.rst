@@ -413,8 +413,8 @@ guard-ring primitives and the sense amplifier were built.
        architecture's budget.
      - medium
      - Cross-coupled nfets of 2.0 um by 0.3 um. The scatter fell to 1.6 to
-       2.6 mV rms (run H), and the latch became 0.13 ns slower at ss,
-       1.08 V.
+       2.6 mV rms (run H). The latch decides 0.13 ns later at ss, 1.08 V
+       than with the smaller nfets (run G).
      - The offset estimate of ``make offset-estimate`` and the budget table
        of ``doc/sense.rst``, section 4, from run H.
      - fixed

@@ -128,12 +128,6 @@ def write_cell(layout, cell, output, described, description):
                    (described, lambda temporary: Path(temporary).write_text(text))])
 
 
-def outline(cell):
-    box = cell.dbbox()
-    return {"width_um": round(box.width(), 4), "height_um": round(box.height(), 4),
-            "area_um2": round(box.width() * box.height(), 4)}
-
-
 def port_table(cell):
     return {name: [{"layer": metal, "at": [round(point.x, 4), round(point.y, 4)]} for metal, point in places]
             for name, places in sorted(primitives.ports(cell).items())}
@@ -164,7 +158,7 @@ def draw_pair(arguments):
                            layout=layout, cache=arguments.cache)
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "pair", "device": arguments.dev,
                    "w_um": arguments.w, "l_um": arguments.l, "fingers": arguments.fingers,
-                   "pattern": arguments.pattern, "dummies": arguments.dummies, **outline(cell),
+                   "pattern": arguments.pattern, "dummies": arguments.dummies, **geometry.outline(cell),
                    "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
@@ -182,7 +176,7 @@ def draw_ring(arguments):
     cell.name = output.stem
     primitives.guard_ring(cell, arguments.kind, port=arguments.port)
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "guard_ring", "kind": arguments.kind,
-                   "around": inner, "port": arguments.port, **outline(cell), "ports": port_table(cell)}
+                   "around": inner, "port": arguments.port, **geometry.outline(cell), "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {arguments.kind} ring, {description['width_um']:g} x {description['height_um']:g} um", 0
 

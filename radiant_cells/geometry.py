@@ -50,6 +50,23 @@ def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(*kit.LABELS[metal])).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
 
+def label_ports(cell, drawn, order):
+    """Label each port of order at the centre of its (metal, DBox) in drawn, and describe them."""
+    described = {}
+    for port in order:
+        metal, box = drawn[port]
+        label(cell, metal, port, box.center().x, box.center().y)
+        described[port] = {"layer": metal, "box": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)]}
+    return described
+
+
+def outline(cell):
+    """The cell's bounding box as width, height and area in um."""
+    box = cell.dbbox()
+    return {"width_um": round(box.width(), 4), "height_um": round(box.height(), 4),
+            "area_um2": round(box.width() * box.height(), 4)}
+
+
 def region(cell, name, recursive=True):
     index = layer(cell.layout(), name)
     if recursive:

@@ -118,6 +118,14 @@ DEVICES = {
 PREFIX = "sky130_fd_pr__"
 
 
+def check_model(role, model, kind):
+    """Raise ValueError unless model is a known device of type kind, n or p."""
+    if model not in DEVICES:
+        raise ValueError(f"unknown {role} device {model!r}; known: {', '.join(DEVICES)}")
+    if DEVICES[model]["type"] != kind:
+        raise ValueError(f"the {role} device must be a {kind}fet, not {model}")
+
+
 def check_device(model, w, l):
     """Raise ValueError unless the model exists and W and L lie in its range."""
     if model not in DEVICES:

@@ -10,16 +10,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-NETLIST = "build/netlist/gc3t1d.spice"
+STAND_IN = CASES / "offset_sa_latch.spice"
+
+# The kit's start-up settings, without which a mismatch sample differs from signoff's.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def build_netlist():
-    if not (ROOT / NETLIST).is_file():
-        assert shutil.which("make"), "make is not on PATH"
-        done = subprocess.run(["make", "-f", "xschem/netlist.mk", NETLIST], cwd=ROOT,
-                              capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stdout + done.stderr
-    assert (ROOT / NETLIST).is_file(), f"{NETLIST} was not built"
+def build_netlists(*cells):
+    """Build each cell's schematic netlist with the project's rule, where it is missing."""
+    for cell in cells or ("gc3t1d",):
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            assert shutil.which("make"), "make is not on PATH"
+            done = subprocess.run(["make", "-f", "xschem/netlist.mk", f"build/netlist/{cell}.spice"], cwd=ROOT,
+                                  capture_output=True, text=True, timeout=300)
+            assert done.returncode == 0, done.stdout + done.stderr
+        assert path.is_file(), f"{path} was not built"
 
 
 def ngspice(deck, folder):
@@ -30,10 +36,25 @@ def ngspice(deck, folder):
     return done.stdout + done.stderr
 
 
-def run_on_netlist(deck, folder):
-    """Build the cell netlist if needed and run deck in folder."""
-    build_netlist()
+def run_on_netlist(deck, folder, cells=("gc3t1d",)):
+    """Build the cells' netlists if needed and run deck in folder."""
+    build_netlists(*cells)
     return ngspice(deck, folder)
+
+
+def run_on_stand_in(case, folder, netlist=None):
+    """Run a case deck on a copy of the benches with the stand-in latch as the cell netlist.
+
+    Returns the log and the run folder, which holds what the deck wrote."""
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "build" / "netlist").mkdir(parents=True)
+    (folder / "build" / "netlist" / "sa_latch.spice").write_text(netlist or STAND_IN.read_text())
+    (folder / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(case, folder / "tests" / "cases" / case.name)
+    run = folder / "run"
+    run.mkdir()
+    (run / ".spiceinit").write_text(SPICEINIT)
+    return ngspice(folder / "tests" / "cases" / case.name, run), run
 
 
 def run_without_netlist(deck_name, folder):

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import shapes
 from radiant_cells import geometry, kit, primitives
 from radiant_cells.cells import gc3t1d
 
@@ -30,11 +31,6 @@ GATES = {
     "T2": (0.42, 0.15),
     "T3": (0.42, 0.15),
 }
-
-
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
 
 
 @pytest.fixture(scope="module")
@@ -64,16 +60,7 @@ def test_area_is_bounding_box_under_ten_um2(bitcell):
 
 def test_every_shape_lies_inside_outline(bitcell):
     layout, cell, description = bitcell
-    outline = db.DBox(0, 0, description["width_um"], description["height_um"]).to_itype(layout.dbu)
-    outside = []
-    for index in layout.layer_indexes():
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            box = shapes.shape().bbox().transformed(shapes.trans())
-            if not box.inside(outline):
-                outside.append((str(layout.get_info(index)), box.to_dtype(layout.dbu)))
-            shapes.next()
-    assert not outside
+    assert not shapes.outside(layout, cell, description["width_um"], description["height_um"])
 
 
 # ------------------------------------------------------------------------------

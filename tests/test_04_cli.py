@@ -44,11 +44,6 @@ PRIMITIVE_FAILURES = {
 }
 
 
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
-
-
 def radiant(cache, *arguments):
     command = [sys.executable, "-m", "radiant_cells.cli", "--cache", str(cache), *arguments]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -49,11 +49,6 @@ BAD_INPUTS = {
 }
 
 
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
-
-
 @pytest.fixture(scope="module", params=SAMPLES.values(), ids=SAMPLES.keys())
 def sample(request, cache):
     device, pattern = request.param

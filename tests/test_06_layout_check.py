@@ -22,11 +22,6 @@ CLEAN = {
 }
 
 
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
-
-
 @pytest.fixture(scope="module")
 def clean(cache, tmp_path_factory):
     """Each clean ringed pair as a GDS, by name."""

@@ -4,12 +4,12 @@
 
 import re
 import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
 
-from decks import CASES, ROOT, figure, ngspice, printed
+from decks import CASES, ROOT, build_netlists, figure, ngspice, printed, run_on_netlist
+import shapes
 from radiant_cells import geometry, kit, primitives
 from radiant_cells.cells import gc3t1d, precharge
 
@@ -34,11 +34,6 @@ PORTS = {
 
 # cells of the bench, each from its own netlist
 NETLISTS = ("gc3t1d", "sa_latch", "precharge")
-
-
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
 
 
 @pytest.fixture(scope="module")
@@ -94,16 +89,7 @@ def test_width_follows_a_wider_bitcell(drawn, cache):
 
 def test_every_shape_lies_inside_outline(drawn):
     layout, cell, description, _ = drawn
-    outline = db.DBox(0, 0, description["width_um"], description["height_um"]).to_itype(layout.dbu)
-    outside = []
-    for index in layout.layer_indexes():
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            box = shapes.shape().bbox().transformed(shapes.trans())
-            if not box.inside(outline):
-                outside.append((str(layout.get_info(index)), box.to_dtype(layout.dbu)))
-            shapes.next()
-    assert not outside
+    assert not shapes.outside(layout, cell, description["width_um"], description["height_um"])
 
 
 # ------------------------------------------------------------------------------
@@ -186,20 +172,8 @@ def test_well_and_tap_are_inside_the_cell(drawn):
 # Bench runs
 # ------------------------------------------------------------------------------
 
-def build_netlists():
-    for name in NETLISTS:
-        path = ROOT / "build" / "netlist" / f"{name}.spice"
-        if not path.is_file():
-            assert shutil.which("make"), "make is not on PATH"
-            done = subprocess.run(["make", "-f", "xschem/netlist.mk", f"build/netlist/{name}.spice"], cwd=ROOT,
-                                  capture_output=True, text=True, timeout=300)
-            assert done.returncode == 0, done.stdout + done.stderr
-        assert path.is_file(), f"{path} was not built"
-
-
 def run(deck, folder):
-    build_netlists()
-    return ngspice(deck, folder)
+    return run_on_netlist(deck, folder, cells=NETLISTS)
 
 
 def clean(log):
@@ -284,7 +258,7 @@ def test_unmeasurable_phase_voids_the_run(tmp_path, deck, message):
 
 @pytest.mark.parametrize("missing", NETLISTS)
 def test_missing_cell_netlist_fails(tmp_path, missing):
-    build_netlists()
+    build_netlists(*NETLISTS)
     shutil.copytree(ROOT / "benches", tmp_path / "benches")
     (tmp_path / "build" / "netlist").mkdir(parents=True)
     for name in NETLISTS:

@@ -9,11 +9,10 @@ import sys
 
 import pytest
 
-from decks import CASES, ROOT, figure, ngspice, printed, run_without_netlist
+from decks import CASES, ROOT, STAND_IN, figure, printed, run_on_stand_in, run_without_netlist
 from radiant_cells import estimates
 from radiant_cells.estimates import AGREEMENT, EstimateError
 
-STAND_IN = CASES / "offset_sa_latch.spice"
 SAMPLE   = CASES / "offset_tt_1v32_85c_seed28.sp"
 NOMINAL  = CASES / "offset_tt_1v2_27c.sp"
 
@@ -40,22 +39,6 @@ POST_LOG = "offset_dc_mv = {estimate}\n"
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-def stand_in_run(case, folder, netlist=None):
-    """Run a case deck on a copy of the benches with the stand-in latch as the cell netlist.
-
-    Returns the log and the run folder, which holds what the deck wrote."""
-    shutil.copytree(ROOT / "benches", folder / "benches")
-    (folder / "build" / "netlist").mkdir(parents=True)
-    (folder / "build" / "netlist" / "sa_latch.spice").write_text(netlist or STAND_IN.read_text())
-    (folder / "tests" / "cases").mkdir(parents=True)
-    shutil.copy(case, folder / "tests" / "cases" / case.name)
-    run = folder / "run"
-    run.mkdir()
-    # The kit's start-up settings, without which a mismatch sample differs from signoff's.
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    return ngspice(folder / "tests" / "cases" / case.name, run), run
-
 
 def shifted(shift):
     """The stand-in latch with the RBL fingers' gates at RBL + shift, in volts."""
@@ -239,7 +222,7 @@ def test_compare_command_fails_without_arguments():
 
 @pytest.fixture(scope="module")
 def sample(tmp_path_factory):
-    return stand_in_run(SAMPLE, tmp_path_factory.mktemp("sample"))
+    return run_on_stand_in(SAMPLE, tmp_path_factory.mktemp("sample"))
 
 
 def test_bench_ran_every_step_at_the_sample_point(sample):
@@ -263,7 +246,7 @@ def test_bisection_and_estimate_agree_on_a_mismatch_sample(sample):
 @pytest.mark.parametrize("shift, expected", [(-0.02, 20.0), (0.02, -20.0)], ids=["rbl_seen_low", "rbl_seen_high"])
 def test_bisection_and_estimate_follow_a_known_input_shift(tmp_path, shift, expected):
     # Without mismatch the trip point lies within 1 mV of the shift, and the pair is exactly symmetric.
-    log, run = stand_in_run(NOMINAL, tmp_path, shifted(shift))
+    log, run = run_on_stand_in(NOMINAL, tmp_path, shifted(shift))
     assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
     assert abs(figure(log, "offset_mv") - expected) <= 1.0
     assert estimates.dc_offset_mv(run / estimates.SWEEP_FILE) == pytest.approx(expected, abs=0.05)

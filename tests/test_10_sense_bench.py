@@ -3,36 +3,20 @@
 # ------------------------------------------------------------------------------
 
 import re
-import shutil
 
 import pytest
 
-from decks import CASES, ROOT, figure, ngspice, printed, run_without_netlist
+from decks import CASES, figure, printed, run_on_stand_in, run_without_netlist
 
-STAND_IN  = CASES / "offset_sa_latch.spice"
 TYPICAL   = CASES / "sense_tt_1v08_85c.sp"
 RBL_ABOVE = CASES / "sense_rbl_above_vref.sp"
 FIGURES   = ["q_reset_v", "q_fired_fraction", "qb_fired_v", "sense_delay_ns"]
 
 
-# ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-
-def stand_in_run(case, folder):
-    """Run a case deck on a copy of the benches with the stand-in latch as the cell netlist."""
-    shutil.copytree(ROOT / "benches", folder / "benches")
-    (folder / "build" / "netlist").mkdir(parents=True)
-    shutil.copy(STAND_IN, folder / "build" / "netlist" / "sa_latch.spice")
-    (folder / "tests" / "cases").mkdir(parents=True)
-    shutil.copy(case, folder / "tests" / "cases" / case.name)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    return ngspice(folder / "tests" / "cases" / case.name, folder)
-
-
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    return stand_in_run(TYPICAL, tmp_path_factory.mktemp("typical"))
+    log, _ = run_on_stand_in(TYPICAL, tmp_path_factory.mktemp("typical"))
+    return log
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +49,7 @@ def test_sense_delay_is_inside_the_run(typical):
 # ------------------------------------------------------------------------------
 
 def test_q_stays_low_and_no_delay_is_printed_when_rbl_is_above_vref(tmp_path):
-    log = stand_in_run(RBL_ABOVE, tmp_path)
+    log, _ = run_on_stand_in(RBL_ABOVE, tmp_path)
     assert figure(log, "q_fired_fraction") < 0.1
     assert figure(log, "qb_fired_v") > 0.9*1.08
     assert re.search(r"(?m)^Error: measure\s+q_risen\b", log), log[-3000:]

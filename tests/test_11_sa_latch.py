@@ -7,6 +7,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
+import shapes
 from radiant_cells import geometry, layout_check, primitives
 from radiant_cells.cells import gc3t1d, sa_latch
 
@@ -25,11 +26,6 @@ MIRRORED = ("diff", "tap", "met2", "nwell", "psdm", "nsdm", "lvtn")
 
 # layers mirrored below the pair, whose ABBA gate contacts lie at different heights on each side
 MIRRORED_BELOW_PAIR = ("poly", "licon")
-
-
-@pytest.fixture(scope="session")
-def cache(tmp_path_factory):
-    return tmp_path_factory.getbasetemp() / "devices"
 
 
 @pytest.fixture(scope="module")
@@ -54,6 +50,11 @@ def test_width_is_two_bitcell_pitches(latch, cache):
     assert box.left == 0 and box.bottom == 0
     assert box.width() == pytest.approx(2 * bitcell["width_um"], abs=1e-6)
     assert description["width_um"] == pytest.approx(box.width(), abs=1e-4)
+
+
+def test_every_shape_lies_inside_outline(latch):
+    cell, description, _ = latch
+    assert not shapes.outside(cell.layout(), cell, description["width_um"], description["height_um"])
 
 
 def test_every_port_is_labelled_once_on_its_metal(latch):

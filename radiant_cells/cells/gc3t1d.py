@@ -27,10 +27,7 @@ class Sizes:
 
     def __post_init__(self):
         for role, model, kind in (("write", self.write, "p"), ("read", self.read, "n"), ("diode", self.diode, "n")):
-            if model not in kit.DEVICES:
-                raise ValueError(f"unknown {role} device {model!r}; known: {', '.join(kit.DEVICES)}")
-            if kit.DEVICES[model]["type"] != kind:
-                raise ValueError(f"the {role} device must be a {kind}fet, not {model}")
+            kit.check_model(role, model, kind)
         kit.check_device(self.write, self.write_w, self.write_l)
         kit.check_device(self.diode, self.diode_w, self.diode_l)
         kit.check_device(self.read, self.read_w, self.read_l)
@@ -272,19 +269,13 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     # ports
     drawn = {"WWL": ("met3", wwl), "WBL": ("met2", wbl), "RWL": ("met3", rwl),
              "RBL": ("met2", rbl), "VDD": ("met1", vdd), "VSS": ("met1", vss)}
-    ports = {port: drawn[port] for port in PORTS}
-    for port, (metal, box) in ports.items():
-        geometry.label(cell, metal, port, box.center().x, box.center().y)
+    ports = geometry.label_ports(cell, drawn, PORTS)
 
-    outline = cell.dbbox()
     description = {
         "cell": name,
         "kit": kit.NAME,
-        "width_um": round(outline.width(), 4),
-        "height_um": round(outline.height(), 4),
-        "area_um2": round(outline.width() * outline.height(), 4),
+        **geometry.outline(cell),
         "devices": {"T1": t1.record, "D1": d1.record, "T2": t2.record, "T3": t3.record},
-        "ports": {port: {"layer": metal, "box": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)]}
-                  for port, (metal, box) in ports.items()},
+        "ports": ports,
     }
     return cell, description

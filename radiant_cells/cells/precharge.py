@@ -32,10 +32,7 @@ class Sizes:
     fingers: int = 2
 
     def __post_init__(self):
-        if self.device not in kit.DEVICES:
-            raise ValueError(f"unknown precharge device {self.device!r}; known: {', '.join(kit.DEVICES)}")
-        if kit.DEVICES[self.device]["type"] != "p":
-            raise ValueError(f"the precharge device must be a pfet, not {self.device}")
+        kit.check_model("precharge", self.device, "p")
         # An even count puts a source at both ends, so every drain is shared by two fingers.
         if self.fingers < 2 or self.fingers % 2:
             raise ValueError(f"fingers must be an even number of 2 or more, not {self.fingers}")
@@ -212,20 +209,14 @@ def draw(layout, sizes=Sizes(), name="precharge", cache=devices.CACHE, bitcell=g
 
     # ports
     drawn = {"RBL": ("met2", rbl), "PRE_B": ("met3", pre_b), "VDD": ("met1", vdd)}
-    ports = {port: drawn[port] for port in PORTS}
-    for port, (metal, box) in ports.items():
-        geometry.label(cell, metal, port, box.center().x, box.center().y)
+    ports = geometry.label_ports(cell, drawn, PORTS)
 
-    outline = cell.dbbox()
     description = {
         "cell": name,
         "kit": kit.NAME,
         "pitch_of": "gc3t1d",
-        "width_um": round(outline.width(), 4),
-        "height_um": round(outline.height(), 4),
-        "area_um2": round(outline.width() * outline.height(), 4),
+        **geometry.outline(cell),
         "devices": {"P1": pfet.record},
-        "ports": {port: {"layer": metal, "box": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)]}
-                  for port, (metal, box) in ports.items()},
+        "ports": ports,
     }
     return cell, description

@@ -37,10 +37,7 @@ class Sizes:
 
     def __post_init__(self):
         for role, model, kind in (("pair", self.pair, "n"), ("nfet", self.nfet, "n"), ("pfet", self.pfet, "p")):
-            if model not in kit.DEVICES:
-                raise ValueError(f"unknown {role} device {model!r}; known: {', '.join(kit.DEVICES)}")
-            if kit.DEVICES[model]["type"] != kind:
-                raise ValueError(f"the {role} device must be a {kind}fet, not {model}")
+            kit.check_model(role, model, kind)
         kit.check_device(self.pair, self.pair_w, self.pair_l)
         for w, l in ((self.tail_w, self.tail_l), (self.latch_w, self.latch_l), (self.output_w, self.output_l)):
             kit.check_device(self.nfet, w, l)
@@ -330,23 +327,12 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     outputs = {net: _column(cell, x, junction_y, 0) for net, x in (("Q", q_x), ("QB", mirror(q_x)))}
     drawn = {"RBL": ("met2", inputs["RBL"]), "VREF": ("met2", inputs["VREF"]), "SAE": ("met1", sae),
              "Q": ("met2", outputs["Q"]), "QB": ("met2", outputs["QB"]), "VDD": ("met1", vdd), "VSS": ("met1", vss)}
-    for port in PORTS:
-        metal, box = drawn[port]
-        geometry.label(cell, metal, port, box.center().x, box.center().y)
+    ports = geometry.label_ports(cell, drawn, PORTS)
     for net in PROBES:
         metal, point = probes[net]
         geometry.label(cell, metal, net, point.x, point.y)
 
-    outline = cell.dbbox()
-    description = {
-        "cell": name,
-        "kit": kit.NAME,
-        "width_um": round(outline.width(), 4),
-        "height_um": round(outline.height(), 4),
-        "area_um2": round(outline.width() * outline.height(), 4),
-        "ports": {port: {"layer": metal, "box": [round(v, 4) for v in (box.left, box.bottom, box.right, box.top)]}
-                  for port, (metal, box) in drawn.items()},
-    }
+    description = {"cell": name, "kit": kit.NAME, **geometry.outline(cell), "ports": ports}
     return cell, description
 
 

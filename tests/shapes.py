@@ -1,0 +1,19 @@
+# ------------------------------------------------------------------------------
+# shapes.py    layout queries shared by the cell tests
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+
+
+def outside(layout, cell, width, height):
+    """Every shape of cell and its children that reaches past the outline (0, 0, width, height)."""
+    outline = db.DBox(0, 0, width, height).to_itype(layout.dbu)
+    found = []
+    for index in layout.layer_indexes():
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            box = shapes.shape().bbox().transformed(shapes.trans())
+            if not box.inside(outline):
+                found.append((str(layout.get_info(index)), box.to_dtype(layout.dbu)))
+            shapes.next()
+    return found
