@@ -4,6 +4,8 @@
 
 import klayout.db as db
 
+from radiant_cells import geometry, primitives
+
 
 def outside(layout, cell, width, height):
     """Every shape of cell and its children that reaches past the outline (0, 0, width, height)."""
@@ -16,4 +18,13 @@ def outside(layout, cell, width, height):
             if not box.inside(outline):
                 found.append((str(layout.get_info(index)), box.to_dtype(layout.dbu)))
             shapes.next()
+    return found
+
+
+def on_metal(cell, name):
+    """(metal, covered) for each label of name in cell, covered when its metal lies under the label."""
+    found = []
+    for metal, point in primitives.ports(cell).get(name, []):
+        probe = db.Region(db.DBox(point, point).enlarged(0.001, 0.001).to_itype(cell.layout().dbu))
+        found.append((metal, (probe - geometry.region(cell, metal)).is_empty()))
     return found

@@ -78,12 +78,7 @@ def test_port_label_sits_on_its_metal(bitcell, port, metal):
     layout, cell, description = bitcell
     assert metal in kit.ROUTING
     assert description["ports"][port]["layer"] == metal
-    found = primitives.ports(cell)[port]
-    assert [placed for placed, _ in found] == [metal]
-    point = found[0][1]
-    # label over its metal
-    probe = db.Region(db.DBox(point.x - 0.001, point.y - 0.001, point.x + 0.001, point.y + 0.001).to_itype(layout.dbu))
-    assert (probe - geometry.region(cell, metal)).is_empty()
+    assert shapes.on_metal(cell, port) == [(metal, True)]
 
 
 # ------------------------------------------------------------------------------

@@ -69,11 +69,9 @@ def test_every_port_is_labelled_once_on_its_metal(latch):
 def test_inner_nets_are_labelled_on_their_wires(latch):
     # Benches force DA and DB by name, which a layout fault's extraction keeps only where labelled.
     cell, _, _ = latch
-    found = primitives.ports(cell)
     for net in sa_latch.PROBES:
-        [(metal, point)] = found[net]
-        probe = db.DBox(point, point).enlarged(0.001, 0.001).to_itype(cell.layout().dbu)
-        assert not geometry.region(cell, metal).interacting(db.Region(probe)).is_empty(), net
+        [(_, covered)] = shapes.on_metal(cell, net)
+        assert covered, net
 
 
 def test_inputs_leave_at_the_top_and_outputs_at_the_bottom(latch):
