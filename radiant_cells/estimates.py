@@ -30,8 +30,8 @@ class Agreement(NamedTuple):
 
 
 # The sweep sees the input pair alone, so the latch's own share scatters the
-# bisection about the estimate. Over the 40 samples of each offset point of the
-# extracted latch the slope lay between 1.02 and 1.13. An estimate at twice,
+# bisection about the estimate. In the sign-off of the extracted latch the slope
+# lay between 1.03 and 1.13 at the four offset points. An estimate at twice,
 # half or minus the true offset moves the slope by a factor of 0.5, 2 or -1,
 # outside the band.
 AGREEMENT = Agreement(low=0.7, high=1.4, least_samples=10)
