@@ -51,7 +51,7 @@ build/gds/pf_pair_gr.gds: build/gds/pf_pair.gds
 layout-check: $(PAIRS)
 	$(RADIANT) check $(PAIRS)
 
-# worst offset sample at tt, 85 C, 1.32 V against its DC sweep, after signoff run
+# offset bisections at tt, 85 C, 1.32 V against their DC estimates, after signoff run
 OFFSET_RUNS ?= build/signoff/$(basename $(notdir $(CONFIG)))/spec/offset/tt_temp_85_vdd_1.32_sample_*
 
 offset-estimate:

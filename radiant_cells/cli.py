@@ -11,7 +11,8 @@ from pathlib import Path
 from . import devices, geometry, kit, layout_check, primitives
 from .cells import gc3t1d, precharge, sa_latch
 
-CELLS = {"3t1d": "gc3t1d", "sa_latch": "sa_latch", "precharge": "precharge"}
+# cell kind: its drawing module and the name of the cell it draws
+CELLS = {"3t1d": (gc3t1d, "gc3t1d"), "sa_latch": (sa_latch, "sa_latch"), "precharge": (precharge, "precharge")}
 BITCELL_OPTIONS = ("write", "read", "diode", "write_w", "write_l", "diode_w", "diode_l", "read_w", "read_l")
 
 
@@ -141,10 +142,10 @@ def draw_cell(arguments):
         option = "--" + next(iter(given)).replace("_", "-")
         raise Failure(f"{option} sizes the bitcell and does not apply to {arguments.kind}")
     output, described = gds_output(arguments)
-    module = {"3t1d": gc3t1d, "sa_latch": sa_latch, "precharge": precharge}[arguments.kind]
+    module, name = CELLS[arguments.kind]
     sizes = module.Sizes(**given)
     layout = geometry.new_layout()
-    cell, description = module.draw(layout, sizes, name=CELLS[arguments.kind], cache=arguments.cache)
+    cell, description = module.draw(layout, sizes, name=name, cache=arguments.cache)
     description["sizes"] = {key: getattr(sizes, key) for key in sizes.__dataclass_fields__}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0

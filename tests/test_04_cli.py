@@ -29,6 +29,8 @@ FAILURES = {
     "json_is_folder":    (["cell", "3t1d"],                          "taken/gc3t1d.gds",      "gc3t1d.json"),
     "unknown_cell_kind": (["cell", "9t2"],                           "out/gc3t1d.gds",        "9t2"),
     "output_not_gds":    (["cell", "3t1d"],                          "out/gc3t1d.oas",        ".gds"),
+    "bitcell_option":    (["cell", "sa_latch", "--write-w", "1"],    "out/sa_latch.gds",      "--write-w"),
+    "bitcell_device":    (["cell", "precharge", "--read", "nfet_01v8"], "out/precharge.gds",  "--read"),
 }
 
 PAIR = ["--dev", "nfet_01v8_lvt", "--w", "1.0", "--l", "0.5"]
@@ -105,6 +107,14 @@ def test_cell_writes_a_relative_path_from_a_bare_folder(cache, tmp_path):
                           env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
     assert sorted(os.listdir(tmp_path / "build")) == ["gc3t1d.gds", "gc3t1d.json"]
+
+
+@pytest.mark.parametrize("kind, name", [("sa_latch", "sa_latch"), ("precharge", "precharge")])
+def test_column_cells_are_drawn_by_kind(cache, tmp_path, kind, name):
+    done = radiant(cache, "cell", kind, "-o", str(tmp_path / f"{name}.gds"))
+    assert done.returncode == 0, done.stderr
+    assert top_cells(tmp_path / f"{name}.gds") == [name]
+    assert json.loads((tmp_path / f"{name}.json").read_text())["cell"] == name
 
 
 def test_outputs_follow_umask(built, tmp_path):
