@@ -143,13 +143,17 @@ def licon(cell, x, y):
 
 
 def copy_shapes(source, cell, trans):
-    """Copy every drawn shape of source on the kit's layers into cell, transformed."""
+    """Copy every drawn shape of source on the kit's layers into cell, transformed, with its properties."""
     layout = cell.layout()
     for name in kit.LAYERS:
         index = layer(layout, name)
         for shape in source.shapes(index).each():
             if shape.is_box() or shape.is_polygon() or shape.is_path():
-                cell.shapes(index).insert(shape.polygon.transformed(trans))
+                polygon = shape.polygon.transformed(trans)
+                if shape.prop_id:
+                    cell.shapes(index).insert(polygon, shape.prop_id)
+                else:
+                    cell.shapes(index).insert(polygon)
 
 
 # ------------------------------------------------------------------------------

@@ -108,6 +108,12 @@ def _box(cell, name):
 # Layout
 # ------------------------------------------------------------------------------
 
+def pitch(sizes=Sizes(), cache=devices.CACHE):
+    """The bitcell's width, which is the column pitch, from a drawing on a scratch layout."""
+    _, description = draw(geometry.new_layout(), sizes, cache=cache)
+    return description["width_um"]
+
+
 def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     """Draw the bitcell into layout and return (cell, description).
 

@@ -45,13 +45,6 @@ class Sizes:
         primitives.segments(self.fingers, "ABBA", self.dummies)
 
 
-def pitch(cache=devices.CACHE):
-    """The bitcell's width, which is the column pitch."""
-    layout = geometry.new_layout()
-    _, description = gc3t1d.draw(layout, cache=cache)
-    return description["width_um"]
-
-
 # ------------------------------------------------------------------------------
 # Input pair
 # ------------------------------------------------------------------------------
@@ -77,22 +70,16 @@ class Pair:
         turn = db.DTrans(db.DTrans.R90)
         turned = turn * self.tap
         self.trans = db.DTrans(snap(x - turned.center().x), snap(tap_bottom - turned.bottom)) * turn
-        itrans = db.ICplxTrans(db.DCplxTrans(self.trans), self.dbu)
-        layout = cell.layout()
-        for name in kit.LAYERS:
-            index = geometry.layer(layout, name)
-            for shape in self.cell.shapes(index).each():
-                # the diffusion keeps the pair's property, by which the layout check finds it
-                cell.shapes(index).insert(shape.polygon.transformed(itrans), shape.prop_id)
+        # The diffusion keeps the pair's property, by which the layout check finds it.
+        geometry.copy_shapes(self.cell, cell, db.ICplxTrans(db.DCplxTrans(self.trans), self.dbu))
         self.box = self.trans * self.box
         self.tap = self.trans * self.tap
 
-    def pad(self, port, end):
-        """A gate port's met1 pad at the low or the high end of the turned row."""
+    def top_pad(self, port):
+        """A gate port's met1 pad at the top end of the turned row, mirror of its labelled pad."""
         [(_, point)] = [place for place in self.ports[port] if place[0] == "met1"]
         row = geometry.region(self.cell, "diff", False).bbox().to_dtype(self.dbu)
-        x = point.x if end == "low" else 2 * row.center().x - point.x
-        return self.trans * db.DPoint(x, point.y)
+        return self.trans * db.DPoint(2 * row.center().x - point.x, point.y)
 
     def track(self, port, mirrored=False):
         """The turned met2 track of a port; mirrored gives its copy on the other side of the row."""
@@ -121,7 +108,7 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     RBL and VREF on met2 at the top edge, and SAE runs on met1 over the full
     width, so that latches placed side by side share it."""
     cell = layout.create_cell(name)
-    width = 2 * pitch(cache)
+    width = 2 * gc3t1d.pitch(cache=cache)
     middle = width / 2
     mirror = lambda x: snap(width - x)
     half = R["licon"] / 2
@@ -305,7 +292,7 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     top = pair.box.top
     inputs = {}
     for port, net in (("GA", "RBL"), ("GB", "VREF")):
-        point = pair.pad(port, "high")
+        point = pair.top_pad(port)
         geometry.via(cell, point.x, point.y)
         inputs[net] = _column(cell, point.x, point.y, top)
 
