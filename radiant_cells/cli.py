@@ -174,8 +174,8 @@ def draw_ring(arguments):
     if abs(layout.dbu - geometry.DBU) > 1e-12:
         raise Failure(f"{around}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
     inner = cell.name
-    cell.name = output.stem
     primitives.guard_ring(cell, arguments.kind, port=arguments.port)
+    cell.name = output.stem
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "guard_ring", "kind": arguments.kind,
                    "around": inner, "port": arguments.port, **geometry.outline(cell), "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)

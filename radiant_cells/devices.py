@@ -117,19 +117,19 @@ def cached(device, cache=CACHE):
     return path
 
 
-def place(layout, device, cache=CACHE):
-    """Copy one cached device into layout as a cell named by its key, once."""
-    name = device.cell_name()
-    if layout.has_cell(name):
-        return layout.cell(name)
-    source = db.Layout()
-    source.read(str(cached(device, cache)))
-    tops = source.top_cells()
+def read(device, dbu, cache=CACHE):
+    """The generator's drawing of one device, flat, as the one top cell of a layout of its own.
+
+    Drawing code copies the device's shapes into its own cells, so the device
+    never becomes a second top cell of the caller's layout. Keep the returned
+    layout while its top cell is in use."""
+    layout = db.Layout()
+    layout.read(str(cached(device, cache)))
+    tops = layout.top_cells()
     if len(tops) != 1:
-        raise RuntimeError(f"the cached GDS of {name} holds {len(tops)} top cells")
-    if abs(source.dbu - layout.dbu) > 1e-12:
-        raise RuntimeError(f"the cached GDS of {name} has a database unit of {source.dbu}")
-    cell = layout.create_cell(name)
-    cell.copy_tree(tops[0])
-    cell.flatten(True)
-    return cell
+        raise RuntimeError(f"the cached GDS of {device.cell_name()} holds {len(tops)} top cells")
+    if abs(layout.dbu - dbu) > 1e-12:
+        raise RuntimeError(f"the cached GDS of {device.cell_name()} has a database unit of {layout.dbu}")
+    tops[0].name = device.cell_name()
+    tops[0].flatten(-1, True)
+    return layout

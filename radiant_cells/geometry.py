@@ -143,15 +143,21 @@ def licon(cell, x, y):
 
 
 def copy_shapes(source, cell, trans):
-    """Copy every drawn shape of source on the kit's layers into cell, transformed, with its properties."""
+    """Copy every drawn shape of source on the kit's layers into cell, transformed, with its properties.
+
+    The source may belong to another layout."""
     layout = cell.layout()
+    origin = source.layout()
     for name in kit.LAYERS:
+        source_index = origin.find_layer(*kit.LAYERS[name])
+        if source_index is None:
+            continue
         index = layer(layout, name)
-        for shape in source.shapes(index).each():
+        for shape in source.shapes(source_index).each():
             if shape.is_box() or shape.is_polygon() or shape.is_path():
                 polygon = shape.polygon.transformed(trans)
                 if shape.prop_id:
-                    cell.shapes(index).insert(polygon, shape.prop_id)
+                    cell.shapes(index).insert(polygon, layout.properties_id(origin.properties(shape.prop_id)))
                 else:
                     cell.shapes(index).insert(polygon)
 

@@ -7,12 +7,10 @@ import dataclasses
 import klayout.db as db
 
 from . import geometry, kit
+from . import primitives
 from .primitives import PAIR_PROPERTY
 
 R = kit.RULES
-
-# Marked diffusion closer than this belongs to one pair (its diffusion breaks).
-GROUPING = R["diff_space"]
 
 
 class CheckError(Exception):
@@ -24,6 +22,8 @@ class Pair:
     """What the check found for one pair, in um."""
     x: float
     y: float
+    device: str = ""                # "nfet", "pfet", "" for a mixed implant
+    gates: int = 0                  # gates in its row, dummies included
     ring: str = ""                  # "ptap", "ntap", "tap" for neither, "" for none
     clearance: float = 0.0          # pair diffusion to the ring's tap
     dummies: tuple = (0, 0)         # gates on the ring's net at each end of the row
@@ -35,8 +35,13 @@ class Pair:
 
     def line(self):
         where = f"pair at ({self.x:.3f}, {self.y:.3f}) um"
-        found = (f"{self.ring or 'no'} ring, {self.clearance:.3f} um clear, "
-                 f"dummies {self.dummies[0]} left and {self.dummies[1]} right")
+        device = f"{self.device or 'mixed-implant'} pair of {self.gates} gates"
+        if self.ring:
+            found = (f"{device}, {self.ring} ring, {self.clearance:.3f} um clear, "
+                     f"dummies {self.dummies[0]} left and {self.dummies[1]} right")
+        else:
+            # A dummy is a gate on the ring's net, so none is counted without a ring.
+            found = f"{device}, no closed ring, dummies not counted"
         verdict = "pass" if self.passed else "FAIL: " + "; ".join(self.faults)
         return f"{where}: {found}: {verdict}"
 
@@ -95,7 +100,7 @@ def check(path):
     Raises CheckError if the file is missing or unreadable, or holds no pair."""
     layout, top = read(path)
     dbu = layout.dbu
-    groups = _pairs(layout, top)
+    groups = primitives.pair_diffusions(top)
     if not groups:
         raise CheckError(f"{path}: no pair found; a pair's diffusion carries the property {PAIR_PROPERTY[1]!r}")
     poly = geometry.region(top, "poly").merged()
@@ -110,9 +115,18 @@ def check(path):
         result = Pair(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4))
         gates = (poly & diffusion).merged()
         outline = (diffusion + gates).bbox()
+        row = _row(gates, dbu)
+        result.gates = len(row)
+
+        # device kind from the implant over its diffusion
+        result.device = primitives.polarity(top, diffusion)
+        if not result.device:
+            result.faults.append("its diffusion is not wholly under one implant")
+        elif result.device == "pfet" and not (diffusion - nwell).is_empty():
+            result.faults.append("its p diffusion lies partly outside the n-well")
 
         # closed ring: a tap polygon with a hole around the whole pair
-        rings = [polygon for polygon in tap.each() if _hole_around(polygon, outline) is not None]
+        rings = primitives.ring_around(tap, outline)
         if not rings:
             result.faults.append("no closed ring around it")
             results.append(result)
@@ -128,13 +142,15 @@ def check(path):
         else:
             result.ring = "tap"
             result.faults.append("its ring's tap is not wholly under one implant")
-        result.clearance = round(_clearance(diffusion, ring_region, _hole_around(ring, outline)) * dbu, 4)
+        needed = primitives.RING_OF.get(result.device)
+        if needed and result.ring in primitives.RINGS and result.ring != needed:
+            result.faults.append(f"{result.ring} ring around a pair of {result.device}s, which needs {needed}")
+        result.clearance = round(_clearance(diffusion, ring_region, primitives.hole_around(ring, outline)) * dbu, 4)
         if result.clearance < R["diff_space"] - 1e-9:
             result.faults.append(f"its ring is {result.clearance:.3f} um from it, closer than {R['diff_space']:g} um")
 
         # dummies: the gates at each end of the row that sit on the ring's net
         ring_net = nets.at("tap", _point_on(ring, dbu))
-        row = _row(gates, dbu)
         if len(row) < 2:
             result.faults.append(f"{len(row)} gate in its row")
         on_ring = [nets.at("poly", point) == ring_net and ring_net is not None for point in row]
@@ -149,31 +165,6 @@ def check(path):
                 result.faults.append(f"no dummy finger at its {side} end")
         results.append(result)
     return sorted(results, key=lambda result: (result.x, result.y))
-
-
-def _pairs(layout, top):
-    """Marked diffusion, grouped into one region for each pair."""
-    index = geometry.layer(layout, "diff")
-    marked = db.Region()
-    key, value = PAIR_PROPERTY
-    for shape in top.shapes(index).each():
-        if shape.property(key) == value:
-            marked.insert(shape.polygon)
-    marked.merge()
-    reach = round(GROUPING / layout.dbu / 2) + 1
-    groups = []
-    for cluster in marked.sized(reach).merged().each():
-        groups.append(marked & db.Region(cluster))
-    return groups
-
-
-def _hole_around(ring, outline):
-    """The bounding box of the ring's hole that holds outline, or None."""
-    for index in range(ring.holes()):
-        hole = db.Polygon(list(ring.each_point_hole(index))).bbox()
-        if outline.inside(hole):
-            return hole
-    return None
 
 
 def _clearance(diffusion, ring, hole):

@@ -12,6 +12,8 @@ from .geometry import rect, snap
 R = kit.RULES
 PATTERNS = ("ABBA", "ABAB")
 RINGS = ("ptap", "ntap")
+# ring kind around each kind of pair
+RING_OF = {"nfet": "ptap", "pfet": "ntap"}
 PAIR_PORTS = ("GA", "GB", "DA", "DB", "S", "B")
 
 # GDS property on every diffusion shape of a pair, by which the layout check finds it.
@@ -116,7 +118,8 @@ class Unit:
     def __init__(self, layout, device, cache):
         self.device = device
         self.dbu = layout.dbu
-        self.source = devices.place(layout, device, cache)
+        self.drawing = devices.read(device, layout.dbu, cache)
+        self.source = self.drawing.top_cell()
         gates = (geometry.region(self.source, "poly", False) & geometry.region(self.source, "diff", False)).merged()
         if gates.count() != 1:
             raise RuntimeError(f"{self.source.name} has {gates.count()} gates, expected one")
@@ -346,6 +349,51 @@ def _stripe(cell, stripe, targets):
 
 
 # ------------------------------------------------------------------------------
+# Finding pairs and rings
+# ------------------------------------------------------------------------------
+
+def pair_diffusions(cell):
+    """The diffusion of each pair in cell and its children, one merged region a pair.
+
+    A pair is found by the property on its diffusion. Marked diffusion within
+    the kit's diffusion spacing of other marked diffusion belongs to the same
+    pair, because a pair's row breaks by exactly that spacing."""
+    layout = cell.layout()
+    key, value = PAIR_PROPERTY
+    marked = db.Region()
+    shapes = cell.begin_shapes_rec(geometry.layer(layout, "diff"))
+    while not shapes.at_end():
+        if shapes.shape().property(key) == value:
+            marked.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shapes.next()
+    marked.merge()
+    reach = round(R["diff_space"] / layout.dbu / 2) + 1
+    return [marked & db.Region(cluster) for cluster in marked.sized(reach).merged().each()]
+
+
+def polarity(cell, diffusion):
+    """"nfet" or "pfet" for diffusion wholly under n+ or p+ implant in cell, else ""."""
+    for device, implant in (("nfet", "nsdm"), ("pfet", "psdm")):
+        if (diffusion - geometry.region(cell, implant)).is_empty():
+            return device
+    return ""
+
+
+def ring_around(tap, outline):
+    """The polygons of a merged tap region with a hole that holds the box outline."""
+    return [polygon for polygon in tap.each() if hole_around(polygon, outline) is not None]
+
+
+def hole_around(ring, outline):
+    """The bounding box of the polygon's hole that holds the box outline, or None."""
+    for index in range(ring.holes()):
+        hole = db.Polygon(list(ring.each_point_hole(index))).bbox()
+        if outline.inside(hole):
+            return hole
+    return None
+
+
+# ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
 
@@ -356,9 +404,17 @@ def guard_ring(cell, kind, port="B"):
     fills the inside when the cell holds n-well, so that its p devices share the
     ring's well. The ring carries met1 over its contacts, labelled port, and
     every met2 shape of the cell labelled port is tied to it by a met2 strap
-    across to both sides and a via at each."""
+    across to both sides and a via at each. A ring of the wrong kind for a
+    pair in the cell, or a second ring around a pair, is refused."""
     if kind not in RINGS:
         raise ValueError(f"unknown ring kind {kind!r}; known: {', '.join(RINGS)}")
+    tap = geometry.region(cell, "tap").merged()
+    for diffusion in pair_diffusions(cell):
+        device = polarity(cell, diffusion)
+        if device and RING_OF[device] != kind:
+            raise ValueError(f"{cell.name} holds a pair of {device}s, whose ring must be {RING_OF[device]}, not {kind}")
+        if ring_around(tap, diffusion.bbox()):
+            raise ValueError(f"{cell.name} already has a ring around its pair")
     layout = cell.layout()
     inner = _clearance(cell, kind)
     width = R["licon"] + 2 * R["tap_enclose_licon"]

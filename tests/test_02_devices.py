@@ -92,18 +92,25 @@ def test_second_call_reads_cache(drawn, monkeypatch):
     assert path.stat().st_mtime_ns == stamp
 
 
-def test_placed_device_has_one_gate_of_w_by_l(drawn):
+def test_read_device_has_one_gate_of_w_by_l(drawn):
     cache, _, _ = drawn
-    layout = geometry.new_layout()
-    cell = devices.place(layout, KNOWN, cache)
-    assert devices.place(layout, KNOWN, cache).cell_index() == cell.cell_index()
+    drawing = devices.read(KNOWN, geometry.DBU, cache)
+    [cell] = drawing.top_cells()
+    assert cell.name == KNOWN.cell_name()
+    assert drawing.cells() == 1
     gates = (geometry.region(cell, "poly") & geometry.region(cell, "diff")).merged()
     assert gates.count() == 1
     assert gates.area() == gates.bbox().area()
     # Compare W with the height, as the generator draws its gate poly vertical.
-    gate = gates.bbox().to_dtype(layout.dbu)
+    gate = gates.bbox().to_dtype(drawing.dbu)
     assert gate.height() == pytest.approx(KNOWN.w, abs=0.001)
     assert gate.width() == pytest.approx(KNOWN.l, abs=0.001)
+
+
+def test_read_device_of_another_database_unit_raises(drawn):
+    cache, _, _ = drawn
+    with pytest.raises(RuntimeError, match="database unit"):
+        devices.read(KNOWN, geometry.DBU / 2, cache)
 
 
 # ------------------------------------------------------------------------------

@@ -58,6 +58,12 @@ def test_area_is_bounding_box_under_ten_um2(bitcell):
     assert description["area_um2"] < 10
 
 
+def test_layout_holds_the_bitcell_alone(bitcell):
+    layout, cell, _ = bitcell
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert layout.cells() == 1
+
+
 def test_every_shape_lies_inside_outline(bitcell):
     layout, cell, description = bitcell
     assert not shapes.outside(layout, cell, description["width_um"], description["height_um"])
@@ -107,7 +113,7 @@ def test_gates_in_layout_match_description(bitcell):
         assert (drawn.width(), drawn.height()) == pytest.approx((width, length), abs=0.001), name
 
 
-def test_write_drain_is_rule_minimum(bitcell):
+def test_write_drain_is_rule_minimum(bitcell, cache):
     layout, cell, description = bitcell
     record = description["devices"]["T1"]
     # T1 source and drain
@@ -128,7 +134,8 @@ def test_write_drain_is_rule_minimum(bitcell):
     assert drain.width() * drain.height() == pytest.approx(0.42 * 0.265, abs=1e-4)
 
     # shorter than the generator's contacted diffusion
-    generator = layout.cell(f"{record['model']}_{record['key'][:8]}")
+    # the layout is kept while its cell is read
+    drawing, generator = geometry.read_top(Path(cache) / f"{record['model']}_{record['key'][:8]}.gds")
     contacted = geometry.region(generator, "diff") - geometry.region(generator, "poly")
     assert contacted.count() == 2
     assert drains[0].area() < min(polygon.area() for polygon in contacted.each())

@@ -43,7 +43,17 @@ PRIMITIVE_FAILURES = {
     "unknown_ring":      (["ring", "--kind", "deep", "--around", "pair.gds"],     "build/sa_pair_gr.gds", "deep"),
     "missing_around":    (["ring", "--kind", "ptap", "--around", "absent.gds"],   "build/sa_pair_gr.gds", "absent.gds"),
     "unreadable_around": (["ring", "--kind", "ptap", "--around", "x.gds"],        "build/sa_pair_gr.gds", "x.gds"),
+    "ptap_around_pfets": (["ring", "--kind", "ptap", "--around", "pfet.gds"],     "build/pf_pair_gr.gds", "must be ntap"),
+    "ntap_around_nfets": (["ring", "--kind", "ntap", "--around", "pair.gds"],     "build/sa_pair_gr.gds", "must be ptap"),
+    "second_ring":       (["ring", "--kind", "ptap", "--around", "ringed.gds"],   "build/twice.gds",      "already has a ring"),
 }
+
+# the README's Python example, written out as one GDS
+API_EXAMPLE = """
+from radiant_cells import pair
+sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA", cache={cache!r})
+sa.layout().write("x.gds")
+"""
 
 
 def radiant(cache, *arguments):
@@ -168,6 +178,15 @@ def readme_flow(cache, tmp_path_factory):
     return folder, drawn, ringed
 
 
+@pytest.fixture(scope="module")
+def pfet_pair(cache, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pfet")
+    done = radiant_in(folder, cache, "pair", "--dev", "pfet_01v8_lvt", "--w", "1.0", "--l", "0.5", "--pattern", "ABAB",
+                      "-o", "pf_pair.gds")
+    assert done.returncode == 0, done.stderr
+    return folder / "pf_pair.gds"
+
+
 def test_readme_pair_and_ring_exit_zero(readme_flow):
     _, drawn, ringed = readme_flow
     for done in (drawn, ringed):
@@ -195,7 +214,20 @@ def test_check_fails_the_bare_pair(readme_flow, cache):
     folder, _, _ = readme_flow
     done = radiant_in(folder, cache, "check", "build/sa_pair.gds")
     assert done.returncode == 1, done.stderr
-    assert [line for line in done.stdout.splitlines() if line.startswith("build/sa_pair.gds") and "FAIL" in line]
+    [line] = [line for line in done.stdout.splitlines() if line.startswith("build/sa_pair.gds")]
+    assert line.endswith("FAIL: no closed ring around it")
+    assert "nfet pair of 6 gates, no closed ring, dummies not counted" in line
+
+
+def test_api_example_gives_one_top_cell_that_the_command_rings(cache, tmp_path):
+    written = subprocess.run([sys.executable, "-c", API_EXAMPLE.format(cache=str(cache))], cwd=tmp_path,
+                             capture_output=True, text=True, timeout=300, env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert written.returncode == 0, written.stderr
+    assert top_cells(tmp_path / "x.gds") == ["pair_nfet_01v8_lvt_w1_l0p5_f4_abba_d1"]
+    ringed = radiant_in(tmp_path, cache, "ring", "--kind", "ptap", "--around", "x.gds", "-o", "x_gr.gds")
+    assert ringed.returncode == 0, ringed.stderr
+    checked = radiant_in(tmp_path, cache, "check", "x_gr.gds")
+    assert checked.returncode == 0, checked.stdout
 
 
 def test_check_fails_a_missing_file(cache, tmp_path):
@@ -205,9 +237,12 @@ def test_check_fails_a_missing_file(cache, tmp_path):
 
 
 @pytest.mark.parametrize("arguments, output, words", PRIMITIVE_FAILURES.values(), ids=PRIMITIVE_FAILURES.keys())
-def test_primitive_failure_reports_one_line_and_writes_nothing(readme_flow, cache, tmp_path, arguments, output, words):
+def test_primitive_failure_reports_one_line_and_writes_nothing(readme_flow, pfet_pair, cache, tmp_path, arguments,
+                                                               output, words):
     folder, _, _ = readme_flow
     (tmp_path / "pair.gds").write_bytes((folder / "build" / "sa_pair.gds").read_bytes())
+    (tmp_path / "ringed.gds").write_bytes((folder / "build" / "sa_pair_gr.gds").read_bytes())
+    (tmp_path / "pfet.gds").write_bytes(pfet_pair.read_bytes())
     (tmp_path / "x.gds").write_text("not a layout\n")
     before = sorted(path.relative_to(tmp_path) for path in tmp_path.rglob("*"))
 

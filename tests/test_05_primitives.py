@@ -2,7 +2,10 @@
 # test_05_primitives.py    matched pairs and guard rings
 # ------------------------------------------------------------------------------
 
+import os
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -12,6 +15,7 @@ from radiant_cells import geometry, guard_ring, kit, layout_check, pair, primiti
 from radiant_cells.primitives import segments
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 W, L = 1.0, 0.5
 
@@ -203,6 +207,98 @@ def test_drain_tracks_have_equal_length(sample):
     assert drain_a.bbox().width() > drain_a.bbox().height()
 
 
+def test_own_layout_holds_the_pair_alone(cache):
+    cell = pair("nfet_01v8_lvt", w=W, l=L, pattern="ABBA", cache=cache)
+    layout = cell.layout()
+    assert [top.name for top in layout.top_cells()] == [cell.name]
+    assert layout.cells() == 1
+    guard_ring(cell, "ptap")
+    assert layout.cells() == 1
+
+
+def test_shared_layout_gains_the_pair_alone(cache):
+    layout = geometry.new_layout()
+    first = pair("nfet_01v8_lvt", w=W, l=L, pattern="ABBA", name="first", layout=layout, cache=cache)
+    second = pair("pfet_01v8_lvt", w=W, l=L, pattern="ABAB", name="second", layout=layout, cache=cache)
+    assert sorted(top.name for top in layout.top_cells()) == sorted([first.name, second.name])
+    assert layout.cells() == 2
+
+
+# ------------------------------------------------------------------------------
+# Gate contacts
+# ------------------------------------------------------------------------------
+
+# device, W, L, fingers, pattern, dummies
+CONTACTED = {
+    "nfet_abba_4":  ("nfet_01v8_lvt", 1.0,  0.5,  4, "ABBA", 1),
+    "nfet_abba_8":  ("nfet_01v8_lvt", 0.42, 0.15, 8, "ABBA", 2),
+    "pfet_abab_6":  ("pfet_01v8_lvt", 2.0,  0.35, 6, "ABAB", 1),
+}
+
+DRAW_CONTACTED = """
+import sys
+from radiant_cells import geometry, pair
+device, w, l, fingers, pattern, dummies, path, cache = sys.argv[1:]
+cell = pair(device, float(w), float(l), int(fingers), pattern, int(dummies), cache=cache)
+geometry.write_layout(cell.layout(), cell, path)
+"""
+
+
+def uncontacted_fingers(path, dummies):
+    """The active fingers of a pair's GDS, left to right, that have no poly contact of their own.
+
+    A finger's own contact is a licon whose centre lies over the finger's gate
+    in x, wholly on poly and off the diffusion, on the poly that holds the gate."""
+    layout, top = layout_check.read(path)
+    poly, diff = region(top, "poly"), region(top, "diff")
+    contacts = [polygon.bbox() for polygon in region(top, "licon").each()]
+    fingers = sorted((polygon.bbox() for polygon in (poly & diff).merged().each()), key=lambda box: box.left)
+    missing = []
+    for index, gate in enumerate(fingers[dummies:len(fingers) - dummies]):
+        strip = poly.interacting(db.Region(gate))
+        own = [cut for cut in contacts
+               if gate.left <= cut.center().x <= gate.right
+               and (db.Region(cut) - strip).is_empty() and (db.Region(cut) & diff).is_empty()]
+        if not own:
+            missing.append(index)
+    return missing
+
+
+def draw_contacted(package, name, tmp_path, cache):
+    device, w, l, fingers, pattern, dummies = CONTACTED[name]
+    path = tmp_path / f"{name}.gds"
+    # The folder of the run comes first on python's path, so the run starts outside the repository.
+    done = subprocess.run([sys.executable, "-c", DRAW_CONTACTED, device, str(w), str(l), str(fingers), pattern,
+                           str(dummies), str(path), str(cache)], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=300, env={**os.environ, "PYTHONPATH": str(package)})
+    assert done.returncode == 0, done.stderr
+    return path, dummies
+
+
+@pytest.fixture(scope="module")
+def contact_deleted(tmp_path_factory):
+    """A copy of the package with the planted gate-contact deletion applied."""
+    copy = tmp_path_factory.mktemp("contact_deleted")
+    shutil.copytree(ROOT / "radiant_cells", copy / "radiant_cells")
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(CASES / "gate_contact_deleted.patch")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy
+
+
+@pytest.mark.parametrize("name", CONTACTED)
+def test_every_active_finger_has_its_own_gate_contact(cache, tmp_path, name):
+    path, dummies = draw_contacted(ROOT, name, tmp_path, cache)
+    assert uncontacted_fingers(path, dummies) == []
+
+
+@pytest.mark.parametrize("name", CONTACTED)
+def test_deleted_gate_contact_is_found(contact_deleted, cache, tmp_path, name):
+    path, dummies = draw_contacted(contact_deleted, name, tmp_path, cache)
+    # the first finger of A is the leftmost active finger in both patterns
+    assert uncontacted_fingers(path, dummies) == [0]
+
+
 # ------------------------------------------------------------------------------
 # Guard ring
 # ------------------------------------------------------------------------------
@@ -245,6 +341,23 @@ def test_unknown_ring_kind_raises_and_draws_nothing(cache):
     with pytest.raises(ValueError, match="deep"):
         guard_ring(cell, "deep")
     assert region(cell, "tap").is_empty()
+
+
+@pytest.mark.parametrize("device, pattern, kind, words", [("pfet_01v8_lvt", "ABAB", "ptap", "must be ntap"),
+                                                          ("nfet_01v8_lvt", "ABBA", "ntap", "must be ptap")])
+def test_wrong_ring_kind_raises_and_draws_nothing(cache, device, pattern, kind, words):
+    cell = pair(device, w=W, l=L, pattern=pattern, cache=cache)
+    with pytest.raises(ValueError, match=words):
+        guard_ring(cell, kind)
+    assert region(cell, "tap").is_empty()
+
+
+def test_second_ring_raises_and_draws_nothing(cache):
+    cell = guard_ring(pair("nfet_01v8_lvt", w=W, l=L, cache=cache), "ptap")
+    before = region(cell, "tap")
+    with pytest.raises(ValueError, match="already has a ring"):
+        guard_ring(cell, "ptap")
+    assert (region(cell, "tap") ^ before).is_empty()
 
 
 def test_readme_usage_draws_a_pair_that_passes_the_check(cache, tmp_path):

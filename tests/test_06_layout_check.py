@@ -128,6 +128,7 @@ def only(path):
 def test_clean_pair_passes(clean, name, dummies):
     result = only(clean[name])
     assert result.passed, result.faults
+    assert result.line().endswith(f"dummies {dummies[0]} left and {dummies[1]} right: pass")
     assert result.ring == CLEAN[name][2]
     assert result.dummies == dummies
     assert result.clearance >= SPACE
@@ -167,6 +168,60 @@ def test_ntap_ring_partly_outside_the_well_fails(clean, tmp_path):
     result = only(written(layout, cell, tmp_path / "dry.gds"))
     assert result.ring == "ntap"
     assert "its n-tap ring lies partly outside the n-well" in result.faults
+
+
+@pytest.fixture
+def wrong_ring(cache, tmp_path, monkeypatch):
+    """Draw a pair in a ring of the given kind, past guard_ring's refusal of a wrong kind."""
+    def draw(device, pattern, kind):
+        cell = primitives.pair(device, w=1.0, l=0.5, pattern=pattern, cache=cache)
+        with monkeypatch.context() as patched:
+            patched.setattr(primitives, "pair_diffusions", lambda cell: [])
+            primitives.guard_ring(cell, kind)
+        return written(cell.layout(), cell, tmp_path / f"{device}_in_{kind}.gds")
+    return draw
+
+
+@pytest.mark.parametrize("device, pattern, kind, fault", [
+    ("pfet_01v8_lvt", "ABAB", "ptap", "ptap ring around a pair of pfets, which needs ntap"),
+    ("nfet_01v8_lvt", "ABBA", "ntap", "ntap ring around a pair of nfets, which needs ptap"),
+])
+def test_ring_of_the_wrong_kind_fails(wrong_ring, device, pattern, kind, fault):
+    result = only(wrong_ring(device, pattern, kind))
+    assert result.ring == kind
+    assert fault in result.faults
+
+
+@pytest.mark.parametrize("name, device", [("ptap_abba", "nfet"), ("ntap_abab", "pfet")])
+def test_pair_kind_is_read_from_its_implant(clean, name, device):
+    assert only(clean[name]).device == device
+
+
+def test_pair_under_both_implants_fails(clean, tmp_path):
+    layout, cell = opened(clean["ptap_abba"])
+    diffusion = box(cell, "diff")
+    edit(cell, "psdm", db.DBox(diffusion.left, diffusion.bottom, diffusion.left + 0.2, diffusion.top), add=True)
+    edit(cell, "nsdm", db.DBox(diffusion.left, diffusion.bottom, diffusion.left + 0.2, diffusion.top))
+    result = only(written(layout, cell, tmp_path / "mixed.gds"))
+    assert result.device == ""
+    assert "its diffusion is not wholly under one implant" in result.faults
+
+
+def test_pfet_pair_partly_outside_the_well_fails(clean, tmp_path):
+    layout, cell = opened(clean["ntap_abab"])
+    diffusion = box(cell, "diff")
+    edit(cell, "nwell", db.DBox(diffusion.left - 0.1, diffusion.bottom - 0.1, diffusion.left + 0.2, diffusion.top + 0.1))
+    result = only(written(layout, cell, tmp_path / "dry_pair.gds"))
+    assert result.device == "pfet"
+    assert "its p diffusion lies partly outside the n-well" in result.faults
+
+
+def test_line_without_ring_counts_no_dummies(clean, tmp_path):
+    layout, cell = opened(clean["ptap_abba"])
+    cut_gap(cell)
+    result = only(written(layout, cell, tmp_path / "open.gds"))
+    assert result.line().endswith("nfet pair of 6 gates, no closed ring, dummies not counted: "
+                                  "FAIL: no closed ring around it")
 
 
 # ------------------------------------------------------------------------------

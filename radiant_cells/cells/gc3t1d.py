@@ -45,7 +45,8 @@ class Placed:
     def __init__(self, layout, device, cache):
         self.device = device
         self.dbu = layout.dbu
-        self.source = devices.place(layout, device, cache)
+        self.drawing = devices.read(device, layout.dbu, cache)
+        self.source = self.drawing.top_cell()
         region = geometry.region(self.source, "poly", False) & geometry.region(self.source, "diff", False)
         if region.count() != 1:
             raise RuntimeError(f"{self.source.name} has {region.count()} gates, expected one")

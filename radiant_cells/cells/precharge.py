@@ -78,7 +78,8 @@ class Placed:
     def __init__(self, layout, device, cache):
         self.device = device
         self.dbu = layout.dbu
-        self.source = devices.place(layout, device, cache)
+        self.drawing = devices.read(device, layout.dbu, cache)
+        self.source = self.drawing.top_cell()
         gates = (geometry.region(self.source, "poly", False) & geometry.region(self.source, "diff", False)).merged()
         if gates.count() != device.nf:
             raise RuntimeError(f"{self.source.name} has {gates.count()} gates, expected {device.nf}")

@@ -61,8 +61,9 @@ other missing folder of the output path. The device sizes are options
 in um). An unknown device or kit, a size below the kit's minimum, or an output
 that cannot be written (a path under an existing file, or an output that is an
 existing folder) gives a one-line error and writes nothing, not even the
-folders. Devices are cached under `build/devices/` by a hash of their
-generator parameters.
+folders. Devices are cached under `build/devices/` below the current folder,
+by a hash of their generator parameters. `--cache FOLDER`, given before the
+command (`radiant --cache FOLDER cell ...`), moves the cache.
 
 The sense amplifier and the precharge device take no options:
 
@@ -84,13 +85,26 @@ both sides. ABBA needs a multiple of 4 fingers and ABAB an even number.
 `ntap` ring around the top cell of a GDS, ties its met2 port `B` to the ring,
 and names the new top cell after its output. Each writes a JSON description
 beside the GDS. Odd fingers, an unknown pattern or ring kind, and a missing or
-unreadable GDS for `--around` give a one-line error and write nothing.
+unreadable GDS for `--around` give a one-line error and write nothing. So do
+a ring of the wrong kind for a pair in the cell (an nfet pair takes `ptap`, a
+pfet pair `ntap`) and a second ring around a pair that has one.
 `radiant check` exits 0 only when every pair in every file given has a closed
-ring and a dummy finger at each end. The same from Python:
+ring of its own kind (an ntap ring also in n-well) and a dummy finger at each
+end. It prints one line for each pair, with the kind of pair, its gates, its
+ring and the dummies it found on the ring's net, and a last line with the
+total. The same from Python:
 
     from radiant_cells import pair, guard_ring
     sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
     guard_ring(sa, kind="ptap")
+    sa.layout().write("sa_pair_gr.gds")
+
+`pair()` returns a klayout.db cell in a layout of its own, which holds that
+cell alone, so the GDS written above has one top cell and `radiant ring
+--around` and `radiant check` accept it. `pair()` also takes `layout=` to
+draw into a layout of the caller's, and adds nothing to it but the pair's
+cell. The API caches devices under `build/devices/` below the current
+folder. `cache=FOLDER` on `pair()` moves it.
 
 ## Make targets
 
@@ -109,8 +123,14 @@ ring and a dummy finger at each end. The same from Python:
 
 ## Documents
 
-`doc/datasheet.rst` describes the pins and the measured figures,
-`doc/sense.rst` the sense amplifier and the precharge device,
-`doc/primitives.rst` the pair and guard-ring primitives and their layout check,
-and `doc/design_review.rst` lists every design-review finding with the test or
-run that covers it.
+Every document of the project is in `doc/`, and none of them relies on a file
+outside the repository. The table below lists them.
+
+| File                  | Title                                    | Contents                                                   |
+|-----------------------|------------------------------------------|------------------------------------------------------------|
+| `doc/datasheet.rst`   | gc16x16 3T1D gain-cell eDRAM slice       | pins, operation, the bitcell and its measured figures       |
+| `doc/sense.rst`       | Sense amplifier sa_latch and precharge   | the latch, the precharge device, their benches and the offset budget |
+| `doc/primitives.rst`  | Pair and guard-ring primitives           | the pair and ring primitives, the layout check and the pair sweep |
+| `doc/pair_sweep.inc`  | (table of the primitives document)       | the pair sweep's table, written by `make pair-sweep`        |
+| `doc/design_review.rst` | gc16x16 design review log              | every design-review finding, its fix and the test or run that covers it |
+| `doc/runs.rst`        | gc16x16 run log                          | every run that a document quotes, with its commit and cost  |
