@@ -15,9 +15,9 @@
 .param long_hold_one_level = 0.82
 
 * Each write opens with a clear pulse: WWL falls while RWL is low and every WBL
-* is at 0 V, which pulls a long-held '1' from 0.82 V down to 0.65 to 0.77 V
+* is at 0 V, which pulls a long-held '1' from 0.82 V down to 0.66 to 0.78 V
 * before the plate rises. Without it, at 1.32 V, the plate lifts that '1' to
-* about 1.9 V and T1's gate oxide sees up to 2.02 V as WWL falls.
+* about 1.8 V and T1's gate oxide sees up to 2.05 V as WWL falls.
 .param clear_start         = 0
 .param clear_end           = 0.3n
 .param plate_up            = 0.5n

@@ -98,12 +98,15 @@ VWLN while it is within 10% of its swing of VWLN.
 
 A write rewrites the whole row. Table 3 gives the write cycle. It opens with a
 clear pulse, which pulls every storage node of the row toward 0 V through T1
-before the plate rises. On the schematic netlist a '1' held at 0.82 V falls to
-0.65 to 0.77 V in the clear. Without the clear, the plate lifts that '1' to
-1.9 V, and T1's gate sees up to 2.02 V when WWL falls. How far the clear
-protects T1 depends on its length and on the word-line edges, so Table 2 sets
-a least clear of 0.3 ns and a sharpest edge of 20 ps, and section 5.2 gives
-the margin of each.
+before the plate rises. In run J of the gc16x16 run log (the extracted cell,
+20 ps edges, 1.32 V, five corners at -40, 27 and 85 C) a '1' held at 0.82 V
+falls to 0.66 to 0.78 V in the 0.3 ns clear. Without the clear, the plate
+lifts that '1' to as much as 1.80 V, and T1's gate sees up to 2.05 V when WWL
+falls (sf, 85 C), past its 1.98 V rating. The schematic netlist gives 0.63 to
+0.77 V, 1.91 V and 2.17 V in the same run. How far the clear protects T1
+depends on its length and on the word-line edges, so Table 2 sets a least
+clear of 0.3 ns and a sharpest edge of 20 ps, and section 5.2 gives the margin
+of each.
 
 .. list-table:: Table 3. Write cycle (times from the start of the cycle).
    :header-rows: 1
@@ -139,9 +142,10 @@ the margin of each.
 In hold, T1's drain junction charges every storage node toward VDD. After
 power-up, or after a row has gone unrefreshed for longer than its retention,
 a storage node may therefore sit at VDD with RWL low. A plate rise would then
-boost it to about 2.3 V. Before any RWL of such a row rises, the row must be
-cleared for 1 ns with RWL low, every WBL at 0 V and WWL at VWLN. The first
-write follows the cycle of Table 3.
+boost it to 2.33 to 2.39 V, and T1's gate would see up to 2.53 V (run J, the
+extracted cell at 1.32 V, a row at VDD written with neither clear). Before any
+RWL of such a row rises, the row must be cleared for 1 ns with RWL low, every
+WBL at 0 V and WWL at VWLN. The first write follows the cycle of Table 3.
 
 4 Bitcell
 =========
@@ -182,10 +186,13 @@ than the generator draws, because this junction sets the retention.
 
 Columns are mirrored about their vertical edges, so two neighbouring columns
 share one n-well strip, and rows are mirrored about their horizontal edges, so
-neighbouring rows share the VDD and VSS rails. A 4x4 tile of the layout of
-commit cd6430d, mirrored in this way, had no error in Magic's full rules or in
-the kit's KLayout deck, run through ``signoff`` on a scratch configuration
-that listed the tile alone. The tiler will carry this check into the sign-off.
+neighbouring rows share the VDD and VSS rails. In run J a 4x4 tile of the
+layout of commit 5d57f62, mirrored in this way, had no error in Magic's full
+rules or in the kit's KLayout deck, run through ``signoff`` on a scratch
+configuration that listed the tile alone. The same tile with its last column
+moved 50 nm to the right failed both decks, so both saw the abutments. The
+tiler will carry this check into the sign-off, and ``primitives:tile`` in
+``signoff/pending`` holds it until then.
 Table 5 gives the layers of the ports.
 
 .. list-table:: Table 5. Bitcell ports.
@@ -213,7 +220,7 @@ Table 5 gives the layers of the ports.
 5.1 Write access and stress
 ---------------------------
 
-The figures of this section come from run B of the gc16x16 run budget
+The figures of this section come from run B of the gc16x16 run log
 (section 1): ``signoff run signoff/gc16x16.toml`` on commit cba0e73, on the
 netlist that Magic extracted from the gc3t1d layout. Table 6 gives the write
 access time at the ss corner, from WWL falling through VDD/2 to S rising
@@ -304,7 +311,7 @@ clear lasts 0.3 ns. The driver form adds about 20 mV to it.
 5.2 Margin of the edge and clear limits
 ---------------------------------------
 
-Run C of the gc16x16 run budget (section 1) is ``make edges
+Run C of the gc16x16 run log (section 1) is ``make edges
 CLEARS=0.1n,0.2n,0.3n`` on commit 2eeb7a1. It runs the sharp form of both
 benches at edges of 5, 10, 20 and 50 ps and clears of 0.1, 0.2 and 0.3 ns
 before the write, with the 1 ns wake clear, at the points of the stress rows.

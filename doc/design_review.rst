@@ -9,16 +9,29 @@ gc16x16 design review log
 1 Scope
 =======
 
-This log holds every finding of the document Design review of the
-architecture (sections 1 and 2), the cases of a second review of the
-radiant-cells architecture, and the findings made while the blocks were built. Each entry gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. A finding whose covering
-part is not built yet names the row of ``signoff/pending`` that holds it.
+This log holds every finding of the project's design review and every
+finding made while the blocks were built. The design was reviewed before any
+layout by three reviewers, each hunting one kind of failure (ordinary
+operation, limits and mode changes, and the budgets), and once more by one
+fresh reviewer who ran schematic-level checks of single cells (section 2).
+After the bitcell was built, a later reading of the write cycle and the read
+path raised the cases R1 to R5 (section 3), and the extracted bitcell and a
+fresh reader of the changed design gave findings 18 to 22 (section 4).
+Section 5 holds what was found while the blocks were built. After the
+primitives and the sense amplifier were built, the extracted latch and cells
+were measured with review decks that the project does not hold, and a random
+draw of planted faults was run (sections 6 and 7).
+
+Each entry gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. A finding whose covering part is not
+built yet names the row of ``signoff/pending`` that holds it. A figure that a
+review deck made is the review's own, and the project remeasures it where the
+entry names a run of the gc16x16 run log.
 
 Run A is ``signoff run signoff/gc16x16.toml`` on commit c21d9e3, made by
 ``.ci/run`` in a fresh clone on two cores. Run B is the same command on commit
 cba0e73, and run C is ``make edges CLEARS=0.1n,0.2n,0.3n`` on commit 2eeb7a1,
-both described in section 1 of the gc16x16 run budget. Their figures are those
+both described in section 1 of the gc16x16 run log. Their figures are those
 of the extracted ``gc3t1d``. The schematic-level figures come from
 ``signoff sim --schematic`` runs of the write and wake benches and from
 single-point ngspice decks of the same cell, as each entry says.
@@ -54,7 +67,8 @@ review.
      - Plate-high write, T1 at 0.42 um, project row ``storage_peak`` below
        1.8 V.
      - Read bench with the ``storage_peak`` row, pattern bench.
-     - not yet built: ``gc16x16:spec:read_access_ss``
+     - not yet built: ``rows:storage_peak``,
+       ``gc16x16:spec:read_access_ss``
    * - 3
      - The write-access target 0.9 (VDD - VT) lies below a written '0', so
        the measure fails or reads zero.
@@ -90,8 +104,8 @@ review.
      - Pattern bench at sf, 1.08 V, -40 C.
      - not yet built: ``gc16x16:spec:pattern_errors``
    * - 7
-     - The first retention estimate of the architecture was wrong by a factor
-       of 1000.
+     - The first retention estimate, 10 fF x 0.4 V / 0.13 pA, was given as
+       30 us, which is 30 ms, a factor of 1000 off.
      - medium
      - Retention budget rewritten; an own check compares C dV / I with the
        bench.
@@ -116,12 +130,14 @@ review.
    * - 10
      - The offset budget was not closed.
      - medium
-     - Eight fingers, because the four-finger pair gave a 3 sigma of 29.7 mV
-       on the schematic (run G). Cross-coupled nfets of 2.0 um by 0.3 um,
+     - A budget of 26 mV in 3 sigma, inside the 30 mV row, of which at most
+       8 mV is the share of the latch, the reset devices and unequal
+       loading. Eight fingers, because the four-finger pair gave a 3 sigma
+       of 29.7 mV on the schematic (run G). Cross-coupled nfets of 2.0 um by 0.3 um,
        which bring the latch's share inside the 8 mV budget (finding B7).
        Equal loading of RBL and VREF (findings B5 and B6).
      - ``sense_offset_3sigma`` and ``sense_offset_every_sample`` in run H;
-       the budget against the Monte Carlo in ``doc/sense.rst``, section 4.
+       the budget against the Monte Carlo in the sense document, section 4.2.
      - covered
    * - 11
      - Widening D1 breaks the 10 um2 area row.
@@ -134,15 +150,15 @@ review.
      - The CI budget was miscounted.
      - medium
      - Budget kept in core-minutes; the first whole run is timed.
-     - Run A, recorded in ``doc/runs.rst``.
+     - Run A, recorded in the gc16x16 run log.
      - covered for the rows built so far
    * - 13
      - A WWL pull-down in the substrate cannot reach VWLN = -0.6 V.
      - medium
      - The pull-down sits in a deep n-well with its p-well at VWLN.
      - The WWL drivers of ``benches/write.sp`` and ``benches/wake.sp`` tie
-       the pull-down body to VWLN; section 2 of ``doc/datasheet.rst`` states
-       the requirement.
+       the pull-down body to VWLN; section 2 of the datasheet states the
+       requirement.
      - covered
    * - 14
      - With VT taken as T1's threshold the target is 43 mV and S crosses it
@@ -165,7 +181,7 @@ review.
      - Refresh interval of half the worst retention; ``storage_peak``
        judged on a '1' held that long.
      - ``storage_peak`` row of the read bench.
-     - not yet built: ``gc16x16:spec:read_access_ss``
+     - not yet built: ``rows:storage_peak``
    * - 17
      - Two inverters after the latch leave Q high in reset, so Q never
        rises.
@@ -177,13 +193,13 @@ review.
        when the slice is built.
      - covered for the latch; ``gc16x16:spec:read_access_ss`` open
 
-3 Cases of the second review of the architecture
-================================================
+3 Cases of the review of the write cycle
+========================================
 
-Table 2 lists the five cases of the second review. Each was checked with the
-shortest run that shows it.
+Table 2 lists the five cases of the later review of the write cycle and the
+read path. Each was checked with the shortest run that shows it.
 
-.. list-table:: Table 2. Second-review cases.
+.. list-table:: Table 2. Write-cycle review cases.
    :header-rows: 1
    :widths: 4 26 7 25 23 15
 
@@ -197,12 +213,15 @@ shortest run that shows it.
      - Rewriting a '1' with RWL raised first: the plate lifts a '1' held at
        0.82 V to 1.90 V, and as WWL falls T1's gate-to-S voltage reaches
        2.017 V (sf, 85 C, 1.32 V, schematic netlist), 37 mV above the 1.98 V
-       rating. A fresh '1' at 0.68 V peaks at 1.926 V.
+       rating. A fresh '1' at 0.68 V peaks at 1.926 V. Run J remeasured the
+       write without its clear with 20 ps edges at 1.32 V: the lift reached
+       1.910 V and T1's gate-to-S voltage 2.167 V on the schematic netlist,
+       and 1.804 V and 2.051 V on the extracted cell (both at sf, 85 C).
      - high
      - Each write opens with a clear pulse: WWL at VWLN for 0.3 ns with RWL
        low and every WBL at 0 V, which pulls the row down to 0.65 to 0.77 V
-       before the plate rises. The write cycle of ``doc/datasheet.rst``
-       replaces Table 5 of the radiant-cells architecture (section 5).
+       before the plate rises. The datasheet's write cycle (section 3.1)
+       opens with this clear.
      - Project row ``write_oxide_stress`` (write bench, five corners, three
        temperatures, 1.32 V): at most 1.940 V in runs A and B, and 1.920 V in
        the sharp form (finding 19).
@@ -210,7 +229,9 @@ shortest run that shows it.
    * - R2
      - After power-up every S charges to VDD through T1's drain junction,
        and the first RWL rise boosts it to 2.27 V with 2.29 V across T1's
-       gate (ff, -40 C, 1.32 V, schematic netlist).
+       gate (ff, -40 C, 1.32 V, schematic netlist). In run J a row at VDD
+       written with neither clear reached 2.33 to 2.39 V, and up to 2.53 V
+       across T1's gate (sf, -40 C), on the extracted cell at 1.32 V.
      - high
      - After power-up or a lapsed refresh every row is cleared (RWL low,
        every WBL at 0 V, WWL at VWLN for 1 ns) before any RWL rises. The
@@ -254,7 +275,7 @@ shortest run that shows it.
 
 Table 3 lists the findings that were made on the extracted bitcell under the
 write cycle with its clear pulse, and by a reviewer who read the changed
-architecture.
+design.
 
 .. list-table:: Table 3. Third-round findings.
    :header-rows: 1
@@ -409,14 +430,14 @@ guard-ring primitives and the sense amplifier were built.
      - With cross-coupled nfets of 1.0 um by 0.15 um, the bisection
        scattered about the pair's DC estimate by 3.3 to 5.2 mV rms over the
        four offset points of the extracted latch (run G), so the latch's own
-       share was 10 to 16 mV in 3 sigma, against the 8 mV of the
-       architecture's budget.
+       share was 10 to 16 mV in 3 sigma, against its budget of 8 mV
+       (finding 10).
      - medium
      - Cross-coupled nfets of 2.0 um by 0.3 um. The scatter fell to 1.6 to
        2.6 mV rms (run H). The latch decides 0.13 ns later at ss, 1.08 V
        than with the smaller nfets (run G).
      - The offset estimate of ``make offset-estimate`` and the budget table
-       of ``doc/sense.rst``, section 4, from run H.
+       of the sense document, section 4.2, from run H.
      - fixed
    * - B8
      - One finger of the eight at half width moves the offset by 2 to 3 mV
@@ -426,5 +447,216 @@ guard-ring primitives and the sense amplifier were built.
        its schematic are compared finger by finger in LVS, so a finger
        drawn narrow in both is the only way to reach it. The planted fault
        narrows the whole RBL device, the error that finding 9 names.
-     - None; stated in ``doc/sense.rst``, section 6.
+     - None; stated in the sense document, section 6.
      - open, not caught
+   * - B9
+     - On the schematic netlist the sharp form of the write bench puts
+       1.978 V from T1's gate to S at sf, -40 C, 1.32 V (1.963 V at 27 C and
+       1.946 V at 85 C), 2 mV inside the 1.98 V rating, against 1.920 V at
+       every point on the extracted cell (run J).
+     - low
+     - None. The rows judge the extracted cell, which is what is built. The
+       schematic's margin is named here so that a change of the bitcell's
+       wiring that moves the extracted cell toward the schematic is read
+       against it.
+     - ``write_oxide_stress_sharp`` on the extracted cell in every sign-off;
+       run J for the schematic figure.
+     - open, no row on the schematic
+
+6 Findings of the fourth round
+==============================
+
+Table 5 lists the findings that were made on the extracted latch and cells,
+after the primitives and the sense amplifier were built, with review decks
+that the project does not hold, and by one fresh reviewer of the changed
+design, who checked findings 27 to 30 with review decks of the extracted latch
+with isolation devices added. None of the parts that these findings call for
+is built yet.
+
+.. list-table:: Table 5. Fourth-round findings.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 23
+     - Kickback on a floating bit line. With RBL floating on 30 fF and VREF
+       through 5 kOhm and 50 fF, firing SAE pulls RBL down 90 to 130 mV and
+       VREF about 20 mV, and the latch reads '1' until RBL is 61 to 72 mV
+       above VREF (ss, 85 C, 1.08 V; ss, -40 C, 1.08 V; tt, 27 C, 1.2 V). RBL
+       30 mV above VREF read as '1' at all three points.
+     - high
+     - Each latch input reaches its gate through an isolation device that
+       turns off as the latch fires, so the decision is frozen at SAE. A
+       project row ``sense_sample_error`` holds the sampling error inside
+       10 mV at 20 points.
+     - The sampling bench.
+     - not yet built: ``rows:sense_sample_error``
+   * - 24
+     - A '0' at sf, -40 C reads as '1' with replica timing. On a column of
+       extracted cells with four replica cells and VREF at VDD - 0.15 V
+       shared by sixteen latches, the '0' (0.42 V in hold, 0.71 to 0.76 V in
+       the read) had lowered RBL by 123 mV when SAE fired and kept
+       discharging it while the latch resolved, at 1.08 and 1.32 V. Sixteen
+       latches kicked VREF by 170 to 320 mV.
+     - high
+     - Inputs frozen at SAE, VREF near VDD - 0.25 V, VREF's decoupling
+       sized against sixteen latches, and the sense phase widened to 5 ns
+       after RWL rises.
+     - The read-margin study at 20 points and a short transient at sf,
+       -40 C.
+     - not yet built: ``studies:read_margin``
+   * - 25
+     - The read cycle left 3 ns from RWL to the end of the sense phase, and
+       the same column took 3.70 to 3.74 ns from RWL to Q at ss, 1.08 V.
+     - medium
+     - The sense phase ends 5 ns after RWL rises, the read access row's
+       limit.
+     - The read bench.
+     - not yet built: ``gc16x16:spec:read_access_ss``
+   * - 26
+     - The offset hand figure took one device's sigma for the pair's
+       difference. A Monte Carlo of the extracted latch over 100 seeds that
+       the project does not use measured the pair's threshold difference at
+       5.53 mV sigma and the latch at 18.2 to 18.3 mV in 3 sigma.
+     - low
+     - The hand figure is 16.4 mV in 3 sigma (the kit's 5.456 mV um for one
+       nfet_01v8_lvt, 2 um2 a side, sqrt(2) for the difference). The sense
+       document no longer ascribes the difference between its estimate and
+       the hand figure to current-factor mismatch, which the kit does not
+       model.
+     - The offset budget of the sense document, section 4.2, against run H.
+     - fixed
+   * - 27
+     - Frozen gate nodes fall when the tail fires. With isolation devices of
+       1.0/0.35 or 4.0/0.35 um the frozen gates fell from 1.02 V to 0.64 V,
+       and 30 mV took 4.56 ns to decide at ss, 85 C, 1.08 V (2.88 ns without
+       isolation); with 1 um devices neither output moved within 8 ns.
+     - high
+     - Each frozen node carries a hold capacitance several times the pair's
+       gate, or a double-tail latch is used. Every bench that reads a
+       decision takes it at the end of the sense phase and fails a step in
+       which neither output has passed 90% of VDD.
+     - The sense bench's decision time and the offset bench's undecided-step
+       case, with the isolated-input latch.
+     - not yet built: ``rows:sense_sample_error``
+   * - 28
+     - A bench that floats RBL at rest cannot see the isolation device's
+       lag. With 1 um devices RBL was 235 mV below VREF at SAE, but only
+       54 mV froze (ss, 85 C, 1.08 V), and 108 mV froze as 19 mV (fs,
+       -40 C, 1.08 V). Sixteen 4 um devices lift VREF by 75 to 280 mV at
+       each SAE edge.
+     - high
+     - The sampling bench drives RBL falling at the fastest '1' rate and at
+       the sf, -40 C '0' rate, and ``sense_sample_error`` holds the frozen
+       difference within 10 mV of RBL - VREF at SAE. Hold capacitance and
+       device width are sized from that budget.
+     - The sampling bench.
+     - not yet built: ``rows:sense_sample_error``
+   * - 29
+     - Read energy about twice the estimate. Sixteen built latches with
+       30 fF bit lines drew 1.94 pJ from VDD in an all-ones read cycle and
+       1.33 pJ in an all-zeros one, 83 fJ a firing (tt, 27 C, 1.2 V), before
+       the word line, the drivers and the replica, against the 2 pJ row.
+     - high
+     - The replica's fire signal is a slice output, FIRED, and the read
+       cycle lowers RWL once it rises. The sense document carries the
+       budget of a 16-bit read, and the latch's energy a firing is printed.
+     - The sense bench's energy figure and the energy bench.
+     - not yet built: ``gc16x16:spec:read_energy_tt``
+   * - 30
+     - One 6 ns firing of sixteen extracted latches took 10.8 s on one
+       thread, so an 8-step bisection at 20 points costs 15 to 27
+       core-minutes, against the 4 counted for the sampling bench.
+     - medium
+     - The sampling bench is one run a point, not a bisection, and its cost
+       is timed before its row lands.
+     - The sampling bench's cost in the gc16x16 run log.
+     - not yet built: ``rows:sense_sample_error``
+
+The same reviewer's decks read the sf, -40 C '0' as '0' at 1.08 and 1.32 V
+with about 190 mV frozen, and left VREF within 10 mV by the next SAE in
+back-to-back reads.
+
+7 Random fault draw and a new user's trial
+==========================================
+
+A random draw of eight planted faults (seed 20261223, one from each of eight
+classes) was run on copies of the project, each fault alone, through the
+build, the layout check, the tests, DRC and LVS, and the rows where the views
+still matched. Seven were caught, three of them by LVS alone, and one
+survived. The project was also tried as a new user would try it on a fresh
+clone. Table 6 lists what the two found. The draw itself is a score, not a
+gate, and it is not part of CI.
+
+.. list-table:: Table 6. Findings of the fault draw and the new user's trial.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - D1
+     - The surviving fault deletes one contact from the A gate bus of every
+       pair. The finger still reaches its bus through poly, so the layout,
+       the schematic, the rows and the offset estimate did not change in the
+       draw.
+     - medium
+     - A primitives test requires every active finger to have its own
+       contact on its gate bus.
+     - ``test_every_active_finger_has_its_own_gate_contact`` and
+       ``test_deleted_gate_contact_is_found`` in
+       ``tests/test_05_primitives.py``, which applies the deletion
+       (``tests/cases/gate_contact_deleted.patch``) to a copy of the package
+       and finds the uncontacted finger in three pairs.
+     - caught
+   * - D2
+     - The layout check accepted a pfet pair in a p+ ring and an nfet pair in
+       an n+ ring. In the draw, DRC, LVS and a test caught such a fault only
+       by other effects.
+     - medium
+     - The check reads each pair's kind from the implant over its diffusion
+       and requires a ptap ring around an nfet pair and an ntap ring in
+       n-well around a pfet pair. ``guard_ring()`` and ``radiant ring``
+       refuse a ring of the wrong kind and a second ring around a pair.
+     - ``test_ring_of_the_wrong_kind_fails`` (both kinds),
+       ``test_wrong_ring_kind_raises_and_draws_nothing`` and
+       ``test_second_ring_raises_and_draws_nothing``, and the command-line
+       cases ``ptap_around_pfets``, ``ntap_around_nfets`` and
+       ``second_ring`` in ``tests/test_04_cli.py``.
+     - fixed
+   * - D3
+     - ``sa = pair(...)`` followed by ``sa.layout().write("x.gds")`` left the
+       generator's device as a second top cell, and ``radiant ring --around
+       x.gds`` refused the file.
+     - medium
+     - Generator devices are read into a layout of their own and copied
+       from there, so a primitive's layout holds one top cell.
+     - ``test_own_layout_holds_the_pair_alone``,
+       ``test_shared_layout_gains_the_pair_alone`` and
+       ``test_api_example_gives_one_top_cell_that_the_command_rings``.
+     - fixed
+   * - D4
+     - ``radiant check`` on a pair without a ring printed "dummies 0 left
+       and 0 right" although the dummies are drawn.
+     - low
+     - Without a ring the line says that no dummy is counted, because a
+       dummy is a gate on the ring's net.
+     - ``test_line_without_ring_counts_no_dummies`` and
+       ``test_check_fails_the_bare_pair``.
+     - fixed
+   * - D5
+     - Documents in ``doc/`` cited files that a clone does not hold, and the
+       run log had two names.
+     - low
+     - Every document carries the facts it needs or cites this log, and the
+       README lists every document.
+     - None; a reading of ``doc/``.
+     - fixed

@@ -62,7 +62,11 @@ fingers / 2 gates of W by L. The finger pitch is the generator's, L plus
 The gates stand vertically and the row runs along x. A's gates are joined by a
 poly bus above the row and B's by one below it. Each bus is contacted above or
 below every finger of its side and spans every active finger, so both buses
-have the same length. Each bus carries an li1 strap that leaves the row at both
+have the same length. A finger whose contact is missing still reaches its bus
+through poly, which neither DRC nor LVS reports, so
+``test_every_active_finger_has_its_own_gate_contact`` requires each active
+finger to have its own contact, and a planted deletion of one contact is its
+failing case (design review log, finding D1). Each bus carries an li1 strap that leaves the row at both
 ends for met1 pads. Every drain and source diffusion rises or falls on a met1
 stripe to met2 tracks: DA and S above the row, DB and S below it. The wiring of
 B is therefore the mirror image of the wiring of A.
@@ -85,8 +89,8 @@ between the B fingers). An ABAB row of four fingers gives DA and DB 0.87 um2
 each. These are hand figures, and ``test_drain_diffusion_is_the_hand_figure``
 measures them on the drawn layout in every test run. Equal drain diffusion
 matters in the sense amplifier, where the drains are the latch's inner nodes
-and unequal capacitance on them gives an input offset (design review, finding
-B5).
+and unequal capacitance on them gives an input offset (design review log,
+finding B5).
 
 2.4 Ports
 ---------
@@ -123,7 +127,12 @@ substrate. An ``ntap`` ring is n+ tap in an n-well that also fills the inside
 when the cell holds n-well, so that the cell's pfets share the ring's well. The
 cell's met2 shapes labelled ``port`` are each tied to both sides of the ring by
 a met2 strap and a via at each side, which puts the dummy gates of a pair on
-the ring at both ends of every dummy.
+the ring at both ends of every dummy. A pair takes the ring of its body, a
+``ptap`` ring around an nfet pair and an ``ntap`` ring around a pfet pair, so
+``guard_ring()`` refuses the other kind for a cell that holds a pair. It also
+refuses a cell whose pair already has a closed ring, so a pair is never ringed
+twice. The kind of a pair is read from the implant over its diffusion, as the
+layout check reads it (section 5).
 Table 3 gives the least distance from each layer of the cell to the ring's
 tap, which is the kit's spacing of that layer to the ring's own layers.
 
@@ -158,16 +167,25 @@ tap, which is the kit's spacing of that layer to the ring's own layers.
 The README gives the commands. ``radiant pair`` writes the GDS, whose top cell
 takes the file's name, and a JSON description beside it with the parameters,
 outline and ports. ``radiant ring --around`` reads a GDS with one top cell,
-renames that cell after its output and rings it. In Python, ``pair()`` returns
+rings that cell and renames it after its output. In Python, ``pair()`` returns
 a klayout.db cell and ``guard_ring()`` rings it in place::
 
     from radiant_cells import pair, guard_ring
     sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
     guard_ring(sa, kind="ptap")
+    sa.layout().write("sa_pair_gr.gds")
+
+Without ``layout=``, ``pair()`` draws into a layout of its own, which holds the
+pair's cell and nothing else, so a GDS written from it has one top cell. The
+generator's device is read into a separate layout and its shapes are copied
+into the pair, so it never becomes a cell of the caller's layout. Generator
+devices are cached under ``build/devices/`` below the current folder, and
+``cache=`` on ``pair()`` or ``--cache`` on the command line moves the cache.
 
 Odd fingers, an ABBA count that is not a multiple of 4, an unknown pattern or
-ring kind, and a missing or unreadable GDS for ``--around`` each give a
-one-line error, and nothing is written.
+ring kind, a ring of the wrong kind for the pair, a second ring, and a missing
+or unreadable GDS for ``--around`` each give a one-line error, and nothing is
+written.
 
 5 Layout check
 ==============
@@ -178,15 +196,22 @@ its diffusion (attribute 1, ``radiant_cells pair``). Diffusion of one pair that
 lies within the diffusion spacing of other diffusion of a pair counts as one
 pair. For each pair the check requires:
 
+* a diffusion wholly under one implant, n+ for an nfet pair and p+ for a
+  pfet pair, and for a pfet pair inside n-well;
 * a tap polygon with a hole that holds the pair's diffusion and gates (a
   closed ring), of one implant, and for an n-tap ring inside n-well;
+* a ring of the pair's own kind, ``ptap`` around an nfet pair and ``ntap``
+  around a pfet pair;
 * at least 0.27 um from the pair's diffusion to that ring at the closest
   point;
 * at each end of the row, at least one gate whose poly is connected, through
   contacts, li1 and metal, to the ring's tap (a dummy finger).
 
 It prints one line for each pair and a total, and exits 0 only when every pair
-passes. A pair drawn by other means than ``pair()`` carries no property and is
+passes. The line gives the pair's place, its kind and the gates of its row,
+then the ring's kind, its clearance and the dummies at each end, or, for a
+pair without a closed ring, that no dummy was counted, because a dummy is a
+gate on the ring's net. A pair drawn by other means than ``pair()`` carries no property and is
 not checked, and the check does not look at how a dummy's diffusions are
 tied. A missing or unreadable file, a file with more than one top cell and a
 file with no pair each fail. ``make layout-check`` runs it on the sample
@@ -227,8 +252,8 @@ are those of run H, whose sign-off gave the same areas.
 Each schematic holds one device for each side, of W = 2 um in two fingers, and
 one device for each dummy, shorted on the net whose diffusion it shares (S in
 ABBA, a drain in ABAB). Both cells were clean in DRC and LVS, and passed the
-layout check, in run H of the run log. The sense amplifier's input pair
-(``doc/sense.rst``) is a third sample, of eight fingers.
+layout check, in run H of the gc16x16 run log. The sense amplifier's input
+pair (the sense document) is a third sample, of eight fingers.
 
 7 Sweep
 =======
@@ -238,9 +263,12 @@ layout check, in run H of the run log. The sense amplifier's input pair
 models and both ring kinds (ptap around nfets, ntap around pfets). It writes
 their schematics from the parameters alone (``primitives.netlist()``), runs
 ``signoff run build/sweep/pairs.toml --only drc,lvs`` on a configuration that
-lists them, runs the layout check on each, and writes Table 5. In run E, the
-sweep on the commit that Table 5 names, every cell was clean in DRC (the
-kit's KLayout deck and Magic's full rules) and in LVS, and passed the layout
-check. The cells' names in the table are the sweep's own.
+lists them, runs the layout check on each, and writes Table 5. Table 5 comes
+from run L of the gc16x16 run log, the sweep on commit 2915415, with the ring
+kinds checked and the generator devices copied from a layout of their own. In
+it every cell was clean in DRC (the kit's KLayout deck and Magic's full rules)
+and in LVS, and passed the layout check. Run E, the first sweep (commit
+7920a80, before the ABBA order of section 2.1), gave the same verdicts. The
+cells' names in the table are the sweep's own.
 
 .. include:: pair_sweep.inc

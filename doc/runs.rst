@@ -1,10 +1,14 @@
 .. ------------------------------------------------------------------------------
-.. runs.rst    sign-off run times against the budget
+.. runs.rst    runs that the documents quote, and their cost
 .. ------------------------------------------------------------------------------
 
-=====================
-gc16x16 run budget
-=====================
+=================
+gc16x16 run log
+=================
+
+This log describes every run whose figures the documents quote, with its
+commit, what it ran and what it cost, and holds the sign-off's cost against its
+budget (section 2). The other documents name a run by its letter.
 
 1 Recorded runs
 ===============
@@ -93,7 +97,7 @@ Each bench run cost about 2.4 core-seconds in run D.
 Run E is ``make pair-sweep`` on commit 7920a80, on all eight cores, outside
 CI. It drew 22 ringed pairs and ran ``signoff run --only drc,lvs`` and the
 layout check on them in 6 s of wall time and 0.3 core-minutes of processor
-time. Its table is Table 5 of the primitives document.
+time. Every cell passed. Run L replaced its table in the primitives document.
 
 Run F is ``bash .ci/run`` on commit 761d15e, in a fresh clone with an empty
 HOME and ``CI=true``, pinned to two cores with ``taskset -c 0,1``. It ran 186
@@ -151,12 +155,123 @@ the offset bench with the rows' 40 seeds at ss, ff, sf and fs at the rows'
 four points, 640 runs in 151 s of wall time and 13.2 core-minutes of processor
 time. Its figures are those of the sense document, section 4.2.
 
+Run J is a set of ``signoff sim`` runs on commit 5d57f62, outside CI, pinned to
+three cores with ``taskset -c 5-7``, on working copies of the sharp-form write
+and wake benches that no commit holds, listed as benches of a scratch
+configuration with the same cells and options as ``signoff/gc16x16.toml``.
+Every deck used 20 ps edges at 1.32 V, at the five corners and at -40, 27 and
+85 C, on the schematic netlist (``--schematic``) and on the extracted cell.
+Table 4 lists its decks. The 120 runs took 91 s of wall time and
+4.1 core-minutes of processor time. Its figures are those of the datasheet,
+sections 3.1 and 3.2, and of the design review log, cases R1 and R2 and
+finding B9.
+
+.. list-table:: Table 4. Decks of run J.
+   :header-rows: 1
+
+   * - Deck
+     - Change from the committed bench
+     - Figures
+   * - write with the clear
+     - ``write_sharp.sp`` unchanged, with two measures added
+     - the long-held '1' (0.82 V at the start) at the moment RWL starts to
+       rise, and ``t1_oxide_peak_v``
+   * - write without the clear
+     - WWL held at VDD through the clear phase
+     - the highest long-held '1' between the plate's rise and WWL's fall,
+       and its highest T1 gate-to-S voltage
+   * - wake with neither clear
+     - ``wake_sharp.sp`` with WWL held at VDD through the 1 ns wake clear and
+       the write's clear, so the row meets the plate at VDD
+     - the highest S after the plate's rise, and the highest T1 gate-to-S
+       voltage
+   * - wake without the wake clear
+     - ``wake_sharp.sp`` without the 1 ns wake clear, the write's 0.3 ns clear
+       kept
+     - the same figures; not quoted, because the write's clear first lowers
+       the row to 0.81 to 1.01 V
+
+In the same run, a klayout.db script that no commit holds drew a 4x4 tile of
+the gc3t1d layout of commit 5d57f62, neighbouring columns mirrored about their
+shared edge and neighbouring rows about theirs, and ``signoff run --only drc``
+on a scratch configuration that listed the tile alone found no error in the
+kit's KLayout deck or in Magic's full rules, in 4.5 s. The same tile with its
+last column moved 50 nm to the right failed both decks, with 33 and 202
+markers along the gap. The bitcell's layout at commit 2915415 is the same
+shape for shape, layer by layer, as at commit 5d57f62, checked by XOR with
+klayout.db.
+
+Run K is three ngspice runs of a one-device deck on the kit alone, outside CI:
+a pfet_01v8 of 1.0 um by 0.15 um and a pfet_01v8_lvt of 1.0 um by 0.35 um,
+source at 1.08 V, gate and drain at 0 V, at -40 C, at tt, ss and sf, with the
+kit's combined models. It took 13 s of wall time on one core. Its figures are
+those of the sense document, section 2.2. The pfet_01v8 drove 19.1, 11.3 and
+9.7 uA per um at tt, ss and sf, and the pfet_01v8_lvt 42.3, 30.2 and
+27.1 uA per um.
+
+Run L is ``make pair-sweep`` on commit 2915415, outside CI, pinned to three
+cores with ``taskset -c 5-7``. It drew the 22 ringed pairs of run E and ran
+``signoff run --only drc,lvs`` and the layout check on them in 14 s of wall
+time and 0.4 core-minutes of processor time. Every cell passed, with the same
+areas as the sweep on commit 87f81fc. Its table is Table 5 of the primitives
+document.
+
 2 Against the budget
 ====================
 
-Table 12 of the radiant-cells architecture (section 13) allows 12 core-minutes
-for 27 runs of the write, read and energy benches and 8 for DRC, LVS and
-extraction of four cells. Run D spent 2.6 core-minutes on 66 bench runs, of
+CI must end within 60 minutes on a machine that may have only two cores, so
+the sign-off is budgeted in core-minutes. Table 5 gives the budget that was
+set before the design work, from the runs that the locked rows and the faults
+imply, with 5 s of model load taken for every ngspice run. Its total passes
+the 120 core-minutes that 60 minutes on two cores allow, so the first whole
+run of each bench is timed and recorded here. Where the total still passes 110
+core-minutes, the benches' short forms are cut, never a row, a corner or a
+sample count.
+
+.. list-table:: Table 5. Sign-off run budget (estimates set before the design work).
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Core-minutes
+   * - DRC, LVS and extraction
+     - gc3t1d, sa_latch, precharge, gc16x16
+     - 8
+   * - Retention
+     - 3 supplies x 40 samples, again at 125 C (stretch), 240 runs
+     - 30
+   * - Retention fault
+     - 3 supplies x 40 samples, 120 runs
+     - 15
+   * - Offset
+     - 4 points x 40 samples, again with the pair fault, 320 runs
+     - 35
+   * - Sampling error
+     - 20 points, 16 latches on one VREF, 20 runs
+     - 4
+   * - Write, read and energy
+     - 27 runs, read and energy on the 16x16 slice
+     - 12
+   * - Pattern
+     - 5 corners x 4 points, four rows each, 20 runs
+     - 20
+   * - Strike
+     - 1 corner, 10-step bisection
+     - 2
+   * - LVS fault and layout check
+     -
+     - 4
+   * - Tests and build
+     -
+     - 6
+   * - Total
+     -
+     - about 130
+
+The sampling error's 4 core-minutes are counted three to seven times low
+(design review log, finding 30). Table 5 allows 12 core-minutes for 27 runs of
+the write, read and energy benches and 8 for DRC, LVS and extraction of four
+cells. Run D spent 2.6 core-minutes on 66 bench runs, of
 which the 15 wake runs, the 12 oxide-stress runs of the write bench and the
 30 runs of the sharp forms are project rows that the table did not count, and
 0.1 core-minutes on the one cell built then. The read, energy, retention,
@@ -165,7 +280,7 @@ built yet, so the budget's total of about 130 core-minutes is not yet tested.
 Run F, with the two sample pairs and the layout-check fault added, used 6.0 of
 the 120 core-minutes that 60 minutes on two cores allow.
 
-Table 12 allows 35 core-minutes for 320 offset runs, the rows' 160 and 160
+Table 5 allows 35 core-minutes for 320 offset runs, the rows' 160 and 160
 more with the pair fault. In run H the fault's 160 runs took 7.8
 core-minutes with its build, about 2.9 core-seconds a run with the post
 script, so the 320 runs cost about 15 core-minutes. A run loads the kit's

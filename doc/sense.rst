@@ -17,7 +17,7 @@ pitch wide and stacks under its column. Both cells are drawn by the package
 from Magic's generator devices (``radiant cell sa_latch``, ``radiant cell
 precharge``) and have xschem schematics drawn apart, ``xschem/sa_latch.sch``
 and ``xschem/precharge.sch``. Figures in this document come from run H of the
-run log unless another run is named.
+gc16x16 run log unless another run is named.
 
 2 Sense amplifier
 =================
@@ -31,7 +31,7 @@ through the input pair, and the side whose input is higher discharges its inner
 node and then its output faster. The cross-coupled inverters regenerate the
 difference until one output is at 0 V. Q is OUTB through one inverter, and QB
 is OUTA through a matching one. Q is therefore low in reset and rises when RBL
-is below VREF, which is the case when the cell holds '1' (design review,
+is below VREF, which is the case when the cell holds '1' (design review log,
 finding 17).
 
 Table 1 lists the ports.
@@ -76,7 +76,9 @@ that benches reach them by name in any extraction.
 
 Table 2 lists the devices of the schematic. All are low-threshold devices,
 because a pfet_01v8 at 1.08 V and -40 C in the slow-pfet corners is too weak
-for the latch (architecture, section 6.7).
+for the latch. With its gate and drain 1.08 V below its source, a pfet_01v8 of
+1.0 um by 0.15 um drives 11.3 uA per um at ss and 9.7 uA per um at sf, against
+30.2 and 27.1 uA per um for a pfet_01v8_lvt of 1.0 um by 0.35 um (run K, -40 C).
 
 .. list-table:: Table 2. sa_latch devices.
    :header-rows: 1
@@ -128,8 +130,8 @@ for the latch (architecture, section 6.7).
      - Q from OUTB, QB from OUTA
 
 The input pair has eight fingers, four on each side (2 um2 of gate a side),
-because the four-finger pair of the architecture's starting point gave a
-3 sigma of 29.7 mV on the schematic (run G), past the 26 mV target. The tail
+because a four-finger pair gave a 3 sigma of 29.7 mV on the schematic (run G),
+past the 26 mV target of section 4.2. The tail
 is small and long, so that the pair's overdrive and with it the share of its
 current-factor mismatch stay low: with a tail of 2.0 um by 0.15 um the
 schematic's sigma was 13.7 mV, and with 0.42 um by 0.5 um 8.6 mV (run G,
@@ -237,30 +239,36 @@ SAE rises, which leaves time for a 1 mV input to resolve at ss, 85 C, 1.08 V.
 The figure ``offset_mv`` is the middle of the last 1 mV interval. A positive
 offset means that the latch reads RBL as below VREF until RBL is that far above
 it. The bench measures the static offset. The kickback on a floating RBL is the
-read-margin study's (design review, finding 20).
+read-margin study's (design review log, finding 20).
 
 4.2 Budget and Monte Carlo
 --------------------------
 
-Table 5 sets the architecture's budget beside the Monte Carlo of run H: 40
-mismatch samples at tt at each of the four points of the offset rows. The
-pair's share is the 3 sigma of the DC estimate (section 5), which sees the
-pair alone. The latch's share is three times the rms difference between the
-bisection and the estimate over the same samples. The architecture's pair
-figure is Pelgrom's, with the threshold coefficient of about 5.5 mV um and
-2 um2 of gate on each side: 3.9 mV in sigma, 11.7 mV in 3 sigma.
+The offset budget is 26 mV in 3 sigma, inside the 30 mV of the offset rows,
+of which at most 8 mV is the share of the latch, the reset devices and unequal
+loading (design review log, finding 10). Table 5 sets it beside the Monte
+Carlo of run H: 40 mismatch samples at tt at each of the four points of the
+offset rows. The pair's share is the 3 sigma of the DC estimate (section 5),
+which sees the pair alone. The latch's share is three times the rms
+difference between the bisection and the estimate over the same samples.
+
+The pair's hand figure is Pelgrom's. The kit gives nfet_01v8_lvt a threshold
+mismatch of 5.456 mV um for one device (``sw_mm_vth0`` of the model), and
+each side has 2 um2 of gate, so each side's threshold has a sigma of
+5.456 / sqrt(2) = 3.86 mV and the difference of the two sides
+3.86 x sqrt(2) = 5.46 mV, 16.4 mV in 3 sigma (design review log, finding 26).
 
 .. list-table:: Table 5. Offset budget against the Monte Carlo (mV, 3 sigma).
    :header-rows: 1
 
    * - Part
-     - Architecture
+     - Budget
      - -40 C, 1.08 V
      - -40 C, 1.32 V
      - 85 C, 1.08 V
      - 85 C, 1.32 V
    * - input pair
-     - about 12 (hand)
+     - 16.4 (hand)
      - 14.3
      - 14.4
      - 14.3
@@ -290,9 +298,10 @@ figure is Pelgrom's, with the threshold coefficient of about 5.5 mV um and
      - 13.5
      - 14.5
 
-The pair measures about 20% above the hand figure, because the estimate also
-holds the pair's current-factor mismatch, which Pelgrom's threshold term leaves
-out. The latch's share lies inside its 8 mV, and the whole latch inside the
+The pair measures 12 to 13% below the hand figure. The four points share the
+40 seeds, so they are one draw, and the 3 sigma of 40 samples has a standard
+error of about 11% (1 / sqrt(2 x 39)), so the difference is about one standard
+error. The latch's share lies inside its 8 mV, and the whole latch inside the
 26 mV target. The locked row ``sense_offset_3sigma`` holds the mean plus and
 minus 3 sigma inside 30 mV, and its worst is 18.31 mV (85 C, 1.32 V). The
 project row ``sense_offset_every_sample`` holds each of the 160 samples inside
@@ -334,7 +343,7 @@ which Magic's DRC would report, so the fault is judged on the offset row
 alone.
 
 A single finger of the eight at half width moved the offset by only 2 to
-3 mV on the schematic (run G), which no row catches (design review, finding
+3 mV on the schematic (run G), which no row catches (design review log, finding
 B8).
 
 7 Precharge
