@@ -67,8 +67,7 @@ review.
      - Plate-high write, T1 at 0.42 um, project row ``storage_peak`` below
        1.8 V.
      - Read bench with the ``storage_peak`` row, pattern bench.
-     - not yet built: ``rows:storage_peak``,
-       ``gc16x16:spec:read_access_ss``
+     - not yet built: ``gc16x16:spec:read_access_ss``
    * - 3
      - The write-access target 0.9 (VDD - VT) lies below a written '0', so
        the measure fails or reads zero.
@@ -181,7 +180,7 @@ review.
      - Refresh interval of half the worst retention; ``storage_peak``
        judged on a '1' held that long.
      - ``storage_peak`` row of the read bench.
-     - not yet built: ``rows:storage_peak``
+     - not yet built: ``gc16x16:spec:read_access_ss``
    * - 17
      - Two inverters after the latch leave Q high in reset, so Q never
        rises.
@@ -495,7 +494,7 @@ is built yet.
        project row ``sense_sample_error`` holds the sampling error inside
        10 mV at 20 points.
      - The sampling bench.
-     - not yet built: ``rows:sense_sample_error``
+     - not yet built: ``studies:read_margin``
    * - 24
      - A '0' at sf, -40 C reads as '1' with replica timing. On a column of
        extracted cells with four replica cells and VREF at VDD - 0.15 V
@@ -543,7 +542,7 @@ is built yet.
        which neither output has passed 90% of VDD.
      - The sense bench's decision time and the offset bench's undecided-step
        case, with the isolated-input latch.
-     - not yet built: ``rows:sense_sample_error``
+     - not yet built: ``studies:read_margin``
    * - 28
      - A bench that floats RBL at rest cannot see the isolation device's
        lag. With 1 um devices RBL was 235 mV below VREF at SAE, but only
@@ -556,7 +555,7 @@ is built yet.
        difference within 10 mV of RBL - VREF at SAE. Hold capacitance and
        device width are sized from that budget.
      - The sampling bench.
-     - not yet built: ``rows:sense_sample_error``
+     - not yet built: ``studies:read_margin``
    * - 29
      - Read energy about twice the estimate. Sixteen built latches with
        30 fF bit lines drew 1.94 pJ from VDD in an all-ones read cycle and
@@ -576,7 +575,7 @@ is built yet.
      - The sampling bench is one run a point, not a bisection, and its cost
        is timed before its row lands.
      - The sampling bench's cost in the gc16x16 run log.
-     - not yet built: ``rows:sense_sample_error``
+     - not yet built: ``studies:read_margin``
 
 The same reviewer's decks read the sf, -40 C '0' as '0' at 1.08 and 1.32 V
 with about 190 mV frozen, and left VREF within 10 mV by the next SAE in
