@@ -10,10 +10,10 @@ gc16x16 design review log
 =======
 
 This log holds every finding of the project's design review and every
-finding made while the blocks were built. The design was reviewed before any
-layout by three reviewers, each hunting one kind of failure (ordinary
-operation, limits and mode changes, and the budgets), and once more by one
-fresh reviewer who ran schematic-level checks of single cells (section 2).
+finding made while the blocks were built. The first round of the review read
+the design before any layout, in three parts that each hunted one kind of
+failure (ordinary operation, limits and mode changes, and the budgets), and a
+second round ran schematic-level checks of single cells (section 2).
 After the bitcell was built, a later reading of the write cycle and the read
 path raised the cases R1 to R5 (section 3), and the extracted bitcell and a
 fresh reader of the changed design gave findings 18 to 22 (section 4).

@@ -6,8 +6,7 @@ import dataclasses
 
 import klayout.db as db
 
-from . import geometry, kit
-from . import primitives
+from . import geometry, kit, primitives
 from .primitives import PAIR_PROPERTY
 
 R = kit.RULES
