@@ -216,6 +216,15 @@ time and 0.4 core-minutes of processor time. Every cell passed, with the same
 areas as the sweep on commit 87f81fc. Its table is Table 5 of the primitives
 document.
 
+Run M is ``bash .ci/run`` on commit 490afe8, in a fresh clone with an empty
+HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
+pinned to two cores with ``taskset -c 0,1``. It ran 327 tests in 186 s, built
+the five cells, passed the layout check, and ran the sign-off, in which the
+lock check passed, the five cells were clean in DRC and LVS, the spec rows
+took 224 s and the two planted faults 266 s, and both faults were caught. The
+offset estimate passed with a slope of 1.129. The whole run took 695 s,
+23.2 core-minutes (15.4 of them processor time), and ended ``SIGNOFF OPEN``.
+
 2 Against the budget
 ====================
 
@@ -285,4 +294,5 @@ more with the pair fault. In run H the fault's 160 runs took 7.8
 core-minutes with its build, about 2.9 core-seconds a run with the post
 script, so the 320 runs cost about 15 core-minutes. A run loads the kit's
 models in well under the 5 s that the table assumed. With the sense and
-precharge benches and both faults, run H used 19.8 of the 120 core-minutes.
+precharge benches and both faults, run H used 19.8 of the 120 core-minutes,
+and run M, with more tests and the same benches, 23.2.
