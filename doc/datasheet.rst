@@ -99,8 +99,9 @@ VWLN while it is within 10% of its swing of VWLN.
 A write rewrites the whole row. Table 3 gives the write cycle. It opens with a
 clear pulse, which pulls every storage node of the row toward 0 V through T1
 before the plate rises. In run J of the gc16x16 run log (the extracted cell,
-20 ps edges, 1.32 V, five corners at -40, 27 and 85 C) a '1' held at 0.82 V
-falls to 0.66 to 0.78 V in the 0.3 ns clear. Without the clear, the plate
+20 ps edges, 1.32 V, five corners at -40, 27 and 85 C) the 0.3 ns clear
+leaves a '1' held at 0.82 V at 0.66 to 0.78 V when the plate starts to rise.
+Without the clear, the plate
 lifts that '1' to as much as 1.80 V, and T1's gate sees up to 2.05 V when WWL
 falls (sf, 85 C), past its 1.98 V rating. The schematic netlist gives 0.63 to
 0.77 V, 1.91 V and 2.17 V in the same run. How far the clear protects T1

@@ -253,7 +253,8 @@ which sees the pair alone. The latch's share is three times the rms
 difference between the bisection and the estimate over the same samples.
 
 The pair's hand figure is Pelgrom's. The kit gives nfet_01v8_lvt a threshold
-mismatch of 5.456 mV um for one device (``sw_mm_vth0`` of the model), and
+mismatch of 5.456 mV um for one device
+(``sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt`` in its models), and
 each side has 2 um2 of gate, so each side's threshold has a sigma of
 5.456 / sqrt(2) = 3.86 mV and the difference of the two sides
 3.86 x sqrt(2) = 5.46 mV, 16.4 mV in 3 sigma (design review log, finding 26).
