@@ -657,5 +657,7 @@ gate, and it is not part of CI.
      - low
      - Every document carries the facts it needs or cites this log, and the
        README lists every document.
-     - None; a reading of ``doc/``.
+     - ``tests/test_12_documents.py``: the README names every document, no
+       document holds a path outside the repository, and every run that a
+       document names is described in the run log.
      - fixed
