@@ -53,6 +53,8 @@ def parser():
     pair.add_argument("--fingers", type=int, default=4, help="active fingers of both sides (default %(default)s)")
     pair.add_argument("--pattern", default="ABBA", help="ABBA or ABAB (default %(default)s)")
     pair.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end (default %(default)s)")
+    pair.add_argument("--sources", default="joined",
+                      help="joined, one source S, or split, SA and SB for two matched switches (default %(default)s)")
     pair.add_argument("-o", "--output", required=True, help="GDS to write; its top cell takes the file's name")
 
     ring = commands.add_parser("ring", help="draw a guard ring around the top cell of a GDS")
@@ -156,10 +158,11 @@ def draw_pair(arguments):
     layout = geometry.new_layout()
     cell = primitives.pair(arguments.dev, arguments.w, arguments.l, fingers=arguments.fingers,
                            pattern=arguments.pattern, dummies=arguments.dummies, name=output.stem,
-                           layout=layout, cache=arguments.cache)
+                           layout=layout, cache=arguments.cache, sources=arguments.sources)
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "pair", "device": arguments.dev,
                    "w_um": arguments.w, "l_um": arguments.l, "fingers": arguments.fingers,
-                   "pattern": arguments.pattern, "dummies": arguments.dummies, **geometry.outline(cell),
+                   "pattern": arguments.pattern, "dummies": arguments.dummies, "sources": arguments.sources,
+                   **geometry.outline(cell),
                    "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0

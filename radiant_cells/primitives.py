@@ -15,6 +15,9 @@ RINGS = ("ptap", "ntap")
 # ring kind around each kind of pair
 RING_OF = {"nfet": "ptap", "pfet": "ntap"}
 PAIR_PORTS = ("GA", "GB", "DA", "DB", "S", "B")
+SOURCES = ("joined", "split")
+# ports of a pair whose sides keep sources of their own, such as two matched switches
+SPLIT_PORTS = ("GA", "GB", "DA", "DB", "SA", "SB", "B")
 
 # GDS property on every diffusion shape of a pair, by which the layout check finds it.
 PAIR_PROPERTY = (1, "radiant_cells pair")
@@ -44,7 +47,7 @@ def order(fingers, pattern):
     return "AB" * (fingers // 2)
 
 
-def segments(fingers, pattern, dummies):
+def segments(fingers, pattern, dummies, sources="joined"):
     """Fingers in runs of unbroken diffusion, dummies included.
 
     Neighbouring fingers share the diffusion between them where their nets
@@ -54,7 +57,13 @@ def segments(fingers, pattern, dummies):
     is the end of a run: DA and DB carry the same diffusion. In ABAB A and B
     share the source and a drain of B beside a drain of A breaks the run. A
     dummy shares the end diffusion of the row and repeats its net on its other
-    side, so that it is shorted."""
+    side, so that it is shorted. With split sources each side's source is a
+    net of its own (SA, SB), which ABBA allows because no source diffusion is
+    touched by both sides."""
+    if sources not in SOURCES:
+        raise ValueError(f"unknown sources {sources!r}; known: {', '.join(SOURCES)}")
+    if sources == "split" and pattern != "ABBA":
+        raise ValueError(f"split sources need ABBA, because {pattern} shares a source between the sides")
     if dummies < 1:
         raise ValueError(f"dummies must be 1 or more, not {dummies}")
     letters = order(fingers, pattern)
@@ -78,24 +87,29 @@ def segments(fingers, pattern, dummies):
             run = []
         run.append(Finger(side, left, right))
     runs.append(run)
+    if sources == "split":
+        own = lambda net, side: "S" + side if net == "S" else net
+        runs = [[Finger(finger.side, own(finger.left, finger.side), own(finger.right, finger.side))
+                 for finger in run] for run in runs]
     first, last = runs[0][0].left, runs[-1][-1].right
     runs[0] = [Finger("dummy", first, first)] * dummies + runs[0]
     runs[-1] = runs[-1] + [Finger("dummy", last, last)] * dummies
     return runs
 
 
-def netlist(name, device, w, l, fingers=4, pattern="ABBA", dummies=1):
+def netlist(name, device, w, l, fingers=4, pattern="ABBA", dummies=1, sources="joined"):
     """The schematic of a pair as a SPICE subcircuit, from its parameters alone.
 
     Each side is one device of its fingers; each dummy is a device of its own,
     shorted on the end diffusion that it shares, with its gate on B."""
     kit.check_device(device, w, l)
-    runs = segments(fingers, pattern, dummies)
+    runs = segments(fingers, pattern, dummies, sources)
     model = kit.PREFIX + device
     size = lambda count: f"L={kit.number(l)} W={kit.number(w * count)} nf={count}"
-    lines = [f".subckt {name} {' '.join(PAIR_PORTS)}"]
+    lines = [f".subckt {name} {' '.join(SPLIT_PORTS if sources == 'split' else PAIR_PORTS)}"]
     for side, gate in (("A", "GA"), ("B", "GB")):
-        lines.append(f"X{side} D{side} {gate} S B {model} {size(fingers // 2)}")
+        source = "S" + side if sources == "split" else "S"
+        lines.append(f"X{side} D{side} {gate} {source} B {model} {size(fingers // 2)}")
     shorted = [finger.left for run in runs for finger in run if finger.side == "dummy"]
     for index, net in enumerate(shorted, 1):
         lines.append(f"XD{index} {net} B {net} B {model} {size(1)}")
@@ -149,8 +163,12 @@ class Unit:
 # Pair
 # ------------------------------------------------------------------------------
 
-def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=None, cache=devices.CACHE):
+def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=None, cache=devices.CACHE,
+         sources="joined"):
     """Draw a matched pair and return its cell, with ports GA, GB, DA, DB, S and B.
+
+    With sources="split" (ABBA only) S becomes SA and SB, one for each side,
+    for two matched switches or followers that share no terminal.
 
     Fingers run along x with their gates vertical. A's gates are joined by a
     poly bus above the row and B's by one below it, each contacted at every
@@ -160,12 +178,13 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
     gates rise and fall to poly heads at both ends, joined on met2 tracks
     labelled B, which a guard ring ties to its tap."""
     kit.check_device(device, w, l)
-    runs = segments(fingers, pattern, dummies)
+    runs = segments(fingers, pattern, dummies, sources)
     owned = layout is None
     if owned:
         layout = geometry.new_layout()
     if name is None:
-        name = f"pair_{device}_w{_tag(w)}_l{_tag(l)}_f{fingers}_{pattern.lower()}_d{dummies}"
+        split = "_split" if sources == "split" else ""
+        name = f"pair_{device}_w{_tag(w)}_l{_tag(l)}_f{fingers}_{pattern.lower()}_d{dummies}{split}"
     cell = layout.create_cell(name)
     property_id = layout.properties_id({PAIR_PROPERTY[0]: PAIR_PROPERTY[1]})
 
@@ -236,13 +255,14 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
         drain_y = bus_far + sign * (R["met1_space"] + track / 2 + _via_pad_y() / 2)
         source_y = drain_y + sign * track_pitch
         dummy_y = source_y + sign * track_pitch
-        for net, y in ((drain, drain_y), ("S", source_y)):
+        source = "S" + side if sources == "split" else "S"
+        for net, y in ((drain, drain_y), (source, source_y)):
             box = rect(cell, "met2", track_span[0], y - track / 2, track_span[1], y + track / 2)
-            if net == drain or sign > 0:
+            if net != "S" or sign > 0:
                 ports[net] = ("met2", box)
 
         for net, stripe in wired:
-            if net in (drain, "S"):
+            if net in (drain, source):
                 targets.setdefault(stripe.center().x, (stripe, []))[1].append(drain_y if net == drain else source_y)
 
         # dummy heads at both ends, joined on their own track
@@ -451,6 +471,14 @@ def guard_ring(cell, kind, port="B"):
         rect(cell, "met2", middle.left - via_half, box.bottom, middle.right + via_half, box.top)
         for x in (middle.left, middle.right):
             geometry.via(cell, x, box.center().y, vertical=True, vertical2=False)
+    # Pads of neighbouring ties closer than the met1 spacing are joined, so no notch is left between them.
+    pad = _via_pad_y() / 2
+    centres = sorted(box.center().y for box in ties)
+    for low, high in zip(centres, centres[1:]):
+        if high - low < 2 * pad + R["met1_space"]:
+            for x in (middle.left, middle.right):
+                width = R["via"] / 2 + R["met1_enclose_via"]
+                rect(cell, "met1", x - width, low - pad, x + width, high + pad)
 
     geometry.label(cell, "met1", port, middle.left, middle.center().y)
     return cell

@@ -437,3 +437,55 @@ def test_sample_schematic_equals_the_generated_netlist(cell, arguments):
     generated = devices_of(primitives.netlist(cell, *arguments))
     assert len(drawn) == 4
     assert drawn == generated
+
+
+# ------------------------------------------------------------------------------
+# Split sources
+# ------------------------------------------------------------------------------
+
+def test_split_abba_gives_each_side_its_own_source():
+    runs = segments(4, "ABBA", 1, "split")
+    assert [nets(run) for run in runs] == [["SA", "SA", "DA"], ["DB", "SB", "DB"], ["DA", "SA", "SA"]]
+    for finger in (finger for run in runs for finger in run if finger.side in "AB"):
+        assert {finger.left, finger.right} == {"D" + finger.side, "S" + finger.side}
+
+
+def test_split_sources_refuse_abab_and_an_unknown_kind(cache):
+    with pytest.raises(ValueError, match="split sources need ABBA"):
+        segments(4, "ABAB", 1, "split")
+    with pytest.raises(ValueError, match="unknown sources 'shared'"):
+        pair("pfet_01v8_lvt", w=1.0, l=0.35, sources="shared", cache=cache)
+
+
+def test_split_netlist_names_both_sources():
+    text = primitives.netlist("switches", "pfet_01v8_lvt", 1.0, 0.35, 4, "ABBA", 1, "split")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt switches GA GB DA DB SA SB B"
+    assert lines[1].startswith("XA DA GA SA B sky130_fd_pr__pfet_01v8_lvt")
+    assert lines[2].startswith("XB DB GB SB B sky130_fd_pr__pfet_01v8_lvt")
+    assert all(line.split()[1] == line.split()[3] == "SA" for line in lines[3:-1])
+
+
+def test_split_pair_has_seven_ports_and_separate_source_tracks(cache):
+    cell = pair("pfet_01v8_lvt", w=1.0, l=0.35, sources="split", cache=cache)
+    found = primitives.ports(cell)
+    assert sorted(found) == sorted(primitives.SPLIT_PORTS)
+    for port in ("SA", "SB", "DA", "DB"):
+        assert [metal for metal, _ in found[port]] == ["met2"], port
+        assert len(metal_under(cell, port)) == 1, port
+    assert metal_under(cell, "SA") != metal_under(cell, "SB")
+
+
+def test_close_ties_share_one_met1_pad_on_the_ring(cache):
+    # Three tracks tied to the ring lie one track pitch apart, so their via pads
+    # would leave met1 notches narrower than the spacing rule without the joint.
+    cell = pair("nfet_01v8_lvt", w=1.0, l=0.5, fingers=8, cache=cache)
+    for port in ("DA", "S"):
+        [(_, point)] = [place for place in primitives.ports(cell)[port] if place[0] == "met2"]
+        geometry.label(cell, "met2", "B", point.x, point.y)
+    guard_ring(cell, "ptap")
+    metal = region(cell, "met1")
+    dbu = cell.layout().dbu
+    space = round(kit.RULES["met1_space"] / dbu)
+    assert metal.space_check(space).is_empty()
+    assert metal.notch_check(space).is_empty()

@@ -114,12 +114,15 @@ def test_layer_below_the_pair_is_its_own_mirror_image(latch, name):
     assert (shapes ^ mirrored).is_empty(), name
 
 
-def test_pair_is_found_with_its_ring_and_dummies(latch):
+def test_pairs_are_found_with_their_rings_and_dummies(latch):
+    # From the bottom: the input pair, the hold capacitors and the isolation devices.
     _, _, path = latch
-    [result] = layout_check.check(path)
-    assert result.passed
-    assert result.ring == "ptap"
-    assert result.dummies == (1, 1)
+    results = sorted(layout_check.check(path), key=lambda result: result.y)
+    assert [(result.device, result.ring, result.gates) for result in results] == [
+        ("nfet", "ptap", 10), ("nfet", "ptap", 10), ("pfet", "ntap", 6)]
+    for result in results:
+        assert result.passed, result.line()
+        assert result.dummies == (1, 1)
 
 
 # ------------------------------------------------------------------------------

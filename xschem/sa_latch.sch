@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {sa_latch.sch - StrongARM sense latch, RBL against VREF} -400 -1400 0 0 0.5 0.5 {}
-N 40 -1000 100 -1000 {lab=SAE}
+T {sa_latch.sch - StrongARM sense latch with isolated inputs, RBL against VREF} -400 -1400 0 0 0.5 0.5 {}
+N 40 -1000 100 -1000 {lab=SAED}
 N 140 -1060 140 -1030 {lab=VDD}
 N 140 -1060 200 -1060 {lab=VDD}
 N 140 -1000 200 -1000 {lab=VDD}
 N 140 -970 140 -940 {lab=DA}
 N 140 -940 200 -940 {lab=DA}
-N 320 -1000 380 -1000 {lab=SAE}
+N 320 -1000 380 -1000 {lab=SAED}
 N 420 -1060 420 -1030 {lab=VDD}
 N 420 -1060 480 -1060 {lab=VDD}
 N 420 -1000 480 -1000 {lab=VDD}
 N 420 -970 420 -940 {lab=OUTA}
 N 420 -940 480 -940 {lab=OUTA}
-N 820 -1000 880 -1000 {lab=SAE}
+N 820 -1000 880 -1000 {lab=SAED}
 N 780 -1060 780 -1030 {lab=VDD}
 N 720 -1060 780 -1060 {lab=VDD}
 N 720 -1000 780 -1000 {lab=VDD}
 N 780 -970 780 -940 {lab=OUTB}
 N 720 -940 780 -940 {lab=OUTB}
-N 1100 -1000 1160 -1000 {lab=SAE}
+N 1100 -1000 1160 -1000 {lab=SAED}
 N 1060 -1060 1060 -1030 {lab=VDD}
 N 1000 -1060 1060 -1060 {lab=VDD}
 N 1000 -1000 1060 -1000 {lab=VDD}
@@ -57,49 +57,49 @@ N 820 -640 860 -640 {lab=OUTA}
 N 860 -780 860 -710 {lab=OUTA}
 N 860 -710 860 -640 {lab=OUTA}
 N 860 -710 920 -710 {lab=OUTA}
-N 40 -440 100 -440 {lab=RBL}
+N 40 -440 100 -440 {lab=FA}
 N 140 -500 140 -470 {lab=DA}
 N 140 -500 200 -500 {lab=DA}
 N 140 -440 200 -440 {lab=VSS}
 N 140 -410 140 -380 {lab=TAIL}
 N 140 -380 200 -380 {lab=TAIL}
-N 320 -440 380 -440 {lab=RBL}
+N 320 -440 380 -440 {lab=FA}
 N 420 -500 420 -470 {lab=DA}
 N 420 -500 480 -500 {lab=DA}
 N 420 -440 480 -440 {lab=VSS}
 N 420 -410 420 -380 {lab=TAIL}
 N 420 -380 480 -380 {lab=TAIL}
-N 40 -260 100 -260 {lab=RBL}
+N 40 -260 100 -260 {lab=FA}
 N 140 -320 140 -290 {lab=DA}
 N 140 -320 200 -320 {lab=DA}
 N 140 -260 200 -260 {lab=VSS}
 N 140 -230 140 -200 {lab=TAIL}
 N 140 -200 200 -200 {lab=TAIL}
-N 320 -260 380 -260 {lab=RBL}
+N 320 -260 380 -260 {lab=FA}
 N 420 -320 420 -290 {lab=DA}
 N 420 -320 480 -320 {lab=DA}
 N 420 -260 480 -260 {lab=VSS}
 N 420 -230 420 -200 {lab=TAIL}
 N 420 -200 480 -200 {lab=TAIL}
-N 820 -440 880 -440 {lab=VREF}
+N 820 -440 880 -440 {lab=FB}
 N 780 -500 780 -470 {lab=DB}
 N 720 -500 780 -500 {lab=DB}
 N 720 -440 780 -440 {lab=VSS}
 N 780 -410 780 -380 {lab=TAIL}
 N 720 -380 780 -380 {lab=TAIL}
-N 1100 -440 1160 -440 {lab=VREF}
+N 1100 -440 1160 -440 {lab=FB}
 N 1060 -500 1060 -470 {lab=DB}
 N 1000 -500 1060 -500 {lab=DB}
 N 1000 -440 1060 -440 {lab=VSS}
 N 1060 -410 1060 -380 {lab=TAIL}
 N 1000 -380 1060 -380 {lab=TAIL}
-N 820 -260 880 -260 {lab=VREF}
+N 820 -260 880 -260 {lab=FB}
 N 780 -320 780 -290 {lab=DB}
 N 720 -320 780 -320 {lab=DB}
 N 720 -260 780 -260 {lab=VSS}
 N 780 -230 780 -200 {lab=TAIL}
 N 720 -200 780 -200 {lab=TAIL}
-N 1100 -260 1160 -260 {lab=VREF}
+N 1100 -260 1160 -260 {lab=FB}
 N 1060 -320 1060 -290 {lab=DB}
 N 1000 -320 1060 -320 {lab=DB}
 N 1000 -260 1060 -260 {lab=VSS}
@@ -111,7 +111,7 @@ N 140 -140 200 -140 {lab=TAIL}
 N 140 -80 200 -80 {lab=VSS}
 N 140 -50 140 -20 {lab=TAIL}
 N 140 -20 200 -20 {lab=TAIL}
-N 520 -80 580 -80 {lab=SAE}
+N 520 -80 580 -80 {lab=SAED}
 N 620 -140 620 -110 {lab=TAIL}
 N 620 -140 680 -140 {lab=TAIL}
 N 620 -80 680 -80 {lab=VSS}
@@ -151,6 +151,126 @@ N 1460 -640 1500 -640 {lab=OUTB}
 N 1500 -780 1500 -710 {lab=OUTB}
 N 1500 -710 1500 -640 {lab=OUTB}
 N 1500 -710 1560 -710 {lab=OUTB}
+N 100 -1700 40 -1700 {lab=SAE}
+N 140 -1730 140 -1760 {lab=RBL}
+N 140 -1760 200 -1760 {lab=RBL}
+N 140 -1700 200 -1700 {lab=VDD}
+N 140 -1670 140 -1640 {lab=FA}
+N 140 -1640 200 -1640 {lab=FA}
+N 380 -1700 320 -1700 {lab=SAE}
+N 420 -1730 420 -1760 {lab=RBL}
+N 420 -1760 480 -1760 {lab=RBL}
+N 420 -1700 480 -1700 {lab=VDD}
+N 420 -1670 420 -1640 {lab=FA}
+N 420 -1640 480 -1640 {lab=FA}
+N 820 -1700 880 -1700 {lab=SAE}
+N 780 -1730 780 -1760 {lab=VREF}
+N 780 -1760 720 -1760 {lab=VREF}
+N 780 -1700 720 -1700 {lab=VDD}
+N 780 -1670 780 -1640 {lab=FB}
+N 780 -1640 720 -1640 {lab=FB}
+N 1100 -1700 1160 -1700 {lab=SAE}
+N 1060 -1730 1060 -1760 {lab=VREF}
+N 1060 -1760 1000 -1760 {lab=VREF}
+N 1060 -1700 1000 -1700 {lab=VDD}
+N 1060 -1670 1060 -1640 {lab=FB}
+N 1060 -1640 1000 -1640 {lab=FB}
+N 100 -1900 40 -1900 {lab=VDD}
+N 140 -1930 140 -1960 {lab=RBL}
+N 140 -1960 200 -1960 {lab=RBL}
+N 140 -1900 200 -1900 {lab=VDD}
+N 140 -1870 140 -1840 {lab=RBL}
+N 140 -1840 200 -1840 {lab=RBL}
+N 1100 -1900 1160 -1900 {lab=VDD}
+N 1060 -1930 1060 -1960 {lab=RBL}
+N 1060 -1960 1000 -1960 {lab=RBL}
+N 1060 -1900 1000 -1900 {lab=VDD}
+N 1060 -1870 1060 -1840 {lab=RBL}
+N 1060 -1840 1000 -1840 {lab=RBL}
+N 100 -2100 40 -2100 {lab=FA}
+N 140 -2130 140 -2160 {lab=VSS}
+N 140 -2160 200 -2160 {lab=VSS}
+N 140 -2100 200 -2100 {lab=VSS}
+N 140 -2070 140 -2040 {lab=VSS}
+N 140 -2040 200 -2040 {lab=VSS}
+N 380 -2100 320 -2100 {lab=FA}
+N 420 -2130 420 -2160 {lab=VSS}
+N 420 -2160 480 -2160 {lab=VSS}
+N 420 -2100 480 -2100 {lab=VSS}
+N 420 -2070 420 -2040 {lab=VSS}
+N 420 -2040 480 -2040 {lab=VSS}
+N 100 -2280 40 -2280 {lab=FA}
+N 140 -2310 140 -2340 {lab=VSS}
+N 140 -2340 200 -2340 {lab=VSS}
+N 140 -2280 200 -2280 {lab=VSS}
+N 140 -2250 140 -2220 {lab=VSS}
+N 140 -2220 200 -2220 {lab=VSS}
+N 380 -2280 320 -2280 {lab=FA}
+N 420 -2310 420 -2340 {lab=VSS}
+N 420 -2340 480 -2340 {lab=VSS}
+N 420 -2280 480 -2280 {lab=VSS}
+N 420 -2250 420 -2220 {lab=VSS}
+N 420 -2220 480 -2220 {lab=VSS}
+N 820 -2100 880 -2100 {lab=FB}
+N 780 -2130 780 -2160 {lab=VSS}
+N 780 -2160 720 -2160 {lab=VSS}
+N 780 -2100 720 -2100 {lab=VSS}
+N 780 -2070 780 -2040 {lab=VSS}
+N 780 -2040 720 -2040 {lab=VSS}
+N 1100 -2100 1160 -2100 {lab=FB}
+N 1060 -2130 1060 -2160 {lab=VSS}
+N 1060 -2160 1000 -2160 {lab=VSS}
+N 1060 -2100 1000 -2100 {lab=VSS}
+N 1060 -2070 1060 -2040 {lab=VSS}
+N 1060 -2040 1000 -2040 {lab=VSS}
+N 820 -2280 880 -2280 {lab=FB}
+N 780 -2310 780 -2340 {lab=VSS}
+N 780 -2340 720 -2340 {lab=VSS}
+N 780 -2280 720 -2280 {lab=VSS}
+N 780 -2250 780 -2220 {lab=VSS}
+N 780 -2220 720 -2220 {lab=VSS}
+N 1100 -2280 1160 -2280 {lab=FB}
+N 1060 -2310 1060 -2340 {lab=VSS}
+N 1060 -2340 1000 -2340 {lab=VSS}
+N 1060 -2280 1000 -2280 {lab=VSS}
+N 1060 -2250 1060 -2220 {lab=VSS}
+N 1060 -2220 1000 -2220 {lab=VSS}
+N 100 -2500 40 -2500 {lab=VSS}
+N 140 -2530 140 -2560 {lab=VSS}
+N 140 -2560 200 -2560 {lab=VSS}
+N 140 -2500 200 -2500 {lab=VSS}
+N 140 -2470 140 -2440 {lab=VSS}
+N 140 -2440 200 -2440 {lab=VSS}
+N 1100 -2500 1160 -2500 {lab=VSS}
+N 1060 -2530 1060 -2560 {lab=VSS}
+N 1060 -2560 1000 -2560 {lab=VSS}
+N 1060 -2500 1000 -2500 {lab=VSS}
+N 1060 -2470 1060 -2440 {lab=VSS}
+N 1060 -2440 1000 -2440 {lab=VSS}
+N 100 -2800 40 -2800 {lab=SAE}
+N 140 -2830 140 -2860 {lab=VDD}
+N 140 -2860 200 -2860 {lab=VDD}
+N 140 -2800 200 -2800 {lab=VDD}
+N 140 -2770 140 -2740 {lab=SAEB}
+N 140 -2740 200 -2740 {lab=SAEB}
+N 100 -2660 40 -2660 {lab=SAE}
+N 140 -2690 140 -2720 {lab=SAEB}
+N 140 -2720 200 -2720 {lab=SAEB}
+N 140 -2660 200 -2660 {lab=VSS}
+N 140 -2630 140 -2600 {lab=VSS}
+N 140 -2600 200 -2600 {lab=VSS}
+N 380 -2800 320 -2800 {lab=SAEB}
+N 420 -2830 420 -2860 {lab=VDD}
+N 420 -2860 480 -2860 {lab=VDD}
+N 420 -2800 480 -2800 {lab=VDD}
+N 420 -2770 420 -2740 {lab=SAED}
+N 420 -2740 480 -2740 {lab=SAED}
+N 380 -2660 320 -2660 {lab=SAEB}
+N 420 -2690 420 -2720 {lab=SAED}
+N 420 -2720 480 -2720 {lab=SAED}
+N 420 -2660 480 -2660 {lab=VSS}
+N 420 -2630 420 -2600 {lab=VSS}
+N 420 -2600 480 -2600 {lab=VSS}
 C {devices/ipin.sym} -360 -1300 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -360 -1270 0 0 {name=p2 lab=VREF}
 C {devices/ipin.sym} -360 -1240 0 0 {name=p3 lab=SAE}
@@ -480,19 +600,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 -1000 0 0 {name=l1 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 40 -1000 0 0 {name=l1 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 200 -1060 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -1000 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -940 0 1 {name=l4 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 320 -1000 0 0 {name=l5 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 320 -1000 0 0 {name=l5 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 480 -1060 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -1000 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -940 0 1 {name=l8 sig_type=std_logic lab=OUTA}
-C {devices/lab_pin.sym} 880 -1000 0 1 {name=l9 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 880 -1000 0 1 {name=l9 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 720 -1060 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -940 0 0 {name=l12 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1160 -1000 0 1 {name=l13 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1160 -1000 0 1 {name=l13 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 1000 -1060 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1000 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -940 0 0 {name=l16 sig_type=std_logic lab=DB}
@@ -508,35 +628,35 @@ C {devices/lab_pin.sym} 720 -710 0 0 {name=l25 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 720 -640 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -580 0 0 {name=l27 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 920 -710 0 1 {name=l28 sig_type=std_logic lab=OUTA}
-C {devices/lab_pin.sym} 40 -440 0 0 {name=l29 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 40 -440 0 0 {name=l29 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 200 -500 0 1 {name=l30 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 200 -440 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -380 0 1 {name=l32 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 320 -440 0 0 {name=l33 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 320 -440 0 0 {name=l33 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 480 -500 0 1 {name=l34 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 480 -440 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -380 0 1 {name=l36 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 40 -260 0 0 {name=l37 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 40 -260 0 0 {name=l37 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 200 -320 0 1 {name=l38 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 200 -260 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -200 0 1 {name=l40 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 320 -260 0 0 {name=l41 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 320 -260 0 0 {name=l41 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 480 -320 0 1 {name=l42 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 480 -260 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -200 0 1 {name=l44 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 880 -440 0 1 {name=l45 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 880 -440 0 1 {name=l45 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l46 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 720 -440 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -380 0 0 {name=l48 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1160 -440 0 1 {name=l49 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1160 -440 0 1 {name=l49 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1000 -500 0 0 {name=l50 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1000 -440 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l52 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 880 -260 0 1 {name=l53 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 880 -260 0 1 {name=l53 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 720 -320 0 0 {name=l54 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 720 -260 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -200 0 0 {name=l56 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1160 -260 0 1 {name=l57 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1160 -260 0 1 {name=l57 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1000 -320 0 0 {name=l58 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1000 -260 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 -200 0 0 {name=l60 sig_type=std_logic lab=TAIL}
@@ -544,7 +664,7 @@ C {devices/lab_pin.sym} 40 -80 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -140 0 1 {name=l62 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 200 -80 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -20 0 1 {name=l64 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=l65 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l65 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 680 -140 0 1 {name=l66 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 680 -80 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -20 0 1 {name=l68 sig_type=std_logic lab=VSS}
@@ -564,3 +684,363 @@ C {devices/lab_pin.sym} 1360 -710 0 0 {name=l81 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1360 -640 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1360 -580 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1560 -710 0 1 {name=l84 sig_type=std_logic lab=OUTB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -1700 0 0 {name=IA1
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1700 0 0 {name=IA2
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1700 0 1 {name=IB1
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1700 0 1 {name=IB2
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -1900 0 0 {name=ID1
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1900 0 1 {name=ID2
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2100 0 0 {name=HA1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2100 0 0 {name=HA2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2280 0 0 {name=HA3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2280 0 0 {name=HA4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -2100 0 1 {name=HB1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2100 0 1 {name=HB2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -2280 0 1 {name=HB3
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2280 0 1 {name=HB4
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2500 0 0 {name=HD1
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2500 0 1 {name=HD2
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -2800 0 0 {name=EP1
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2660 0 0 {name=EN1
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -2800 0 0 {name=EP2
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2660 0 0 {name=EN2
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 -1700 0 0 {name=l85 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 200 -1760 0 1 {name=l86 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 200 -1700 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -1640 0 1 {name=l88 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 320 -1700 0 0 {name=l89 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 480 -1760 0 1 {name=l90 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 480 -1700 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -1640 0 1 {name=l92 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 880 -1700 0 1 {name=l93 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 720 -1760 0 0 {name=l94 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 720 -1700 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -1640 0 0 {name=l96 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1160 -1700 0 1 {name=l97 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1000 -1760 0 0 {name=l98 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1000 -1700 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 -1640 0 0 {name=l100 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 40 -1900 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -1960 0 1 {name=l102 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 200 -1900 0 1 {name=l103 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -1840 0 1 {name=l104 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 1160 -1900 0 1 {name=l105 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 -1960 0 0 {name=l106 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 1000 -1900 0 0 {name=l107 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 -1840 0 0 {name=l108 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 40 -2100 0 0 {name=l109 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 200 -2160 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2100 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2040 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -2100 0 0 {name=l113 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 480 -2160 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -2100 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -2040 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 -2280 0 0 {name=l117 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 200 -2340 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2280 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2220 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -2280 0 0 {name=l121 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 480 -2340 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -2280 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -2220 0 1 {name=l124 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -2100 0 1 {name=l125 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 720 -2160 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -2100 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -2040 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 -2100 0 1 {name=l129 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1000 -2160 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2100 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2040 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -2280 0 1 {name=l133 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 720 -2340 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -2280 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 720 -2220 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 -2280 0 1 {name=l137 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1000 -2340 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2280 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2220 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 -2500 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2560 0 1 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2500 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2440 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 -2500 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2560 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2500 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1000 -2440 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 40 -2800 0 0 {name=l149 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 200 -2860 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -2800 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -2740 0 1 {name=l152 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 40 -2660 0 0 {name=l153 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 200 -2720 0 1 {name=l154 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 200 -2660 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 200 -2600 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -2800 0 0 {name=l157 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 480 -2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -2800 0 1 {name=l159 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -2740 0 1 {name=l160 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 320 -2660 0 0 {name=l161 sig_type=std_logic lab=SAEB}
+C {devices/lab_pin.sym} 480 -2720 0 1 {name=l162 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 480 -2660 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -2600 0 1 {name=l164 sig_type=std_logic lab=VSS}

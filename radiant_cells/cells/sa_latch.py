@@ -14,7 +14,7 @@ R = kit.RULES
 PORTS = ("RBL", "VREF", "SAE", "Q", "QB", "VDD", "VSS")
 
 # inner nets labelled in the top cell, so that benches reach them by name in any extraction
-PROBES = ("DA", "DB", "OUTA", "OUTB", "TAIL")
+PROBES = ("DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB", "SAED")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -34,15 +34,28 @@ class Sizes:
     pfet_l: float = 0.35
     output_w: float = 0.5
     output_l: float = 0.15
+    isolation_w: float = 1.0
+    isolation_l: float = 0.35
+    isolation_fingers: int = 4
+    hold_w: float = 1.0
+    hold_l: float = 0.5
+    hold_fingers: int = 8
+    delay_pfet_w: float = 2.0
+    delay_nfet_w: float = 1.0
+    delay_l: float = 0.35
 
     def __post_init__(self):
         for role, model, kind in (("pair", self.pair, "n"), ("nfet", self.nfet, "n"), ("pfet", self.pfet, "p")):
             kit.check_model(role, model, kind)
         kit.check_device(self.pair, self.pair_w, self.pair_l)
-        for w, l in ((self.tail_w, self.tail_l), (self.latch_w, self.latch_l), (self.output_w, self.output_l)):
+        for w, l in ((self.tail_w, self.tail_l), (self.latch_w, self.latch_l), (self.output_w, self.output_l),
+                     (self.hold_w, self.hold_l), (self.delay_nfet_w, self.delay_l)):
             kit.check_device(self.nfet, w, l)
-        kit.check_device(self.pfet, self.pfet_w, self.pfet_l)
+        for w, l in ((self.pfet_w, self.pfet_l), (self.isolation_w, self.isolation_l), (self.delay_pfet_w, self.delay_l)):
+            kit.check_device(self.pfet, w, l)
         primitives.segments(self.fingers, "ABBA", self.dummies)
+        primitives.segments(self.isolation_fingers, "ABBA", self.dummies, "split")
+        primitives.segments(self.hold_fingers, "ABBA", self.dummies)
 
 
 # ------------------------------------------------------------------------------
@@ -50,15 +63,24 @@ class Sizes:
 # ------------------------------------------------------------------------------
 
 class Pair:
-    """The input pair in its p-tap ring, turned so that its fingers run along y.
+    """A pair in its tap ring, turned so that its fingers run along y.
 
-    A (RBL) lies on the left and B (VREF) on the right."""
+    A (the RBL side) lies on the left and B (the VREF side) on the right. The
+    met2 tracks named in tied are labelled B before the ring is drawn, so that
+    the ring ties them to its tap: a pair of MOS capacitors ties its drains and
+    sources to the substrate this way."""
 
-    def __init__(self, layout, sizes, cache):
-        self.cell = primitives.pair(sizes.pair, sizes.pair_w, sizes.pair_l, fingers=sizes.fingers,
-                                    pattern="ABBA", dummies=sizes.dummies, name="sa_latch_pair",
-                                    layout=layout, cache=cache)
-        primitives.guard_ring(self.cell, "ptap")
+    def __init__(self, layout, device, w, l, fingers, dummies, name, cache, sources="joined", tied=()):
+        self.cell = primitives.pair(device, w, l, fingers=fingers, pattern="ABBA", dummies=dummies, name=name,
+                                    layout=layout, cache=cache, sources=sources)
+        for port in tied:
+            [(_, point)] = [place for place in primitives.ports(self.cell)[port] if place[0] == "met2"]
+            geometry.label(self.cell, "met2", "B", point.x, point.y)
+            if port == "S":
+                # the source's second track, on B's side of the row, is tied alike
+                geometry.label(self.cell, "met2", "B", point.x, -point.y)
+        kind = "ntap" if kit.DEVICES[device]["type"] == "p" else "ptap"
+        primitives.guard_ring(self.cell, kind)
         self.dbu = layout.dbu
         self.tap = geometry.region(self.cell, "tap", False).bbox().to_dtype(self.dbu)
         self.box = self.cell.dbbox()
@@ -81,6 +103,23 @@ class Pair:
         row = geometry.region(self.cell, "diff", False).bbox().to_dtype(self.dbu)
         return self.trans * db.DPoint(2 * row.center().x - point.x, point.y)
 
+    def bottom_pad(self, port):
+        """A gate port's labelled met1 pad, at the bottom end of the turned row."""
+        [(_, point)] = [place for place in self.ports[port] if place[0] == "met1"]
+        return self.trans * point
+
+    def labelled(self, port, metal):
+        """The points of a port's labels on one metal, untransformed."""
+        return [point for layer, point in self.ports[port] if layer == metal]
+
+    def polygon_under(self, point):
+        """The turned bounding box of the pair's met2 shape under an untransformed point."""
+        found = [polygon.bbox() for polygon in self.tracks.each()
+                 if polygon.inside(db.Point(round(point.x / self.dbu), round(point.y / self.dbu)))]
+        if len(found) != 1:
+            raise RuntimeError(f"{len(found)} met2 shapes under ({point.x}, {point.y}) of the pair, expected one")
+        return self.trans * found[0].to_dtype(self.dbu)
+
     def track(self, port, mirrored=False):
         """The turned met2 track of a port; mirrored gives its copy on the other side of the row."""
         [(_, point)] = [place for place in self.ports[port] if place[0] == "met2"]
@@ -91,6 +130,100 @@ class Pair:
         if len(found) != 1:
             raise RuntimeError(f"{len(found)} met2 tracks under {port} of the pair, expected one")
         return self.trans * found[0].to_dtype(self.dbu)
+
+
+# ------------------------------------------------------------------------------
+# SAE delay
+# ------------------------------------------------------------------------------
+
+class _Delay:
+    """Two inverters from SAE to SAED between the hold capacitors and the isolation devices.
+
+    From the bottom: a row of two nfets, a gap that holds the SAE rail and both
+    gate contacts, and a row of two pfets in the isolation ring's n-well. Each
+    inverter keeps its supply on the left and its output on the right, and each
+    gate is contacted above its supply diffusion, where no li crosses the gap."""
+
+    def __init__(self, layout, sizes, cache):
+        self.nfet = primitives.Unit(layout, devices.Device(sizes.nfet, sizes.delay_nfet_w, sizes.delay_l,
+                                                           topc=0, botc=0), cache)
+        self.pfet = primitives.Unit(layout, devices.Device(sizes.pfet, sizes.delay_pfet_w, sizes.delay_l,
+                                                           topc=0, botc=0), cache)
+        if abs(self.nfet.pitch - self.pfet.pitch) > R["grid"] / 2:
+            raise RuntimeError(f"delay nfet pitch {self.nfet.pitch} differs from the pfet's {self.pfet.pitch}")
+        self.nfet_w, self.pfet_w = sizes.delay_nfet_w, sizes.delay_pfet_w
+        # the pfet's own n-well reaches furthest into the gap
+        well = geometry.region(self.pfet.source, "nwell", False).bbox().to_dtype(layout.dbu)
+        self.gap = snap(max(2 * (R["poly_licon_space_pdiff"] + R["licon"]),
+                            self.pfet.diff.bottom - well.bottom + R["nwell_space_diff"]) + R["grid"])
+        self.margin = snap(R["diff_space"] + R["implant_enclose_diff"])
+        self.height = snap(self.nfet_w + self.gap + self.pfet_w)
+        self.jog_y = None
+
+    def draw(self, cell, middle, bottom, width, ring_below, ring_above):
+        """Draw the delay from y = bottom; returns the SAE rail and the point where SAED leaves on met1.
+
+        ring_below and ring_above are the tap edges of the rings below and above."""
+        half = R["licon"] / 2
+        li = R["li_width"] / 2
+        n_y = bottom + self.nfet_w / 2
+        gap_bottom = bottom + self.nfet_w
+        contact_y = snap(gap_bottom + self.gap / 2)
+        p_y = gap_bottom + self.gap + self.pfet_w / 2
+        self.jog_y = n_y
+        run = self.nfet.diff.width()
+        lefts = (snap(middle - R["diff_space"] / 2 - run), snap(middle + R["diff_space"] / 2))
+
+        inverters = []
+        for left in lefts:
+            n_gates, n_stripes, _ = self.nfet.draw(cell, left, 1, n_y)
+            p_gates, p_stripes, _ = self.pfet.draw(cell, left, 1, p_y)
+            gate = n_gates[0]
+            supply, output = n_stripes[0].center().x, n_stripes[1].center().x
+            rect(cell, "poly", gate.left, gap_bottom, gate.right, gap_bottom + self.gap)
+            bar = R["licon"] + 2 * R["poly_enclose_licon_end"]
+            rect(cell, "poly", supply - bar / 2, contact_y - bar / 2, gate.right, contact_y + bar / 2)
+            geometry.licon(cell, supply, contact_y)
+            npc = R["npc_enclose_licon"] + half
+            rect(cell, "npc", supply - npc, contact_y - npc, supply + npc, contact_y + npc)
+            reach = half + R["li_enclose_licon_end"]
+            rect(cell, "li", supply - li, contact_y - reach, supply + li, contact_y + reach)
+            # output across the gap, supplies to the rings
+            rect(cell, "li", output - li, n_y, output + li, p_y)
+            rect(cell, "li", supply - li, ring_below - (R["licon"] + 2 * R["tap_enclose_licon"]) / 2,
+                 supply + li, n_stripes[0].bottom)
+            rect(cell, "li", supply - li, p_stripes[0].top, supply + li,
+                 ring_above + (R["licon"] + 2 * R["tap_enclose_licon"]) / 2)
+            inverters.append((supply, output))
+        (_, first_out), (second_supply, second_out) = inverters
+
+        # first output to the second gate, under the SAE rail
+        rect(cell, "li", first_out - li, contact_y - li, second_supply + li, contact_y + li)
+
+        # SAE rail over the full width, contacted at the first gate
+        reach = R["mcon"] / 2 + R["met1_enclose_mcon_end"]
+        sae = rect(cell, "met1", 0, contact_y - reach, width, contact_y + reach)
+        geometry.square(cell, "mcon", inverters[0][0], contact_y, R["mcon"])
+
+        # SAED from the second output to the middle on met1
+        geometry.mcon(cell, second_out, p_y)
+        rect(cell, "met1", middle - R["via"] / 2 - R["met1_enclose_via_end"], p_y - reach,
+             second_out + R["mcon"] / 2 + R["met1_enclose_mcon"], p_y + reach)
+
+        # implants and threshold layer merged over the rows, one n-well with the ring above
+        dbu = cell.layout().dbu
+        left, right = lefts[0], lefts[1] + run
+        rows = {"nsdm": db.DBox(left - 1, bottom - 0.2, right + 1, gap_bottom + 0.2),
+                "psdm": db.DBox(left - 1, gap_bottom + self.gap - 0.2, right + 1, bottom + self.height + 0.2),
+                "lvtn": db.DBox(left - 1, bottom - 0.25, right + 1, bottom + self.height + 0.25)}
+        for name, box in rows.items():
+            region = geometry.region(cell, name, False)
+            inside = region & db.Region(box.to_itype(dbu))
+            geometry.replace(cell, name, (region - inside) + db.Region(inside.bbox()))
+        well = geometry.region(cell, "nwell", False) & db.Region(rows["psdm"].to_itype(dbu))
+        box = well.bbox().to_dtype(dbu)
+        rect(cell, "nwell", box.left, box.bottom, box.right, ring_above + R["licon"])
+        return sae, db.DPoint(middle, p_y)
 
 
 # ------------------------------------------------------------------------------
@@ -222,8 +355,10 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     _track(cell, middle, middle, low_y)
     rect(cell, "met1", middle - li - R["met1_enclose_mcon"], low_y, middle + li + R["met1_enclose_mcon"], high_y)
     _track(cell, middle, mirror(outa_x), low_y, contacts=(mirror(outa_x),))
+    # SAED reaches the tail and the reset devices on a track that stops inside
+    # the cell, so that latches placed side by side keep their own.
     reach = R["mcon"] / 2 + R["met1_enclose_mcon_end"]
-    sae = rect(cell, "met1", 0, sae_y - reach, width, sae_y + reach)
+    rect(cell, "met1", sae_x - reach, sae_y - reach, mirror(sae_x) + reach, sae_y + reach)
     for x in (sae_x, middle, mirror(sae_x)):
         geometry.square(cell, "mcon", x, sae_y, R["mcon"])
     for x in (q_x, mirror(q_x)):
@@ -250,7 +385,7 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     # input pair, its ring and VSS
     # ------------------------------------------------------------------
 
-    pair = Pair(layout, sizes, cache)
+    pair = Pair(layout, sizes.pair, sizes.pair_w, sizes.pair_l, sizes.fingers, sizes.dummies, "sa_latch_pair", cache)
     drain_via_y = snap(ndiff_top + track / 2)
     tail_y = drain_via_y + via_pitch
     ring_met1 = tap_height / 2 - R["mcon"] / 2 - R["met1_enclose_mcon"]
@@ -288,13 +423,71 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
            contacts=(tail_drain.center().x,))
     probes["TAIL"] = ("met1", db.DPoint(tail_drain.center().x, tail_y))
 
-    # RBL and VREF from the gate pads at the top of the turned row
-    top = pair.box.top
-    inputs = {}
-    for port, net in (("GA", "RBL"), ("GB", "VREF")):
-        point = pair.top_pad(port)
+    # ------------------------------------------------------------------
+    # hold capacitors, SAE delay and isolation devices
+    # ------------------------------------------------------------------
+
+    hold = Pair(layout, sizes.nfet, sizes.hold_w, sizes.hold_l, sizes.hold_fingers, sizes.dummies, "sa_latch_hold",
+                cache, tied=("DA", "DB", "S"))
+    hold.place(cell, middle, pair.tap.top)
+    # The two rings abut, so their dummy ties on met2 are bridged across the shared edge.
+    for point in pair.labelled("B", "met2"):
+        strap = pair.polygon_under(point)
+        rect(cell, "met2", strap.left, strap.top - R["via"], strap.right, hold.tap.bottom + tap_height)
+    delay = _Delay(layout, sizes, cache)
+    delay_bottom = hold.tap.top + delay.margin
+    isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
+                     sizes.dummies, "sa_latch_isolation", cache, sources="split")
+    isolation.place(cell, middle, snap(delay_bottom + delay.height + delay.margin))
+    sae, saed_point = delay.draw(cell, middle, delay_bottom, width, hold.tap.top, isolation.tap.bottom)
+
+    # FA and FB from the pair's gates through the hold capacitors' gates to the isolation drains
+    jog_y = delay.jog_y
+    for port, drain in (("GA", "DA"), ("GB", "DB")):
+        low = pair.top_pad(port)
+        geometry.via(cell, low.x, low.y)
+        high = hold.top_pad(port)
+        bottom = hold.bottom_pad(port)
+        geometry.via(cell, bottom.x, bottom.y)
+        geometry.via(cell, high.x, high.y)
+        _column(cell, low.x, low.y, jog_y)
+        track = isolation.track(drain)
+        x = track.center().x
+        half = R["via"] / 2 + R["met2_enclose_via"]
+        rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
+        rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
+        probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (high.y + jog_y) / 2))
+
+    # isolation gates down to the SAE rail
+    for port in ("GA", "GB"):
+        point = isolation.bottom_pad(port)
         geometry.via(cell, point.x, point.y)
-        inputs[net] = _column(cell, point.x, point.y, top)
+        geometry.via(cell, point.x, sae.center().y, vertical=False, vertical2=True)
+        _column(cell, point.x, point.y, sae.center().y)
+
+    # SAED on met3 from the delay to the channel track
+    via2 = R["via2"] / 2 + R["met3_enclose_via2"]
+    for y in (saed_point.y, sae_y):
+        geometry.via(cell, middle, y, vertical=False, vertical2=True)
+        geometry.via2(cell, middle, y)
+    rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, saed_point.y + via2)
+    probes["SAED"] = ("met1", db.DPoint(sae_x, sae_y))
+
+    # VDD on met3 from the bottom rail to the isolation ring's top side, one column on each side of SAED
+    ring_top = isolation.tap.top - tap_height / 2
+    for vdd_x in (snap(middle + 2 * via2 + R["met3_space"] + R["grid"]),
+                  snap(middle - 2 * via2 - R["met3_space"] - R["grid"])):
+        for y in (vdd.center().y, ring_top):
+            geometry.via(cell, vdd_x, y, vertical=False, vertical2=True)
+            geometry.via2(cell, vdd_x, y)
+        rect(cell, "met3", vdd_x - via2, vdd.center().y - via2, vdd_x + via2, ring_top + via2)
+
+    # RBL and VREF from the isolation sources to the top edge
+    top = snap(isolation.box.top)
+    inputs = {}
+    for port, net in (("SA", "RBL"), ("SB", "VREF")):
+        track = isolation.track(port)
+        inputs[net] = _column(cell, track.center().x, track.top - R["via"], top)
 
     # ------------------------------------------------------------------
     # implants and threshold layers, merged per row
