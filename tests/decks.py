@@ -15,6 +15,13 @@ STAND_IN = CASES / "offset_sa_latch.spice"
 # The kit's start-up settings, without which a mismatch sample differs from signoff's.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
+# The read cycle's sense phase ends 5 ns after RWL rises, and SAE fires up to
+# 0.9 ns after RWL at ss, so a latch bench may read no earlier than this after SAE.
+SENSE_PHASE_AFTER_SAE = 5e-9 - 0.9e-9
+
+# SPICE scale suffixes
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
 
 def build_netlists(*cells):
     """Build each cell's schematic netlist with the project's rule, where it is missing."""
@@ -71,3 +78,11 @@ def figure(log, name):
 
 def printed(log, name):
     return re.search(rf"(?m)^{name}\s*=", log) is not None
+
+
+def parameter(deck, name):
+    """A plain number given to name by a .param line of deck, scale suffix applied."""
+    found = re.findall(rf"(?mi)^\.param\s+{name}\s*=\s*([-+\d.e]+)([fpnum]?)\s*$", deck.read_text())
+    assert len(found) == 1, f"{deck.name}: {len(found)} numeric .param lines for {name}"
+    number, scale = found[0]
+    return float(number)*SCALES[scale.lower()]

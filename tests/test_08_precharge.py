@@ -133,7 +133,7 @@ def test_one_device_of_the_design_size(drawn):
     assert list(description["devices"]) == ["P1"]
     record = description["devices"]["P1"]
     assert record["model"] == "pfet_01v8_lvt"
-    assert (record["w"], record["l"], record["nf"]) == (pytest.approx(2.0), pytest.approx(0.35), 2)
+    assert (record["w"], record["l"], record["nf"]) == (pytest.approx(4.0), pytest.approx(0.35), 2)
     assert record["finger_w"] * record["nf"] == pytest.approx(record["w"])
 
 
@@ -193,7 +193,8 @@ def test_restore_from_zero_at_tt_1v2_27c(typical):
     assert clean(typical), typical[-3000:]
     assert "Doing analysis at TEMP = 27.000000" in typical
     assert figure(typical, "supply") == pytest.approx(1.2)
-    assert abs(figure(typical, "rbl_at_start")) < 0.05
+    # The 4 um device conducts before PRE_B reaches VDD/2, and lifts RBL by about 50 mV by then.
+    assert abs(figure(typical, "rbl_at_start")) < 0.1
     assert 0 <= figure(typical, "rbl_deficit_mv") < 10
     assert 0.05 < figure(typical, "rbl_restore_ns") < 2
 

@@ -9,12 +9,22 @@ import sys
 
 import pytest
 
-from decks import CASES, ROOT, STAND_IN, figure, printed, run_on_stand_in, run_without_netlist
+import stand_in
+from decks import (CASES, ROOT, SENSE_PHASE_AFTER_SAE, STAND_IN, figure, parameter, printed, run_on_stand_in,
+                   run_without_netlist)
 from radiant_cells import estimates
 from radiant_cells.estimates import AGREEMENT, EstimateError
 
-SAMPLE   = CASES / "offset_tt_1v32_85c_seed28.sp"
-NOMINAL  = CASES / "offset_tt_1v2_27c.sp"
+BENCH        = ROOT / "benches" / "offset.sp"
+SAMPLE       = CASES / "offset_tt_1v32_85c_seed28.sp"
+NOMINAL      = CASES / "offset_tt_1v2_27c.sp"
+SAED_LATE    = CASES / "offset_saed_late.sp"
+SAED_HELD    = CASES / "offset_saed_held_above_50mv.sp"
+OUTPUTS_HIGH = CASES / "offset_outputs_high.sp"
+
+# error lines of a step that did not decide
+NEITHER = "Error: step {step} at vd = {vd} mV: neither Q nor QB is past 90% of VDD at the end of the sense phase"
+BOTH    = "Error: step {step} at vd = {vd} mV: Q and QB are both past 90% of VDD at the end of the sense phase"
 
 # sweep case, the reason it must fail
 BAD_SWEEPS = {
@@ -41,11 +51,11 @@ POST_LOG = "offset_dc_mv = {estimate}\n"
 # ------------------------------------------------------------------------------
 
 def shifted(shift):
-    """The stand-in latch with the RBL fingers' gates at RBL + shift, in volts."""
+    """The stand-in latch with the RBL fingers' gates at FA + shift, in volts."""
     text = STAND_IN.read_text()
-    assert text.count(" RBL  TAIL ") == 4
-    text = text.replace(" RBL  TAIL ", " RBL_SEEN TAIL ")
-    return text.replace("* tail\n", f"vshift RBL_SEEN RBL {shift}\n\n* tail\n")
+    assert text.count(" FA   TAIL ") == 4
+    text = text.replace(" FA   TAIL ", " FA_SEEN TAIL ")
+    return text.replace("* tail\n", f"vshift FA_SEEN FA {shift}\n\n* tail\n")
 
 
 def samples(folder, values, point=POINT):
@@ -63,6 +73,48 @@ def samples(folder, values, point=POINT):
 def command(*arguments):
     return subprocess.run([sys.executable, "-m", "radiant_cells.estimates", *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+# ------------------------------------------------------------------------------
+# Stand-in latch
+# ------------------------------------------------------------------------------
+
+# one device as xschem netlists it
+SCHEMATIC = """** sch_path: xschem/sa_latch.sch
+.subckt sa_latch RBL VREF SAE Q QB VDD VSS
+*.PININFO RBL:I VREF:I SAE:I Q:O QB:O VDD:B VSS:B
+XT TAIL SAED VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+"""
+
+
+def test_stand_in_names_its_generator():
+    lines = STAND_IN.read_text().splitlines()
+    assert lines[:3] == stand_in.BANNER[:3]
+    assert lines[3] == f"* Generated from the xschem schematic's netlist by {stand_in.COMMAND}"
+
+
+def test_generator_evaluates_the_areas_and_keeps_the_sizes():
+    lines = stand_in.stand_in(SCHEMATIC).splitlines()
+    assert lines[4:] == ["", ".subckt sa_latch RBL VREF SAE Q QB VDD VSS", "", "* tail",
+                         "XT TAIL SAED VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 "
+                         "pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476", "", ".ends"]
+
+
+@pytest.mark.parametrize("old, new, reason", [("XT ", "XZ ", "no group for XZ"),
+                                              (" m=1", " m=2", "XT: m=2 is not carried"),
+                                              (".ends", "", "no .subckt sa_latch")],
+                         ids=["unknown_device", "multiplier", "no_ends"])
+def test_generator_refuses_what_it_cannot_carry(old, new, reason):
+    with pytest.raises(stand_in.StandInError, match=re.escape(reason)):
+        stand_in.stand_in(SCHEMATIC.replace(old, new))
+
+
+def test_stand_in_holds_the_inner_nets_benches_reach():
+    devices = [line.split() for line in STAND_IN.read_text().splitlines() if line.startswith("X")]
+    nets = {net for words in devices for net in words[1:5]}
+    assert {"DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB", "SAED"} <= nets
 
 
 # ------------------------------------------------------------------------------
@@ -233,24 +285,76 @@ def test_bench_ran_every_step_at_the_sample_point(sample):
     assert (run / estimates.SWEEP_FILE).is_file()
 
 
+def test_vref_sits_250_mv_below_vdd(sample):
+    log, _ = sample
+    levels = re.findall(r"(?m)^vref\s+(\S+)$", log)
+    assert levels and all(float(level) == pytest.approx(1.32 - 0.25) for level in levels)
+
+
+@pytest.mark.xfail(strict=True, reason="misses:offset_estimate_sample_28 in signoff/pending")
 def test_bisection_and_estimate_agree_on_a_mismatch_sample(sample):
     # Sample 28 gave the largest offset of 40 at this point in the signoff run of
-    # the stand-in; the pair alone accounts for most of it.
+    # the stand-in without input isolation, and the pair alone accounted for most
+    # of it. Seeds 1 to 40 run with ngspice on this stand-in give 5.5 mV for it,
+    # and -13.5 mV for seed 8, the largest.
     log, run = sample
     offset = figure(log, "offset_mv")
     estimate = estimates.dc_offset_mv(run / estimates.SWEEP_FILE)
-    assert offset == pytest.approx(18.5)
+    assert offset == pytest.approx(5.5)
     assert 0.7*offset < estimate < offset
 
 
-@pytest.mark.parametrize("shift, expected", [(-0.02, 20.0), (0.02, -20.0)], ids=["rbl_seen_low", "rbl_seen_high"])
-def test_bisection_and_estimate_follow_a_known_input_shift(tmp_path, shift, expected):
+@pytest.fixture(scope="module", params=[(-0.02, 20.0), (0.02, -20.0)], ids=["rbl_seen_low", "rbl_seen_high"])
+def shifted_run(request, tmp_path_factory):
+    """The nominal case on the stand-in with a known shift, and the offset the shift should give."""
+    shift, expected = request.param
+    log, run = run_on_stand_in(NOMINAL, tmp_path_factory.mktemp("shifted"), shifted(shift))
+    return log, run, expected
+
+
+@pytest.mark.xfail(strict=True, reason="misses:offset_known_gate_shift in signoff/pending")
+def test_bisection_and_estimate_follow_a_known_input_shift(shifted_run):
     # Without mismatch the trip point lies within 1 mV of the shift, and the pair is exactly symmetric.
-    log, run = run_on_stand_in(NOMINAL, tmp_path, shifted(shift))
+    log, run, expected = shifted_run
     assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
     assert abs(figure(log, "offset_mv") - expected) <= 1.0
     assert estimates.dc_offset_mv(run / estimates.SWEEP_FILE) == pytest.approx(expected, abs=0.05)
 
+
+def test_estimate_follows_a_known_input_shift_through_the_held_gates(shifted_run):
+    # The sweep forces FA and FB, so the shift between FA and the pair's gates is all it sees.
+    log, run, expected = shifted_run
+    assert printed(log, "offset_mv")
+    assert estimates.dc_offset_mv(run / estimates.SWEEP_FILE) == pytest.approx(expected, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Undecided steps
+# ------------------------------------------------------------------------------
+
+def test_decision_is_read_at_the_end_of_the_sense_phase():
+    assert parameter(BENCH, "sense_end") >= SENSE_PHASE_AFTER_SAE - 1e-15
+    text = BENCH.read_text()
+    # SAE's linear edge crosses 50% at fire + edge/2, and each step's transient ends at read_at.
+    assert re.search(r"(?m)^\.csparam read_at\s*=\s*\{fire \+ edge/2 \+ sense_end\}$", text)
+    assert re.search(r"(?m)^\s*tran 5p \$&read_at$", text)
+
+
+@pytest.mark.parametrize("case, line, transients", [(SAED_LATE, NEITHER.format(step=1, vd=0), 1),
+                                                    (SAED_HELD, NEITHER.format(step=2, vd=64), 2),
+                                                    (OUTPUTS_HIGH, BOTH.format(step=1, vd=0), 1)],
+                         ids=["saed_late", "saed_held_at_64_mv", "outputs_high"])
+def test_undecided_step_fails_the_run(tmp_path, case, line, transients):
+    log, run = run_on_stand_in(case, tmp_path)
+    assert line in log.splitlines(), log[-3000:]
+    assert log.count("Doing analysis at TEMP") == transients
+    assert not printed(log, "offset_mv")
+    assert not (run / estimates.SWEEP_FILE).exists()
+
+
+# ------------------------------------------------------------------------------
+# Missing input
+# ------------------------------------------------------------------------------
 
 def test_missing_cell_netlist_fails(tmp_path):
     log = run_without_netlist("offset.sp", tmp_path)

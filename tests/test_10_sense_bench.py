@@ -6,11 +6,22 @@ import re
 
 import pytest
 
-from decks import CASES, figure, printed, run_on_stand_in, run_without_netlist
+from decks import (CASES, ROOT, SENSE_PHASE_AFTER_SAE, figure, parameter, printed, run_on_stand_in,
+                   run_without_netlist)
 
-TYPICAL   = CASES / "sense_tt_1v08_85c.sp"
-RBL_ABOVE = CASES / "sense_rbl_above_vref.sp"
-FIGURES   = ["q_reset_v", "q_fired_fraction", "qb_fired_v", "sense_delay_ns"]
+BENCH        = ROOT / "benches" / "sense.sp"
+TYPICAL      = CASES / "sense_tt_1v08_85c.sp"
+NOMINAL      = CASES / "sense_tt_1v2_27c.sp"
+RBL_ABOVE    = CASES / "sense_rbl_above_vref.sp"
+SAED_LATE    = CASES / "sense_saed_late.sp"
+OUTPUTS_HIGH = CASES / "sense_outputs_high.sp"
+FIGURES      = ["q_reset_v", "q_fired_fraction", "qb_fired_v", "sense_delay_ns", "sense_delay_5mv_ns",
+                "firing_energy_fj"]
+FIRED        = ["q_fired_fraction", "qb_fired_v"]
+
+# error lines of a read that found no decision
+NEITHER = "Error: neither Q nor QB is past 90% of VDD at the end of the sense phase"
+BOTH    = "Error: Q and QB are both past 90% of VDD at the end of the sense phase"
 
 
 @pytest.fixture(scope="module")
@@ -39,9 +50,17 @@ def test_q_rises_and_qb_stays_low_when_rbl_is_below_vref(typical):
     assert abs(figure(typical, "qb_fired_v")) < 0.1
 
 
-def test_sense_delay_is_inside_the_run(typical):
-    # SAE reaches 50% at 0.525 ns and the run ends at 3.5 ns.
-    assert 0.1 < figure(typical, "sense_delay_ns") < 3.0
+def test_sense_delays_are_inside_the_sense_phase(typical):
+    # SAE reaches 50% at 0.525 ns, and Q is looked for until the sense phase ends 4.1 ns later.
+    delay, delay_5mv = figure(typical, "sense_delay_ns"), figure(typical, "sense_delay_5mv_ns")
+    assert 0.1 < delay < delay_5mv < 4.1
+
+
+def test_fired_outputs_are_read_at_the_end_of_the_sense_phase():
+    assert parameter(BENCH, "sense_end") >= SENSE_PHASE_AFTER_SAE - 1e-15
+    # SAE's linear edge crosses 50% at fire + edge/2.
+    assert re.search(r"(?m)^\.csparam read_at\s*=\s*\{fire \+ edge/2 \+ sense_end\}$", BENCH.read_text())
+    assert re.search(r"(?m)^meas tran q_read\s+find v\(Q\)\s+at=\$&read_at$", BENCH.read_text())
 
 
 # ------------------------------------------------------------------------------
@@ -54,6 +73,65 @@ def test_q_stays_low_and_no_delay_is_printed_when_rbl_is_above_vref(tmp_path):
     assert figure(log, "qb_fired_v") > 0.9*1.08
     assert re.search(r"(?m)^Error: measure\s+q_risen\b", log), log[-3000:]
     assert not printed(log, "sense_delay_ns")
+
+
+# ------------------------------------------------------------------------------
+# No decision at the end of the sense phase
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, line", [(SAED_LATE, NEITHER), (OUTPUTS_HIGH, BOTH)],
+                         ids=["saed_late", "outputs_high"])
+def test_undecided_read_prints_no_fired_figure(tmp_path, case, line):
+    log, _ = run_on_stand_in(case, tmp_path)
+    assert line in log.splitlines(), log[-3000:]
+    for name in FIRED:
+        assert not printed(log, name), name
+
+
+# ------------------------------------------------------------------------------
+# Energy a firing
+# ------------------------------------------------------------------------------
+
+SUPPLY = 1.2
+
+# Capacitances in fF, read with ngspice from the schematic netlist at tt, 27 C,
+# 1.2 V, RBL 30 mV below VREF. Each is a node's sum, over the devices on it, of
+# the BSIM4 capacitances of the terminals on the node (cgg, cdd or css and the
+# terms between two terminals on it), their overlaps (cgso, cgdo, cgbo) and
+# junctions (capbd, capbs), as the mean of a reading in reset (an op, SAE low)
+# and one 9.5 ns into a firing. A node's figure holds the gates it drives. A
+# swing is the charge a node draws from VDD over the window over its
+# capacitance: VDD for a node that falls to 0 V and is charged again.
+HAND_COUNT = {
+    # node  capacitance, swing   why the swing
+    "SAEB": (9.73, SUPPLY),    # falls as SAE rises, charged again as SAE falls
+    "SAED": (12.16, SUPPLY),   # charged as SAE rises
+    "DA":   (8.94, SUPPLY),    # the tail, on for all 10 ns, drains both inner nodes to 0 V
+    "DB":   (9.53, SUPPLY),
+    "OUTB": (10.69, SUPPLY),   # falls to 0 V when RBL is below VREF
+    "OUTA": (9.82, 0.15),      # dips to 1.05 V before the latch decides, read from the run
+    "TAIL": (14.10, 0.51),     # the level TAIL regains by the end of the window, read from the run
+    "Q":    (1.80, SUPPLY),    # rises to VDD
+}
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    log, _ = run_on_stand_in(NOMINAL, tmp_path_factory.mktemp("nominal"))
+    return log
+
+
+def test_every_figure_is_printed_at_the_hand_count_point(nominal):
+    assert "Doing analysis at TEMP = 27.000000" in nominal
+    assert not re.search(r"(?m)^\s*Error", nominal), nominal[-3000:]
+    for name in FIGURES:
+        assert printed(nominal, name), name
+
+
+def test_firing_energy_is_near_the_hand_count(nominal):
+    # C V over the switched nodes, in fC, times VDD gives fJ.
+    hand_fj = SUPPLY*sum(capacitance*swing for capacitance, swing in HAND_COUNT.values())
+    assert 0.6 < figure(nominal, "firing_energy_fj")/hand_fj < 1.6
 
 
 # ------------------------------------------------------------------------------

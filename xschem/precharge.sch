@@ -15,7 +15,7 @@ C {devices/iopin.sym} 80 -600 0 1 {name=p1 lab=RBL}
 C {devices/ipin.sym} 80 -570 0 0 {name=p2 lab=PRE_B}
 C {devices/iopin.sym} 80 -540 0 1 {name=p3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -480 0 0 {name=P1
-W=2
+W=4
 L=0.35
 nf=2
 mult=1

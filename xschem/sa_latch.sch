@@ -517,7 +517,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -80 0 0 {name=T
-W=0.42
+W=1
 L=0.35
 nf=1
 mult=1

@@ -27,7 +27,7 @@ EDGE_SPACES = (
 @dataclasses.dataclass(frozen=True)
 class Sizes:
     device: str = "pfet_01v8_lvt"
-    w: float = 2.0
+    w: float = 4.0
     l: float = 0.35
     fingers: int = 2
 

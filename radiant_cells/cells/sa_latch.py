@@ -26,7 +26,7 @@ class Sizes:
     pair_l: float = 0.5
     fingers: int = 8
     dummies: int = 1
-    tail_w: float = 0.42
+    tail_w: float = 1.0
     tail_l: float = 0.35
     latch_w: float = 2.0
     latch_l: float = 0.3
