@@ -19,7 +19,7 @@ BENCH        = ROOT / "benches" / "offset.sp"
 SAMPLE       = CASES / "offset_tt_1v32_85c_seed28.sp"
 NOMINAL      = CASES / "offset_tt_1v2_27c.sp"
 SAED_LATE    = CASES / "offset_saed_late.sp"
-SAED_HELD    = CASES / "offset_saed_held_above_50mv.sp"
+SAED_HELD    = CASES / "offset_saed_held_below_50mv.sp"
 OUTPUTS_HIGH = CASES / "offset_outputs_high.sp"
 
 # error lines of a step that did not decide
@@ -293,15 +293,15 @@ def test_vref_sits_250_mv_below_vdd(sample):
 
 @pytest.mark.xfail(strict=True, reason="misses:offset_estimate_sample_28 in signoff/pending")
 def test_bisection_and_estimate_agree_on_a_mismatch_sample(sample):
-    # Sample 28 gave the largest offset of 40 at this point in the signoff run of
-    # the stand-in without input isolation, and the pair alone accounted for most
-    # of it. Seeds 1 to 40 run with ngspice on this stand-in give 5.5 mV for it,
-    # and -13.5 mV for seed 8, the largest.
+    # Sample 28 gave the largest offset of 40 at this point in the sign-off of the
+    # latch before its inputs were isolated, and the pair alone accounted for most
+    # of it. On this stand-in it gives -3.5 mV.
     log, run = sample
     offset = figure(log, "offset_mv")
     estimate = estimates.dc_offset_mv(run / estimates.SWEEP_FILE)
-    assert offset == pytest.approx(5.5)
-    assert 0.7*offset < estimate < offset
+    assert offset == pytest.approx(-3.5)
+    assert estimate*offset > 0
+    assert 0.7*abs(offset) < abs(estimate) < abs(offset)
 
 
 @pytest.fixture(scope="module", params=[(-0.02, 20.0), (0.02, -20.0)], ids=["rbl_seen_low", "rbl_seen_high"])
@@ -341,9 +341,9 @@ def test_decision_is_read_at_the_end_of_the_sense_phase():
 
 
 @pytest.mark.parametrize("case, line, transients", [(SAED_LATE, NEITHER.format(step=1, vd=0), 1),
-                                                    (SAED_HELD, NEITHER.format(step=2, vd=64), 2),
+                                                    (SAED_HELD, NEITHER.format(step=2, vd=-64), 2),
                                                     (OUTPUTS_HIGH, BOTH.format(step=1, vd=0), 1)],
-                         ids=["saed_late", "saed_held_at_64_mv", "outputs_high"])
+                         ids=["saed_late", "saed_held_at_minus_64_mv", "outputs_high"])
 def test_undecided_step_fails_the_run(tmp_path, case, line, transients):
     log, run = run_on_stand_in(case, tmp_path)
     assert line in log.splitlines(), log[-3000:]

@@ -115,11 +115,11 @@ def test_layer_below_the_pair_is_its_own_mirror_image(latch, name):
 
 
 def test_pairs_are_found_with_their_rings_and_dummies(latch):
-    # From the bottom: the input pair, the hold capacitors and the isolation devices.
+    # From the bottom: the input pair and the isolation devices.
     _, _, path = latch
     results = sorted(layout_check.check(path), key=lambda result: result.y)
     assert [(result.device, result.ring, result.gates) for result in results] == [
-        ("nfet", "ptap", 10), ("nfet", "ptap", 10), ("pfet", "ntap", 6)]
+        ("nfet", "ptap", 10), ("pfet", "ntap", 10)]
     for result in results:
         assert result.passed, result.line()
         assert result.dummies == (1, 1)

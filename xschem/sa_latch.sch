@@ -187,66 +187,6 @@ N 1060 -1960 1000 -1960 {lab=RBL}
 N 1060 -1900 1000 -1900 {lab=VDD}
 N 1060 -1870 1060 -1840 {lab=RBL}
 N 1060 -1840 1000 -1840 {lab=RBL}
-N 100 -2100 40 -2100 {lab=FA}
-N 140 -2130 140 -2160 {lab=VSS}
-N 140 -2160 200 -2160 {lab=VSS}
-N 140 -2100 200 -2100 {lab=VSS}
-N 140 -2070 140 -2040 {lab=VSS}
-N 140 -2040 200 -2040 {lab=VSS}
-N 380 -2100 320 -2100 {lab=FA}
-N 420 -2130 420 -2160 {lab=VSS}
-N 420 -2160 480 -2160 {lab=VSS}
-N 420 -2100 480 -2100 {lab=VSS}
-N 420 -2070 420 -2040 {lab=VSS}
-N 420 -2040 480 -2040 {lab=VSS}
-N 100 -2280 40 -2280 {lab=FA}
-N 140 -2310 140 -2340 {lab=VSS}
-N 140 -2340 200 -2340 {lab=VSS}
-N 140 -2280 200 -2280 {lab=VSS}
-N 140 -2250 140 -2220 {lab=VSS}
-N 140 -2220 200 -2220 {lab=VSS}
-N 380 -2280 320 -2280 {lab=FA}
-N 420 -2310 420 -2340 {lab=VSS}
-N 420 -2340 480 -2340 {lab=VSS}
-N 420 -2280 480 -2280 {lab=VSS}
-N 420 -2250 420 -2220 {lab=VSS}
-N 420 -2220 480 -2220 {lab=VSS}
-N 820 -2100 880 -2100 {lab=FB}
-N 780 -2130 780 -2160 {lab=VSS}
-N 780 -2160 720 -2160 {lab=VSS}
-N 780 -2100 720 -2100 {lab=VSS}
-N 780 -2070 780 -2040 {lab=VSS}
-N 780 -2040 720 -2040 {lab=VSS}
-N 1100 -2100 1160 -2100 {lab=FB}
-N 1060 -2130 1060 -2160 {lab=VSS}
-N 1060 -2160 1000 -2160 {lab=VSS}
-N 1060 -2100 1000 -2100 {lab=VSS}
-N 1060 -2070 1060 -2040 {lab=VSS}
-N 1060 -2040 1000 -2040 {lab=VSS}
-N 820 -2280 880 -2280 {lab=FB}
-N 780 -2310 780 -2340 {lab=VSS}
-N 780 -2340 720 -2340 {lab=VSS}
-N 780 -2280 720 -2280 {lab=VSS}
-N 780 -2250 780 -2220 {lab=VSS}
-N 780 -2220 720 -2220 {lab=VSS}
-N 1100 -2280 1160 -2280 {lab=FB}
-N 1060 -2310 1060 -2340 {lab=VSS}
-N 1060 -2340 1000 -2340 {lab=VSS}
-N 1060 -2280 1000 -2280 {lab=VSS}
-N 1060 -2250 1060 -2220 {lab=VSS}
-N 1060 -2220 1000 -2220 {lab=VSS}
-N 100 -2500 40 -2500 {lab=VSS}
-N 140 -2530 140 -2560 {lab=VSS}
-N 140 -2560 200 -2560 {lab=VSS}
-N 140 -2500 200 -2500 {lab=VSS}
-N 140 -2470 140 -2440 {lab=VSS}
-N 140 -2440 200 -2440 {lab=VSS}
-N 1100 -2500 1160 -2500 {lab=VSS}
-N 1060 -2530 1060 -2560 {lab=VSS}
-N 1060 -2560 1000 -2560 {lab=VSS}
-N 1060 -2500 1000 -2500 {lab=VSS}
-N 1060 -2470 1060 -2440 {lab=VSS}
-N 1060 -2440 1000 -2440 {lab=VSS}
 N 100 -2800 40 -2800 {lab=SAE}
 N 140 -2830 140 -2860 {lab=VDD}
 N 140 -2860 200 -2860 {lab=VDD}
@@ -271,6 +211,30 @@ N 420 -2720 480 -2720 {lab=SAED}
 N 420 -2660 480 -2660 {lab=VSS}
 N 420 -2630 420 -2600 {lab=VSS}
 N 420 -2600 480 -2600 {lab=VSS}
+N 100 -1500 40 -1500 {lab=SAE}
+N 140 -1530 140 -1560 {lab=RBL}
+N 140 -1560 200 -1560 {lab=RBL}
+N 140 -1500 200 -1500 {lab=VDD}
+N 140 -1470 140 -1440 {lab=FA}
+N 140 -1440 200 -1440 {lab=FA}
+N 380 -1500 320 -1500 {lab=SAE}
+N 420 -1530 420 -1560 {lab=RBL}
+N 420 -1560 480 -1560 {lab=RBL}
+N 420 -1500 480 -1500 {lab=VDD}
+N 420 -1470 420 -1440 {lab=FA}
+N 420 -1440 480 -1440 {lab=FA}
+N 820 -1500 880 -1500 {lab=SAE}
+N 780 -1530 780 -1560 {lab=VREF}
+N 780 -1560 720 -1560 {lab=VREF}
+N 780 -1500 720 -1500 {lab=VDD}
+N 780 -1470 780 -1440 {lab=FB}
+N 780 -1440 720 -1440 {lab=FB}
+N 1100 -1500 1160 -1500 {lab=SAE}
+N 1060 -1530 1060 -1560 {lab=VREF}
+N 1060 -1560 1000 -1560 {lab=VREF}
+N 1060 -1500 1000 -1500 {lab=VDD}
+N 1060 -1470 1060 -1440 {lab=FB}
+N 1060 -1440 1000 -1440 {lab=FB}
 C {devices/ipin.sym} -360 -1300 0 0 {name=p1 lab=RBL}
 C {devices/ipin.sym} -360 -1270 0 0 {name=p2 lab=VREF}
 C {devices/ipin.sym} -360 -1240 0 0 {name=p3 lab=SAE}
@@ -768,146 +732,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2100 0 0 {name=HA1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2100 0 0 {name=HA2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2280 0 0 {name=HA3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2280 0 0 {name=HA4
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -2100 0 1 {name=HB1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2100 0 1 {name=HB2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -2280 0 1 {name=HB3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2280 0 1 {name=HB4
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2500 0 0 {name=HD1
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -2500 0 1 {name=HD2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -2800 0 0 {name=EP1
 W=2
 L=0.35
@@ -988,46 +812,6 @@ C {devices/lab_pin.sym} 1160 -1900 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1960 0 0 {name=l106 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 1000 -1900 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1840 0 0 {name=l108 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 40 -2100 0 0 {name=l109 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 200 -2160 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2100 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2040 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -2100 0 0 {name=l113 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 480 -2160 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -2100 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -2040 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 40 -2280 0 0 {name=l117 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 200 -2340 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2280 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2220 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -2280 0 0 {name=l121 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 480 -2340 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -2280 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -2220 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 -2100 0 1 {name=l125 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 720 -2160 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -2100 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -2040 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 -2100 0 1 {name=l129 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1000 -2160 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2100 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2040 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 -2280 0 1 {name=l133 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 720 -2340 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -2280 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -2220 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 -2280 0 1 {name=l137 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1000 -2340 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2280 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2220 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 40 -2500 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2560 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2500 0 1 {name=l143 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2440 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 -2500 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2560 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2500 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -2440 0 0 {name=l148 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 40 -2800 0 0 {name=l149 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 200 -2860 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -2800 0 1 {name=l151 sig_type=std_logic lab=VDD}
@@ -1044,3 +828,75 @@ C {devices/lab_pin.sym} 320 -2660 0 0 {name=l161 sig_type=std_logic lab=SAEB}
 C {devices/lab_pin.sym} 480 -2720 0 1 {name=l162 sig_type=std_logic lab=SAED}
 C {devices/lab_pin.sym} 480 -2660 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -2600 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -1500 0 0 {name=IA3
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1500 0 0 {name=IA4
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1500 0 1 {name=IB3
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1500 0 1 {name=IB4
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 -1500 0 0 {name=l165 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 200 -1560 0 1 {name=l166 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 200 -1500 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 -1440 0 1 {name=l168 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 320 -1500 0 0 {name=l169 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 480 -1560 0 1 {name=l170 sig_type=std_logic lab=RBL}
+C {devices/lab_pin.sym} 480 -1500 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 -1440 0 1 {name=l172 sig_type=std_logic lab=FA}
+C {devices/lab_pin.sym} 880 -1500 0 1 {name=l173 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 720 -1560 0 0 {name=l174 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 720 -1500 0 0 {name=l175 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 720 -1440 0 0 {name=l176 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1160 -1500 0 1 {name=l177 sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1000 -1560 0 0 {name=l178 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1000 -1500 0 0 {name=l179 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1000 -1440 0 0 {name=l180 sig_type=std_logic lab=FB}

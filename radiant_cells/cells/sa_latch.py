@@ -36,10 +36,7 @@ class Sizes:
     output_l: float = 0.15
     isolation_w: float = 1.0
     isolation_l: float = 0.35
-    isolation_fingers: int = 4
-    hold_w: float = 1.0
-    hold_l: float = 0.5
-    hold_fingers: int = 8
+    isolation_fingers: int = 8
     delay_pfet_w: float = 2.0
     delay_nfet_w: float = 1.0
     delay_l: float = 0.35
@@ -49,13 +46,12 @@ class Sizes:
             kit.check_model(role, model, kind)
         kit.check_device(self.pair, self.pair_w, self.pair_l)
         for w, l in ((self.tail_w, self.tail_l), (self.latch_w, self.latch_l), (self.output_w, self.output_l),
-                     (self.hold_w, self.hold_l), (self.delay_nfet_w, self.delay_l)):
+                     (self.delay_nfet_w, self.delay_l)):
             kit.check_device(self.nfet, w, l)
         for w, l in ((self.pfet_w, self.pfet_l), (self.isolation_w, self.isolation_l), (self.delay_pfet_w, self.delay_l)):
             kit.check_device(self.pfet, w, l)
         primitives.segments(self.fingers, "ABBA", self.dummies)
         primitives.segments(self.isolation_fingers, "ABBA", self.dummies, "split")
-        primitives.segments(self.hold_fingers, "ABBA", self.dummies)
 
 
 # ------------------------------------------------------------------------------
@@ -65,20 +61,11 @@ class Sizes:
 class Pair:
     """A pair in its tap ring, turned so that its fingers run along y.
 
-    A (the RBL side) lies on the left and B (the VREF side) on the right. The
-    met2 tracks named in tied are labelled B before the ring is drawn, so that
-    the ring ties them to its tap: a pair of MOS capacitors ties its drains and
-    sources to the substrate this way."""
+    A (the RBL side) lies on the left and B (the VREF side) on the right."""
 
-    def __init__(self, layout, device, w, l, fingers, dummies, name, cache, sources="joined", tied=()):
+    def __init__(self, layout, device, w, l, fingers, dummies, name, cache, sources="joined"):
         self.cell = primitives.pair(device, w, l, fingers=fingers, pattern="ABBA", dummies=dummies, name=name,
                                     layout=layout, cache=cache, sources=sources)
-        for port in tied:
-            [(_, point)] = [place for place in primitives.ports(self.cell)[port] if place[0] == "met2"]
-            geometry.label(self.cell, "met2", "B", point.x, point.y)
-            if port == "S":
-                # the source's second track, on B's side of the row, is tied alike
-                geometry.label(self.cell, "met2", "B", point.x, -point.y)
         kind = "ntap" if kit.DEVICES[device]["type"] == "p" else "ptap"
         primitives.guard_ring(self.cell, kind)
         self.dbu = layout.dbu
@@ -108,18 +95,6 @@ class Pair:
         [(_, point)] = [place for place in self.ports[port] if place[0] == "met1"]
         return self.trans * point
 
-    def labelled(self, port, metal):
-        """The points of a port's labels on one metal, untransformed."""
-        return [point for layer, point in self.ports[port] if layer == metal]
-
-    def polygon_under(self, point):
-        """The turned bounding box of the pair's met2 shape under an untransformed point."""
-        found = [polygon.bbox() for polygon in self.tracks.each()
-                 if polygon.inside(db.Point(round(point.x / self.dbu), round(point.y / self.dbu)))]
-        if len(found) != 1:
-            raise RuntimeError(f"{len(found)} met2 shapes under ({point.x}, {point.y}) of the pair, expected one")
-        return self.trans * found[0].to_dtype(self.dbu)
-
     def track(self, port, mirrored=False):
         """The turned met2 track of a port; mirrored gives its copy on the other side of the row."""
         [(_, point)] = [place for place in self.ports[port] if place[0] == "met2"]
@@ -137,7 +112,7 @@ class Pair:
 # ------------------------------------------------------------------------------
 
 class _Delay:
-    """Two inverters from SAE to SAED between the hold capacitors and the isolation devices.
+    """Two inverters from SAE to SAED between the input pair and the isolation devices.
 
     From the bottom: a row of two nfets, a gap that holds the SAE rail and both
     gate contacts, and a row of two pfets in the isolation ring's n-well. Each
@@ -424,39 +399,28 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     probes["TAIL"] = ("met1", db.DPoint(tail_drain.center().x, tail_y))
 
     # ------------------------------------------------------------------
-    # hold capacitors, SAE delay and isolation devices
+    # SAE delay and isolation devices
     # ------------------------------------------------------------------
 
-    hold = Pair(layout, sizes.nfet, sizes.hold_w, sizes.hold_l, sizes.hold_fingers, sizes.dummies, "sa_latch_hold",
-                cache, tied=("DA", "DB", "S"))
-    hold.place(cell, middle, pair.tap.top)
-    # The two rings abut, so their dummy ties on met2 are bridged across the shared edge.
-    for point in pair.labelled("B", "met2"):
-        strap = pair.polygon_under(point)
-        rect(cell, "met2", strap.left, strap.top - R["via"], strap.right, hold.tap.bottom + tap_height)
     delay = _Delay(layout, sizes, cache)
-    delay_bottom = hold.tap.top + delay.margin
+    delay_bottom = pair.tap.top + delay.margin
     isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
                      sizes.dummies, "sa_latch_isolation", cache, sources="split")
     isolation.place(cell, middle, snap(delay_bottom + delay.height + delay.margin))
-    sae, saed_point = delay.draw(cell, middle, delay_bottom, width, hold.tap.top, isolation.tap.bottom)
+    sae, saed_point = delay.draw(cell, middle, delay_bottom, width, pair.tap.top, isolation.tap.bottom)
 
-    # FA and FB from the pair's gates through the hold capacitors' gates to the isolation drains
+    # FA and FB from the pair's gates to the isolation drains
     jog_y = delay.jog_y
     for port, drain in (("GA", "DA"), ("GB", "DB")):
         low = pair.top_pad(port)
         geometry.via(cell, low.x, low.y)
-        high = hold.top_pad(port)
-        bottom = hold.bottom_pad(port)
-        geometry.via(cell, bottom.x, bottom.y)
-        geometry.via(cell, high.x, high.y)
         _column(cell, low.x, low.y, jog_y)
         track = isolation.track(drain)
         x = track.center().x
         half = R["via"] / 2 + R["met2_enclose_via"]
         rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
         rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
-        probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (high.y + jog_y) / 2))
+        probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
 
     # isolation gates down to the SAE rail
     for port in ("GA", "GB"):

@@ -16,24 +16,14 @@ XIA1 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  a
 XIA2 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 XIB1 FB   SAE  VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 XIB2 FB   SAE  VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
+XIA3 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
+XIA4 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
+XIB3 FB   SAE  VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
+XIB4 FB   SAE  VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 
 * isolation dummies
 XID1 RBL  VDD  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 XID2 RBL  VDD  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-
-* hold capacitors, four fingers a side
-XHA1 VSS  FA   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHA2 VSS  FA   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHA3 VSS  FA   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHA4 VSS  FA   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHB1 VSS  FB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHB2 VSS  FB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHB3 VSS  FB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHB4 VSS  FB   VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-
-* hold dummies
-XHD1 VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
-XHD2 VSS  VSS  VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.5  W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 
 * tail
 XT   TAIL SAED VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
