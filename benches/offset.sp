@@ -68,7 +68,7 @@ while step < 8
   reset
 
   * In a separate run of the schematic netlist at ss, 85 C, 1.08 V, a 1 mV input
-  * took 2.9 ns from SAE at 50% to Q and QB half a supply apart, inside the 4.1 ns.
+  * took 2.5 ns from SAE at 50% to Q and QB half a supply apart, inside the 4.1 ns.
   tran 5p $&read_at
   let step   = step + 1
   let last   = length(v(q)) - 1

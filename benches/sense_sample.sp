@@ -17,7 +17,7 @@
 
 * VREF source at the datasheet's limits, largest resistance and least decoupling
 .param vref_resistance = 10k
-.param vref_decoupling = 500f
+.param vref_decoupling = 5p
 
 * Bit line of 16 extracted cells and its wire, 13.2 fF; with the precharge
 * device 14.5 fF, on which the column's rates were measured without a latch.

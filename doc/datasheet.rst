@@ -50,12 +50,11 @@ Table 1 gives the levels that the slice expects at its pins.
    * - SAE
      - 0 V
      - VDD
-     - rising edge fires all 16 latches
+     - rising edge freezes the inputs of all 16 latches and fires them
    * - VREF
-     - VDD - 0.2 V
+     - VDD - 0.25 V
      -
-     - source impedance and decoupling to be specified with the sense
-       amplifier
+     - source resistance at most 10 kOhm, decoupling at least 5 pF
    * - Q[15:0]
      -
      -
@@ -69,6 +68,11 @@ VWLN is an input of the slice. A WWL driver that reaches VWLN must have its
 pull-down nfet in a deep n-well with its p-well at VWLN, because an nfet in
 the substrate with its source at -0.6 V forward-biases its source junction.
 The testbench drivers model that device with its body at VWLN.
+
+VREF feeds the sixteen latches, whose isolation devices lift it at each SAE
+edge. With 5 pF of decoupling the lift stays under 25 mV, and VREF's share of
+a latch's sampling error is about 3 mV at ff, 85 C, 1.32 V (the sense
+document, section 6.2). The source must restore VREF between reads.
 
 Table 2 gives the limits that the periphery must meet at every cell of a row,
 the farthest included. An edge is counted from rail to rail. WWL counts as at

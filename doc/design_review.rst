@@ -20,7 +20,8 @@ fresh reader of the changed design gave findings 18 to 22 (section 4).
 Section 5 holds what was found while the blocks were built. After the
 primitives and the sense amplifier were built, the extracted latch and cells
 were measured with review decks that the project does not hold, and a random
-draw of planted faults was run (sections 6 and 7).
+draw of planted faults was run (sections 6 and 7). Section 8 holds what was
+found while the latch's inputs were isolated.
 
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A finding whose covering part is not
@@ -469,8 +470,9 @@ Table 5 lists the findings that were made on the extracted latch and cells,
 after the primitives and the sense amplifier were built, with review decks
 that the project does not hold, and by one fresh reviewer of the changed
 design, who checked findings 27 to 30 with review decks of the extracted latch
-with isolation devices added. None of the parts that these findings call for
-is built yet.
+with isolation devices added. The latch with isolated inputs and its
+sampling bench now cover findings 23 and 27 to 30, and section 8 holds what
+they showed.
 
 .. list-table:: Table 5. Fourth-round findings.
    :header-rows: 1
@@ -493,8 +495,10 @@ is built yet.
        turns off as the latch fires, so the decision is frozen at SAE. A
        project row ``sense_sample_error`` holds the sampling error inside
        10 mV at 20 points.
-     - The sampling bench.
-     - not yet built: ``studies:read_margin``
+     - The sampling bench on the extracted latch (run S) and its no-isolation
+       form on the schematic (run Q): with isolation the '0' is read, without
+       it the '0' is read as '1'.
+     - fixed; the row itself is out of reach (finding 31)
    * - 24
      - A '0' at sf, -40 C reads as '1' with replica timing. On a column of
        extracted cells with four replica cells and VREF at VDD - 0.15 V
@@ -540,9 +544,10 @@ is built yet.
        gate, or a double-tail latch is used. Every bench that reads a
        decision takes it at the end of the sense phase and fails a step in
        which neither output has passed 90% of VDD.
-     - The sense bench's decision time and the offset bench's undecided-step
-       case, with the isolated-input latch.
-     - not yet built: ``studies:read_margin``
+     - The sense bench's decision times for 30 mV and 5 mV at 30 points (run
+       N), and the offset and sense benches' undecided-step cases in
+       ``tests/test_09_offset.py`` and ``tests/test_10_sense_bench.py``.
+     - fixed with a 1.0 um tail and no hold capacitance (findings 32, 33)
    * - 28
      - A bench that floats RBL at rest cannot see the isolation device's
        lag. With 1 um devices RBL was 235 mV below VREF at SAE, but only
@@ -554,8 +559,8 @@ is built yet.
        the sf, -40 C '0' rate, and ``sense_sample_error`` holds the frozen
        difference within 10 mV of RBL - VREF at SAE. Hold capacitance and
        device width are sized from that budget.
-     - The sampling bench.
-     - not yet built: ``studies:read_margin``
+     - The sampling bench, ``sense_sample_error`` at 20 points (run S).
+     - bench built; the row is missed at every point (finding 31)
    * - 29
      - Read energy about twice the estimate. Sixteen built latches with
        30 fF bit lines drew 1.94 pJ from VDD in an all-ones read cycle and
@@ -565,8 +570,9 @@ is built yet.
      - The replica's fire signal is a slice output, FIRED, and the read
        cycle lowers RWL once it rises. The sense document carries the
        budget of a 16-bit read, and the latch's energy a firing is printed.
-     - The sense bench's energy figure and the energy bench.
-     - not yet built: ``gc16x16:spec:read_energy_tt``
+     - The sense bench's energy figure (run N, run R) and the energy bench.
+     - energy a firing printed; the energy bench is not yet built, and the
+       isolated latch needs more (finding 34): ``gc16x16:spec:read_energy_tt``
    * - 30
      - One 6 ns firing of sixteen extracted latches took 10.8 s on one
        thread, so an 8-step bisection at 20 points costs 15 to 27
@@ -574,8 +580,8 @@ is built yet.
      - medium
      - The sampling bench is one run a point, not a bisection, and its cost
        is timed before its row lands.
-     - The sampling bench's cost in the gc16x16 run log.
-     - not yet built: ``studies:read_margin``
+     - The sampling bench's cost in the gc16x16 run log (run T).
+     - fixed: 26.8 s a run, 20 runs
 
 The same reviewer's decks read the sf, -40 C '0' as '0' at 1.08 and 1.32 V
 with about 190 mV frozen, and left VREF within 10 mV by the next SAE in
@@ -661,3 +667,94 @@ gate, and it is not part of CI.
        document holds a path outside the repository, and every run that a
        document names is described in the run log.
      - fixed
+
+8 Findings made while isolating the latch's inputs
+==================================================
+
+Table 7 lists the findings made while the latch's inputs were isolated and
+its sampling bench was built, on the extracted latch and on schematic-level
+forms of it.
+
+.. list-table:: Table 7. Findings made while isolating the latch's inputs.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 31
+     - The sampling error of ``sense_sample_error`` cannot be held inside
+       10 mV. An isolation device and its frozen node sample RBL one time
+       constant late, so a '1' falling at its loaded slope gives an error of
+       the slope times that lag, and the devices' charge lifts FA, FB, RBL
+       and VREF as SAE rises. On the extracted latch the error lies from
+       -109 to +208 mV against RBL - VREF at SAE 50%, and from +1 to +148 mV
+       against the start of SAE's edge (sf, -40 C, 1.08 V is worst).
+     - high
+     - None within the row. Three forms were tried: isolation of 2 and 4 um a
+       side, with and without 2 um2 of hold capacitance (run Q), and widths
+       of 1 to 8 um with ideal hold capacitors of 0 to 80 fF on a 30 fF bit
+       line at 5 V/ns (run O). The best, built, form leaves 98 mV for the '1'
+       on the schematic at tt, 27 C, 1.2 V. The read-margin study must take
+       the lag and the charge into the replica's timing and VREF.
+     - ``sense_sample_error`` in every ``signoff run`` (run S).
+     - unmet: ``gc16x16:spec:sense_sample_error``
+   * - 32
+     - Hold capacitance loads the bit line and misreads a fast '1'. With
+       2 um2 of MOS hold capacitance on each frozen node, FA held about
+       40 fF behind the open isolation devices: the precharge missed its row
+       by 56.7 mV at sf, -40 C, 1.08 V, and a '1' at 6.28 V/ns froze above
+       VREF and was read as '0' at tt, 27 C, 1.2 V.
+     - high
+     - No hold capacitance; four isolation fingers a side; a 4.0 um
+       precharge device. The frozen gates then fall 0.20 to 0.23 V as the
+       tail fires, and the decisions still meet the sense rows.
+     - ``precharge_restore`` (run N, 0.074 mV at worst) and the sampling
+       bench (run S, every transient read).
+     - fixed
+   * - 33
+     - Offset steps left undecided. With a 0.42 um tail, 8 of the 160 offset
+       runs of a sign-off at tt had a step in which neither output passed
+       90% of VDD by the end of the sense phase, at inputs within a fraction
+       of a millivolt of the trip point (-40 C and 85 C, 1.08 V).
+     - high
+     - A 1.0 um tail: 30 mV decides in 1.34 ns instead of 1.88 ns at tt,
+       -40 C, 1.08 V on the schematic (run O).
+     - The offset rows at 160 samples (run N, none undecided) and the
+       undecided-step cases of ``tests/test_09_offset.py``.
+     - fixed
+   * - 34
+     - The isolated latch draws 118.6 fJ a firing at tt, 27 C, 1.2 V (run R),
+       so sixteen take 1.90 pJ, and a 16-bit read is estimated at 2.72 pJ
+       against the 2 pJ row.
+     - high
+     - None yet. The latch's energy a firing must fall to about 80 fJ; the
+       SAE delay and the tail's drain of both inner nodes carry most of it.
+     - The sense bench's ``firing_energy_fj`` and its hand count in
+       ``tests/test_10_sense_bench.py``; the energy bench.
+     - open: ``gc16x16:spec:read_energy_tt``
+   * - 35
+     - The frozen gates take charge from the pair's drains as the latch
+       decides. A 20 mV shift between FA and the RBL side's gates moves the
+       bisection by 13.5 mV, the DC estimate of a single sample no longer
+       lies within 70 to 100% of its bisection (-0.41 against -3.5 mV), and
+       the latch's share of the offset is 11.2 to 14.7 mV against its 8 mV
+       budget.
+     - low
+     - None: the whole latch stays inside the 26 mV target (18.94 mV at
+       worst) and the slope of 40 samples inside its band (0.969).
+     - The two tests of ``tests/test_09_offset.py`` that expect the old
+       behaviour, kept as misses.
+     - misses: ``offset_known_gate_shift``, ``offset_estimate_sample_28``
+   * - 36
+     - The latch's input loads RBL with 34.6 fF while SAE is low (tt, 27 C,
+       1.2 V, extracted), so the bit line of a '1' is about 49 fF, not
+       14.5 fF, and its fall is about three times slower.
+     - medium
+     - The replica column carries one latch input, as its bit line must
+       match a data column's.
+     - The read-margin study and the read bench.
+     - not yet built: ``studies:read_margin``

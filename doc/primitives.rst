@@ -117,6 +117,16 @@ same B.
      - met2
      - dummy gates, tracks above and below the row, both labelled; the body once ringed
 
+A pair drawn with ``sources="split"`` (``radiant pair --sources split``)
+gives each side a source of its own. It is drawn in ABBA only, because there
+every source diffusion lies between two fingers of one side or at a row's end,
+and ABAB shares a source between the sides. A's sources rise to the track
+above the row, labelled SA, and B's fall to the track below, labelled SB, in
+place of the two S tracks, and the dummies are shorted on SA, the net of the
+row's ends. The sense amplifier's isolation devices are such a pair: SA is
+RBL, SB is VREF, DA and DB are the frozen gates FA and FB, and both gates are
+on SAE (the sense document, section 2).
+
 3 Guard ring
 ============
 
@@ -127,7 +137,9 @@ substrate. An ``ntap`` ring is n+ tap in an n-well that also fills the inside
 when the cell holds n-well, so that the cell's pfets share the ring's well. The
 cell's met2 shapes labelled ``port`` are each tied to both sides of the ring by
 a met2 strap and a via at each side, which puts the dummy gates of a pair on
-the ring at both ends of every dummy. A pair takes the ring of its body, a
+the ring at both ends of every dummy. Where two such straps land closer than
+the met1 spacing allows between their via pads, one met1 pad covers both, so
+that no notch is left on the ring. A pair takes the ring of its body, a
 ``ptap`` ring around an nfet pair and an ``ntap`` ring around a pfet pair, so
 ``guard_ring()`` refuses the other kind for a cell that holds a pair. It also
 refuses a cell whose pair already has a closed ring, so a pair is never ringed

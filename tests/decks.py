@@ -49,13 +49,18 @@ def run_on_netlist(deck, folder, cells=("gc3t1d",)):
     return ngspice(deck, folder)
 
 
-def run_on_stand_in(case, folder, netlist=None):
+def run_on_stand_in(case, folder, netlist=None, cells=()):
     """Run a case deck on a copy of the benches with the stand-in latch as the cell netlist.
 
-    Returns the log and the run folder, which holds what the deck wrote."""
+    The schematic netlists of cells, built if missing, are copied beside the
+    latch. Returns the log and the run folder, which holds what the deck wrote."""
     shutil.copytree(ROOT / "benches", folder / "benches")
     (folder / "build" / "netlist").mkdir(parents=True)
     (folder / "build" / "netlist" / "sa_latch.spice").write_text(netlist or STAND_IN.read_text())
+    if cells:
+        build_netlists(*cells)
+    for cell in cells:
+        shutil.copy(ROOT / "build" / "netlist" / f"{cell}.spice", folder / "build" / "netlist")
     (folder / "tests" / "cases").mkdir(parents=True)
     shutil.copy(case, folder / "tests" / "cases" / case.name)
     run = folder / "run"

@@ -101,17 +101,20 @@ SUPPLY = 1.2
 # junctions (capbd, capbs), as the mean of a reading in reset (an op, SAE low)
 # and one 9.5 ns into a firing. A node's figure holds the gates it drives. A
 # swing is the charge a node draws from VDD over the window over its
-# capacitance: VDD for a node that falls to 0 V and is charged again.
+# capacitance: VDD for a node that falls to 0 V and is charged again. FA and FB
+# are charged from RBL and VREF, not from VDD, so their swing is 0.
 HAND_COUNT = {
     # node  capacitance, swing   why the swing
     "SAEB": (9.73, SUPPLY),    # falls as SAE rises, charged again as SAE falls
-    "SAED": (12.16, SUPPLY),   # charged as SAE rises
-    "DA":   (8.94, SUPPLY),    # the tail, on for all 10 ns, drains both inner nodes to 0 V
-    "DB":   (9.53, SUPPLY),
+    "SAED": (13.38, SUPPLY),   # charged as SAE rises
+    "DA":   (8.77, SUPPLY),    # the tail, on for all 10 ns, drains both inner nodes to 0 V
+    "DB":   (9.37, SUPPLY),
     "OUTB": (10.69, SUPPLY),   # falls to 0 V when RBL is below VREF
-    "OUTA": (9.82, 0.15),      # dips to 1.05 V before the latch decides, read from the run
-    "TAIL": (14.10, 0.51),     # the level TAIL regains by the end of the window, read from the run
+    "OUTA": (9.82, 0.20),      # dips to 1.00 V before the latch decides, read from the run
+    "TAIL": (14.22, 0.51),     # the level TAIL regains by the end of the window, read from the run
     "Q":    (1.80, SUPPLY),    # rises to VDD
+    "FA":   (13.89, 0.0),      # isolated while SAE is high, then restored from RBL
+    "FB":   (14.12, 0.0),      # isolated while SAE is high, then restored from VREF
 }
 
 

@@ -11,7 +11,7 @@ XEN1 SAEB SAE  VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  a
 XEP2 SAED SAEB VDD  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2   nf=1 ad=0.58  as=0.58  pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XEN2 SAED SAEB VSS  VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 
-* isolation pair, two fingers a side
+* isolation pair, four fingers a side
 XIA1 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 XIA2 FA   SAE  RBL  VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29
 XIB1 FB   SAE  VREF VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58 nrd=0.29  nrs=0.29

@@ -6,7 +6,7 @@
 .include ../../benches/precharge.sp
 
 * RBL load that leaves RBL near the 10 mV band at the end of the run
-cextra RBL 0 0.40p
+cextra RBL 0 0.405p
 
 .control
 

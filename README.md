@@ -81,7 +81,9 @@ Pairs and guard rings:
 
 `--w` is the width of one finger and `--fingers` counts the active fingers of
 both sides. ABBA needs a multiple of 4 fingers and ABAB an even number.
-`--dummies` dummy fingers stand at each end. `radiant ring` closes a `ptap` or
+`--dummies` dummy fingers stand at each end. `--sources split` (ABBA only)
+gives each side a source of its own, ports `SA` and `SB` in place of `S`, for
+two matched switches such as the sense amplifier's isolation devices. `radiant ring` closes a `ptap` or
 `ntap` ring around the top cell of a GDS, ties its met2 port `B` to the ring,
 and names the new top cell after its output. Each writes a JSON description
 beside the GDS. Odd fingers, an unknown pattern or ring kind, and a missing or
