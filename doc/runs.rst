@@ -225,6 +225,61 @@ took 224 s and the two planted faults 266 s, and both faults were caught. The
 offset estimate passed with a slope of 1.129. The whole run took 695 s,
 23.2 core-minutes (15.4 of them processor time), and ended ``SIGNOFF OPEN``.
 
+Run N is ``signoff run signoff/gc16x16.toml -v`` on commit b5969db, on all
+eight cores, outside CI. It is the sign-off of the latch with isolated inputs,
+and its figures are those of the sense document's sections 3, 4, 5, 7 and 9
+and of its planted fault.
+
+Run O is the set of design runs of the isolated latch, made on working files
+between commits 31facc3 and 2fbe123, outside CI, one thread an ngspice run.
+It holds single-point ngspice decks of schematic-level forms of the latch,
+with ideal hold capacitors of 0 to 80 fF and isolation devices of 1 to 8 um
+on a 30 fF bit line falling at up to 5 V/ns at the 20 points of the sampling
+row; decision times of the schematic and of the extracted latch (Magic, by
+``signoff extract``) at tt, ss, -40 and 85 C, 1.08 V, for inputs of 30 mV down
+to 0.1 mV, with the 0.42 um and the 1.0 um tail; the frozen gates' fall on
+the extracted built latch; a 1 mV input on its schematic at ss, 85 C, 1.08 V
+(2.5 ns to half a supply apart); and one whole ``signoff run`` of the form
+with 2 um2 hold capacitors, two isolation fingers a side and a 0.42 um tail,
+in which 8 of the 160 offset runs had an undecided step and the precharge
+missed its row by 56.7 mV at sf, -40 C, 1.08 V.
+
+Run P is a set of ngspice runs on the extracted cells of commit 5808d1d
+(``signoff extract signoff/gc16x16.toml gc3t1d precharge``; the tree held
+uncommitted changes to the pair primitive and the latch's schematic, and the
+two cells' GDS were byte for byte those of the commit), outside CI. A column
+of 16 extracted bitcells and the extracted precharge cell, without a latch,
+held a '1' at 0.70 V or a '0' at 0.42 V and read it with a 50 ps RWL edge.
+The '1' lowered RBL between 0.1 and 0.4 V below VDD at 1.41 V/ns (fs, -40 C,
+1.08 V) to 6.28 V/ns (ff, -40 C, 1.32 V) over the 20 points, and the '0' at
+sf, -40 C at 0.59 V/ns (1.08 V) and 1.10 V/ns (1.32 V), averaged over its
+first nanosecond. The bit line measured 14.50 fF by an AC analysis and
+14.50 fF by a 10 uA charge step at tt, 27 C, 1.2 V, 13.16 fF of it in the
+cells and wire.
+
+Run Q is a set of ngspice runs of ``benches/sense_sample.sp`` on the
+schematic netlist of forms of the latch, outside CI, one thread a run. At tt,
+27 C, 1.2 V, with the bench of commit 2fbe123 (500 fF of decoupling), it
+compared the latch of commit 0196cd9 (2 um2 hold capacitors, two isolation
+fingers a side) and forms of it without the hold capacitors and with 4 um of
+isolation a side (the sense document's Table 3), and the latch of commit
+2fbe123 against the same latch with its isolation devices shorted, also at
+ss, 85 C, 1.08 V: the shorted latch read the '0' as '1' at both points. An earlier form of the
+bench, with 30 fF bit lines, 5 V/ns and 0.3 V/ns and two isolation fingers a
+side, swept VREF's resistance from 1 to 50 kOhm and its decoupling from 50 to
+500 fF at five points.
+
+Run R is ``signoff sim signoff/gc16x16.toml sense --corner tt --at temp=27
+--at vdd=1.2`` on commit 2fbe123, which gave 118.6 fJ a firing, and an AC
+analysis of the extracted latch of the same commit with SAE low, which gave
+34.6 fF at RBL (tt, 27 C, 1.2 V, RBL at VDD - 0.2 V), outside CI.
+
+Run S is a set of ``signoff sim signoff/gc16x16.toml sense_sample`` runs on
+the tree of commit b5969db, outside CI: at ff and fs, 85 C, 1.32 V with VREF
+through 1 ohm and through 10 kOhm at 500 fF, at ff, 85 C, 1.32 V with 1, 2
+and 5 pF, and the bench as committed, with 5 pF, at the 20 points of the row
+``sense_sample_error``. The 20 points took 57 s of wall time on eight cores.
+
 2 Against the budget
 ====================
 

@@ -8,7 +8,8 @@ what it placed. Schematics are xschem drawings, netlisted in the build, and
 benches are ngspice decks.
 
 The cells built so far are the bitcell `gc3t1d` (3.87 um x 2.095 um,
-8.11 um2), the latch sense amplifier `sa_latch` (two bitcell pitches wide) and
+8.11 um2), the latch sense amplifier `sa_latch` with isolated inputs (two
+bitcell pitches wide) and
 the column's precharge device `precharge` (one pitch wide). The primitives
 built so far are matched pairs and guard rings, with a layout check that
 proves every pair ringed and flanked by dummy fingers. The column, slice, the
@@ -83,8 +84,9 @@ Pairs and guard rings:
 both sides. ABBA needs a multiple of 4 fingers and ABAB an even number.
 `--dummies` dummy fingers stand at each end. `--sources split` (ABBA only)
 gives each side a source of its own, ports `SA` and `SB` in place of `S`, for
-two matched switches such as the sense amplifier's isolation devices. `radiant ring` closes a `ptap` or
-`ntap` ring around the top cell of a GDS, ties its met2 port `B` to the ring,
+two matched switches such as the sense amplifier's isolation devices.
+`radiant ring` closes a `ptap` or `ntap` ring around the top cell of a GDS,
+ties its met2 port `B` to the ring,
 and names the new top cell after its output. Each writes a JSON description
 beside the GDS. Odd fingers, an unknown pattern or ring kind, and a missing or
 unreadable GDS for `--around` give a one-line error and write nothing. So do
@@ -131,7 +133,7 @@ outside the repository. The table below lists them.
 | File                  | Title                                    | Contents                                                   |
 |-----------------------|------------------------------------------|------------------------------------------------------------|
 | `doc/datasheet.rst`   | gc16x16 3T1D gain-cell eDRAM slice       | pins, operation, the bitcell and its measured figures       |
-| `doc/sense.rst`       | Sense amplifier sa_latch and precharge   | the latch, the precharge device, their benches and the offset budget |
+| `doc/sense.rst`       | Sense amplifier sa_latch and precharge   | the latch, the precharge device, their benches, the offset budget and the sampling error |
 | `doc/primitives.rst`  | Pair and guard-ring primitives           | the pair and ring primitives, the layout check and the pair sweep |
 | `doc/pair_sweep.inc`  | (table of the primitives document)       | the pair sweep's table, written by `make pair-sweep`        |
 | `doc/design_review.rst` | gc16x16 design review log              | every design-review finding, its fix and the test or run that covers it |
