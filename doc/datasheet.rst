@@ -358,3 +358,39 @@ with clears of 0.3 ns, and reaches 1.959 V with a 5 ps edge and a 0.1 ns clear
 (sf, -40 C). Its highest S is 1.707 V (5 ps, fs, 85 C), 1.696 V at 20 ps and
 1.676 V at 50 ps, against the 1.8 V row, and it moves by less than 0.1 mV
 with the clear before the write.
+
+5.3 Sense amplifier and precharge
+---------------------------------
+
+Table 9 gives the column periphery's figures from run N of the gc16x16 run
+log, on the extracted sa_latch and precharge cells. The sense document
+describes the cells, their benches and their budgets.
+
+.. list-table:: Table 9. Sense amplifier and precharge figures.
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the row's points
+     - Limit
+   * - Offset, mean and 3 sigma of 40 samples at tt
+     - 18.94 mV (85 C, 1.32 V)
+     - 30 mV
+   * - Offset, every one of 160 samples
+     - 13.5 mV (85 C, 1.32 V)
+     - 30 mV
+   * - Q at the end of the sense phase, RBL 30 mV below VREF
+     - 0.9983 VDD (ss, -40 C, 1.08 V)
+     - at least 0.9 VDD
+   * - SAE 50% to Q 90%, RBL 5 mV below VREF
+     - 3.21 ns (ss, -40 C, 1.08 V)
+     - 4.1 ns, the sense phase after SAE
+   * - Sampling error, sixteen latches on VREF at 10 kOhm and 5 pF
+     - 208.4 mV (sf, -40 C, 1.08 V)
+     - 10 mV, not met
+   * - RBL below VDD 2 ns into the precharge phase
+     - 0.074 mV (sf, -40 C, 1.08 V)
+     - 10 mV
+
+The sampling error row is out of reach for a latch that samples its inputs
+through a device, and stays open in ``signoff/pending`` (design review log,
+finding 31). The latch draws 118.6 fJ a firing at tt, 27 C, 1.2 V (run R).

@@ -264,7 +264,11 @@ compared the latch of commit 0196cd9 (2 um2 hold capacitors, two isolation
 fingers a side) and forms of it without the hold capacitors and with 4 um of
 isolation a side (the sense document's Table 3), and the latch of commit
 2fbe123 against the same latch with its isolation devices shorted, also at
-ss, 85 C, 1.08 V: the shorted latch read the '0' as '1' at both points. An earlier form of the
+ss, 85 C, 1.08 V: the shorted latch read the '0' as '1' at both points.
+Runs of the stand-in latch of ``tests/cases`` at tt, 27 C, 1.2 V, with ideal
+inputs and with RBL as its capacitor and the precharge cell, showed FA
+charging through about 2 kOhm in about 10 ps and RBL rising by about 0.11 V
+under SAE's edge. An earlier form of the
 bench, with 30 fF bit lines, 5 V/ns and 0.3 V/ns and two isolation fingers a
 side, swept VREF's resistance from 1 to 50 kOhm and its decoupling from 50 to
 500 fF at five points.

@@ -672,13 +672,21 @@ VREF (design review log, finding 31).
 6.4 Second method
 -----------------
 
-The bench's ``sample_error_from_start_mv`` for the '0' with VREF held is
-compared in ``tests/test_13_sense_sample.py`` with a hand count of the charge
-that the isolation devices inject onto FA and FB as they turn off (half the
-channel charge and the overlap, with the kit's parameters) over the frozen
-node's capacitance, plus the lag of FA behind RBL (the bit line's slope times
-the device's on-resistance and FA's capacitance), at tt, 27 C, 1.2 V on the
-stand-in latch. The two must agree within a factor of 2 and in sign.
+``tests/test_13_sense_sample.py`` compares the bench's
+``sample_error_from_start_mv`` for the '0', with VREF held at its source, with
+a hand count at tt, 27 C, 1.2 V on the stand-in latch: half the channel charge
+of the isolation devices and their overlap onto FA and FB (with the kit's
+parameters, 3.83 fC on the RBL side against 2.92 fC on the VREF side) over the
+frozen node's 4.61 fF, plus the lag of FA behind RBL (the bit line's slope
+times the devices' on-resistance and FA's capacitance, 8.0 mV). The count
+gives 206 mV and the bench 49.6 mV, the same sign but a factor of 4 apart, so
+the test fails and is listed as a miss in ``signoff/pending``. Runs of the
+stand-in alone showed why (run Q): FA charges through about 2 kOhm in about 10 ps,
+short against SAE's 50 ps edge, so most of the channel charge returns to RBL
+and VREF instead of half of it landing on each frozen node, and the floating
+RBL itself rises by about 0.11 V under the edge, which the count leaves out.
+No second method for the sampling error yet agrees with the bench within a
+factor of 2.
 
 7 Energy
 ========

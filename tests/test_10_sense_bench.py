@@ -34,11 +34,15 @@ def typical(tmp_path_factory):
 # RBL below VREF
 # ------------------------------------------------------------------------------
 
-def test_every_figure_is_printed_at_the_case_point(typical):
-    assert "Doing analysis at TEMP = 85.000000" in typical
-    assert not re.search(r"(?m)^\s*Error", typical), typical[-3000:]
+def every_figure_printed(log, temperature):
+    assert f"Doing analysis at TEMP = {temperature:.6f}" in log
+    assert not re.search(r"(?m)^\s*Error", log), log[-3000:]
     for name in FIGURES:
-        assert printed(typical, name), name
+        assert printed(log, name), name
+
+
+def test_every_figure_is_printed_at_the_case_point(typical):
+    every_figure_printed(typical, 85)
 
 
 def test_q_is_low_in_reset(typical):
@@ -125,10 +129,7 @@ def nominal(tmp_path_factory):
 
 
 def test_every_figure_is_printed_at_the_hand_count_point(nominal):
-    assert "Doing analysis at TEMP = 27.000000" in nominal
-    assert not re.search(r"(?m)^\s*Error", nominal), nominal[-3000:]
-    for name in FIGURES:
-        assert printed(nominal, name), name
+    every_figure_printed(nominal, 27)
 
 
 def test_firing_energy_is_near_the_hand_count(nominal):

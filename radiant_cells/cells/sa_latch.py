@@ -152,7 +152,7 @@ class _Delay:
         inverters = []
         for left in lefts:
             n_gates, n_stripes, _ = self.nfet.draw(cell, left, 1, n_y)
-            p_gates, p_stripes, _ = self.pfet.draw(cell, left, 1, p_y)
+            _, p_stripes, _ = self.pfet.draw(cell, left, 1, p_y)
             gate = n_gates[0]
             supply, output = n_stripes[0].center().x, n_stripes[1].center().x
             rect(cell, "poly", gate.left, gap_bottom, gate.right, gap_bottom + self.gap)
