@@ -284,6 +284,16 @@ through 1 ohm and through 10 kOhm at 500 fF, at ff, 85 C, 1.32 V with 1, 2
 and 5 pF, and the bench as committed, with 5 pF, at the 20 points of the row
 ``sense_sample_error``. The 20 points took 57 s of wall time on eight cores.
 
+Run T is ``bash .ci/run`` on commit d4fba0f, in a fresh clone with an empty
+HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
+pinned to two cores with ``taskset -c 0,1``. It ran 363 tests (4 of them the
+listed misses, which failed as expected) in 302 s, built the five cells,
+passed the layout check, and ran the sign-off, in which the lock check passed,
+the five cells were clean in DRC and LVS, the spec rows took 454 s and the two
+planted faults 364 s, and both faults were caught. The offset estimate passed
+with a slope of 0.969. The whole run took 1135 s, 37.8 core-minutes (26.5 of
+them processor time), and ended ``SIGNOFF OPEN``.
+
 2 Against the budget
 ====================
 
@@ -355,3 +365,11 @@ script, so the 320 runs cost about 15 core-minutes. A run loads the kit's
 models in well under the 5 s that the table assumed. With the sense and
 precharge benches and both faults, run H used 19.8 of the 120 core-minutes,
 and run M, with more tests and the same benches, 23.2.
+
+The sampling bench that Table 5 counted at 4 core-minutes runs sixteen
+latches a point, four transients in one process, 26.8 s a run on one thread,
+so its 20 points cost about 9 core-minutes (design review log, finding 30).
+The isolated latch also made every offset run slower, so the pair fault's 160
+runs took 364 s of run T against 266 s of run M. Run T used 37.8 of the 120
+core-minutes, and the 19 minutes of wall time leave 41 minutes of the hour on
+two cores.
