@@ -369,7 +369,8 @@ and run M, with more tests and the same benches, 23.2.
 The sampling bench that Table 5 counted at 4 core-minutes runs sixteen
 latches a point, four transients in one process, 26.8 s a run on one thread,
 so its 20 points cost about 9 core-minutes (design review log, finding 30).
-The isolated latch also made every offset run slower, so the pair fault's 160
-runs took 364 s of run T against 266 s of run M. Run T used 37.8 of the 120
+Each offset step now runs to the end of the sense phase, 4.6 ns against
+3.5 ns, on a larger latch, so the two planted faults, most of it the pair
+fault's 160 offset runs, took 364 s in run T against 266 s in run M. Run T used 37.8 of the 120
 core-minutes, and the 19 minutes of wall time leave 41 minutes of the hour on
 two cores.
