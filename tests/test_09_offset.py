@@ -9,6 +9,7 @@ import sys
 
 import pytest
 
+import decks
 import stand_in
 from decks import (CASES, ROOT, SENSE_PHASE_AFTER_SAE, STAND_IN, figure, parameter, printed, run_on_stand_in,
                    run_without_netlist)
@@ -93,6 +94,12 @@ def test_stand_in_names_its_generator():
     lines = STAND_IN.read_text().splitlines()
     assert lines[:3] == stand_in.BANNER[:3]
     assert lines[3] == f"* Generated from the xschem schematic's netlist by {stand_in.COMMAND}"
+
+
+def test_stand_in_is_the_generator_output_of_the_present_schematic():
+    decks.build_netlists("sa_latch")
+    schematic = ROOT / "build" / "netlist" / "sa_latch.spice"
+    assert STAND_IN.read_text() == stand_in.stand_in(schematic.read_text())
 
 
 def test_generator_evaluates_the_areas_and_keeps_the_sizes():
