@@ -242,7 +242,10 @@ the extracted built latch; a 1 mV input on its schematic at ss, 85 C, 1.08 V
 (2.5 ns to half a supply apart); and one whole ``signoff run`` of the form
 with 2 um2 hold capacitors, two isolation fingers a side and a 0.42 um tail,
 in which 8 of the 160 offset runs had an undecided step and the precharge
-missed its row by 56.7 mV at sf, -40 C, 1.08 V.
+missed its row by 56.7 mV at sf, -40 C, 1.08 V. After commit 7161eb6 it also
+holds ``signoff sim signoff/gc16x16.toml precharge`` at -40 C, 1.08 V and the
+five corners on the built latch with the precharge device drawn at 2.0 um, on
+working files: 6.66 mV short of VDD at the end of the phase at sf.
 
 Run P is a set of ngspice runs on the extracted cells of commit 5808d1d
 (``signoff extract signoff/gc16x16.toml gc3t1d precharge``; the tree held

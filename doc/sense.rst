@@ -762,7 +762,9 @@ cell holds its own n-well and n-tap. The device is twice as wide as it was
 for the latch without isolation, because RBL now also charges FA through the
 open isolation devices. With the 2.0 um device and the latch's 2 um2 hold
 capacitors of Table 3, RBL was 56.7 mV short of VDD at the end of the phase
-(sf, -40 C, 1.08 V).
+(sf, -40 C, 1.08 V). With the 2.0 um device and the built latch it was
+6.66 mV short there, inside the row, but took 1.87 ns of the 2 ns phase to
+come within 10 mV (run O), so the 4.0 um device is kept.
 
 ``benches/precharge.sp`` loads RBL with 16 extracted bitcells holding '1' with
 RWL low, one sa_latch input and the precharge cell, starts RBL at 0 V, and
