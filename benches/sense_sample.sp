@@ -143,12 +143,12 @@ foreach x0_reads_one 1 0
     let half      = 0.5*supply
     let ninety    = 0.9*supply
 
-    * decision at the end of the sense phase
+    * decision at the end of the sense phase, one output high and the other low
     let last = length(time) - 1
     if $x0_reads_one = 1
-      let decided = v(Q)[last] gt ninety
+      let decided = (v(Q)[last] gt ninety) and (v(QB)[last] lt tenth)
     else
-      let decided = v(QB)[last] gt ninety
+      let decided = (v(QB)[last] gt ninety) and (v(Q)[last] lt tenth)
     end
     let x0_decided_{$case} = decided
     print x0_decided_{$case}
@@ -194,11 +194,11 @@ foreach x0_reads_one 1 0
       let held_difference_{$case}_mv         = 1000*(fa_held - fb_held)
       let rbl_minus_vref_{$case}_mv          = 1000*(rbl_sampled - vref_sampled)
       let rbl_minus_vref_start_{$case}_mv    = 1000*(rbl_start - vref_start)
-      let vref_share_{$case}_mv              = 1000*(vref_sampled - fb_held)
+      let fb_lift_{$case}_mv                 = 1000*(fb_held - vref_sampled)
       let vref_kick_{$case}_mv               = kick
       print sample_error_{$case}_mv sample_error_from_start_{$case}_mv held_difference_{$case}_mv
       print rbl_minus_vref_{$case}_mv rbl_minus_vref_start_{$case}_mv
-      print vref_share_{$case}_mv vref_kick_{$case}_mv
+      print fb_lift_{$case}_mv vref_kick_{$case}_mv
 
       * worst so far, sign kept
       if abs(kick) > abs(worst_kick)

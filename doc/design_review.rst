@@ -581,7 +581,7 @@ they showed.
      - The sampling bench is one run a point, not a bisection, and its cost
        is timed before its row lands.
      - The sampling bench's cost in section 2 of the gc16x16 run log.
-     - fixed: 26.8 s a run, 20 runs
+     - fixed: 45.1 s a run on one thread, 20 runs
 
 The same reviewer's decks read the sf, -40 C '0' as '0' at 1.08 and 1.32 V
 with about 190 mV frozen, and left VREF within 10 mV by the next SAE in

@@ -286,6 +286,9 @@ the tree of commit b5969db, outside CI: at ff and fs, 85 C, 1.32 V with VREF
 through 1 ohm and through 10 kOhm at 500 fF, at ff, 85 C, 1.32 V with 1, 2
 and 5 pF, and the bench as committed, with 5 pF, at the 20 points of the row
 ``sense_sample_error``. The 20 points took 57 s of wall time on eight cores.
+Rerun after run T with the bench's decision that also needs the other output
+low, the 20 points gave the same figures, and one point, tt, 27 C, 1.2 V, took
+45.1 s alone on one thread with the extracted netlists of run N.
 
 Run T is ``bash .ci/run`` on commit d4fba0f, in a fresh clone with an empty
 HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
@@ -370,8 +373,9 @@ precharge benches and both faults, run H used 19.8 of the 120 core-minutes,
 and run M, with more tests and the same benches, 23.2.
 
 The sampling bench that Table 5 counted at 4 core-minutes runs sixteen
-latches a point, four transients in one process, 26.8 s a run on one thread,
-so its 20 points cost about 9 core-minutes (design review log, finding 30).
+latches a point, four transients in one process, 45.1 s a run on one thread
+(run S), so its 20 points cost about 15 core-minutes (design review log,
+finding 30).
 Each offset step now runs to the end of the sense phase, 4.6 ns against
 3.5 ns, on a larger latch, so the two planted faults, most of it the pair
 fault's 160 offset runs, took 364 s in run T against 266 s in run M. Run T used 37.8 of the 120

@@ -498,7 +498,8 @@ phase prints no figure. The bench also prints the same difference taken
 against RBL - VREF at the start of SAE's edge (``sample_error_from_start_mv``),
 because SAE's edge kicks RBL and VREF through the isolation devices before it
 reaches 50%, and VREF's largest departure from its source between SAE 50% and
-the freeze (``vref_kick_mv``). One run took 26.8 s on one thread.
+the freeze (``vref_kick_mv``). One run took 45.1 s on one thread at tt, 27 C,
+1.2 V, on the extracted latch (run S).
 
 6.2 VREF source limits
 ----------------------

@@ -15,6 +15,7 @@ TYPICAL    = CASES / "sense_sample_tt_1v2_27c.sp"
 HELD_VREF  = CASES / "sense_sample_held_vref.sp"
 RBL_AT_REF = CASES / "sense_sample_rbl_equals_vref.sp"
 EARLY_END  = CASES / "sense_sample_early_end.sp"
+BOTH_HIGH  = CASES / "sense_sample_outputs_high.sp"
 NO_FREEZE  = CASES / "sense_sample_no_freeze.sp"
 
 # cells the bench includes beside the latch
@@ -22,7 +23,7 @@ CELLS = ("precharge",)
 
 TRANSIENTS    = ["one_opposite", "one_same", "zero_opposite", "zero_same"]
 PER_TRANSIENT = ["sample_error_{}_mv", "sample_error_from_start_{}_mv", "held_difference_{}_mv",
-                 "rbl_minus_vref_{}_mv", "rbl_minus_vref_start_{}_mv", "vref_share_{}_mv", "vref_kick_{}_mv"]
+                 "rbl_minus_vref_{}_mv", "rbl_minus_vref_start_{}_mv", "fb_lift_{}_mv", "vref_kick_{}_mv"]
 WORST         = ["sample_error_mv", "sample_error_from_start_mv", "vref_kick_mv"]
 
 MISREAD  = "Error: no sample_error_mv or sample_error_from_start_mv: x0 misread"
@@ -176,6 +177,14 @@ def test_run_ending_before_the_decision_prints_no_sample_error(tmp_path):
     assert f"{MISREAD} 4 of 4 transients" in log
     assert not printed(log, "sample_error_mv")
     assert printed(log, "vref_kick_mv")
+
+
+def test_both_outputs_high_count_as_no_reading(tmp_path):
+    log = run(BOTH_HIGH, tmp_path)
+    for transient in TRANSIENTS:
+        assert figure(log, f"x0_decided_{transient}") == 0
+    assert f"{MISREAD} 4 of 4 transients" in log
+    assert not printed(log, "sample_error_mv")
 
 
 def test_run_ending_before_the_freeze_prints_no_figure(tmp_path):
