@@ -133,12 +133,15 @@ def probed(shift_one, shift_zero):
     return text.replace(".ends", f"vprobe FA FA_HELD {shift}\n.ends")
 
 
-@pytest.mark.parametrize("side", [1, -1], ids=["above", "below"])
-def test_error_just_past_10_mv_is_printed_with_its_sign(typical, tmp_path, side):
-    # The '1' transients land 10.5 mV past zero and the '0' transients 5 mV.
+@pytest.mark.parametrize("side, larger", [(1, "one"), (-1, "one"), (1, "zero"), (-1, "zero")],
+                         ids=["above_one", "below_one", "above_zero", "below_zero"])
+def test_error_just_past_10_mv_is_printed_with_its_sign(typical, tmp_path, side, larger):
+    # The larger data's transients land 10.5 mV past zero and the other's 5 mV,
+    # so the worst is taken from the '1' in one order and from the '0' in the other.
     errors = per_transient(typical, "sample_error_{}_mv")
-    shift_one  = side*10.5 - errors["one_opposite"]
-    shift_zero = side*5.0 - errors["zero_opposite"]
+    past, inside = (10.5, 5.0) if larger == "one" else (5.0, 10.5)
+    shift_one  = side*past - errors["one_opposite"]
+    shift_zero = side*inside - errors["zero_opposite"]
     log = run(TYPICAL, tmp_path, probed(shift_one, shift_zero))
     shifted = per_transient(log, "sample_error_{}_mv")
     for transient in TRANSIENTS:
@@ -148,6 +151,7 @@ def test_error_just_past_10_mv_is_printed_with_its_sign(typical, tmp_path, side)
     value = figure(log, "sample_error_mv")
     assert value == pytest.approx(worst(shifted.values()), abs=1e-4)
     assert 10 < side*value < 11
+    assert value == pytest.approx(max((shifted[larger + "_opposite"], shifted[larger + "_same"]), key=abs), abs=1e-4)
 
 
 # ------------------------------------------------------------------------------
