@@ -6,12 +6,12 @@ PYTHON  ?= python3
 RADIANT ?= $(PYTHON) -m radiant_cells.cli
 CONFIG  ?= signoff/gc16x16.toml
 
-CELLS    := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge
+CELLS    := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge gc_tile4x4 gc_column
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds build/gds/sa_latch.gds
+PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds build/gds/sa_latch.gds build/gds/gc_column.gds
 SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
-.PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep test clean
+.PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep read-window test clean
 
 all: layout netlist
 
@@ -26,12 +26,20 @@ layout: $(LAYOUTS)
 build/gds/gc3t1d.gds: $(SOURCES)
 	$(RADIANT) cell 3t1d --write pfet_01v8 --read nfet_01v8_lvt --diode nfet_01v8 -o $@
 
+# tiler's sample: 4x4 bitcells, neighbours mirrored about their shared edges
+build/gds/gc_tile4x4.gds: build/gds/gc3t1d.gds
+	$(RADIANT) tile --of $< --rows 4 --cols 4 --mirror both -o $@
+
 # sense amplifier and precharge device of a column
 build/gds/sa_latch.gds: $(SOURCES)
 	$(RADIANT) cell sa_latch -o $@
 
 build/gds/precharge.gds: $(SOURCES)
 	$(RADIANT) cell precharge -o $@
+
+# one column: sixteen bitcells, precharge and sense amplifier
+build/gds/gc_column.gds: $(SOURCES)
+	$(RADIANT) cell gc_column -o $@
 
 # sense-amplifier input pair in a p-tap ring
 build/gds/sa_pair.gds: $(SOURCES)
@@ -93,6 +101,10 @@ offset-corners: layout netlist
 # DRC and LVS of pairs and rings over sizes, patterns and ring kinds, outside CI.
 pair-sweep:
 	$(PYTHON) studies/pair_sweep.py --table doc/pair_sweep.inc
+
+# RBL's fall for a written '0' and '1' on the extracted column at the 20 points, outside CI.
+read-window: layout netlist
+	$(PYTHON) studies/read_window.py --table doc/read_window.inc --csv doc/read_window.csv
 
 test:
 	$(PYTHON) -m pytest -q

@@ -2,6 +2,6 @@
 # __init__.py    layout primitives for gain-cell memory on SKY130
 # ------------------------------------------------------------------------------
 
-from .primitives import guard_ring, pair
+from .primitives import guard_ring, pair, tile
 
-__all__ = ["pair", "guard_ring"]
+__all__ = ["pair", "guard_ring", "tile"]

@@ -3,16 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
 import os
 import sys
 from pathlib import Path
 
 from . import devices, geometry, kit, layout_check, primitives
-from .cells import gc3t1d, precharge, sa_latch
+from .cells import gc3t1d, gc_column, precharge, sa_latch
 
 # cell kind: its drawing module and the name of the cell it draws
-CELLS = {"3t1d": (gc3t1d, "gc3t1d"), "sa_latch": (sa_latch, "sa_latch"), "precharge": (precharge, "precharge")}
+CELLS = {"3t1d": (gc3t1d, "gc3t1d"), "sa_latch": (sa_latch, "sa_latch"), "precharge": (precharge, "precharge"),
+         "gc_column": (gc_column, "gc_column")}
 BITCELL_OPTIONS = ("write", "read", "diode", "write_w", "write_l", "diode_w", "diode_l", "read_w", "read_l")
 
 
@@ -62,6 +64,15 @@ def parser():
     ring.add_argument("--around", required=True, help="GDS whose top cell the ring closes around")
     ring.add_argument("--port", default="B", help="the ring's port, tied to the cell's met2 of that name (default %(default)s)")
     ring.add_argument("-o", "--output", required=True, help="GDS to write; its top cell takes the file's name")
+
+    array = commands.add_parser("tile", help="abut copies of the top cell of a GDS into an array")
+    array.add_argument("--of", required=True, help="GDS whose top cell is tiled")
+    array.add_argument("--rows", type=int, required=True, help="rows of the array")
+    array.add_argument("--cols", type=int, required=True, help="columns of the array")
+    array.add_argument("--mirror", default="both",
+                       help="neighbours mirrored about their shared edge: " + ", ".join(primitives.MIRRORS)
+                       + " (default %(default)s)")
+    array.add_argument("-o", "--output", required=True, help="GDS to write; its top cell takes the file's name")
 
     check = commands.add_parser("check", help="check that every pair has a closed ring and dummy fingers")
     check.add_argument("layouts", nargs="+", help="GDS files")
@@ -148,7 +159,7 @@ def draw_cell(arguments):
     sizes = module.Sizes(**given)
     layout = geometry.new_layout()
     cell, description = module.draw(layout, sizes, name=name, cache=arguments.cache)
-    description["sizes"] = {key: getattr(sizes, key) for key in sizes.__dataclass_fields__}
+    description["sizes"] = dataclasses.asdict(sizes)
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
 
@@ -185,12 +196,27 @@ def draw_ring(arguments):
     return f"{output}: {cell.name}, {arguments.kind} ring, {description['width_um']:g} x {description['height_um']:g} um", 0
 
 
+def draw_tile(arguments):
+    source = Path(arguments.of)
+    output, described = gds_output(arguments)
+    layout, cell = geometry.read_top(source)
+    if abs(layout.dbu - geometry.DBU) > 1e-12:
+        raise Failure(f"{source}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
+    array = primitives.tile(cell, arguments.rows, arguments.cols, mirror=arguments.mirror, name=output.stem)
+    description = {"cell": array.name, "kit": kit.NAME, "primitive": "tile", "of": cell.name,
+                   "rows": arguments.rows, "cols": arguments.cols, "mirror": arguments.mirror,
+                   **geometry.outline(array), "ports": port_table(array)}
+    write_cell(array.layout(), array, output, described, description)
+    return f"{output}: {array.name}, {arguments.rows} x {arguments.cols} of {cell.name}, " \
+           f"{description['width_um']:g} x {description['height_um']:g} um", 0
+
+
 def check_layouts(arguments):
     lines, passed = layout_check.report(arguments.layouts)
     return "\n".join(lines), 0 if passed else 1
 
 
-COMMANDS = {"cell": draw_cell, "pair": draw_pair, "ring": draw_ring, "check": check_layouts}
+COMMANDS = {"cell": draw_cell, "pair": draw_pair, "ring": draw_ring, "tile": draw_tile, "check": check_layouts}
 
 
 def main(argv=None):

@@ -49,6 +49,7 @@ RULES = {
     "grid":              0.005,
     "diff_space":        0.27,
     "nwell_enclose_diff": 0.18,
+    "nwell_space":       1.27,
     "nwell_space_diff":  0.34,
     "nwell_width":       0.84,
     "tap_butt_length":   0.29,

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# primitives.py    matched pairs and guard rings
+# primitives.py    matched pairs, guard rings and abutted arrays
 # ------------------------------------------------------------------------------
 
 import dataclasses
@@ -12,6 +12,8 @@ from .geometry import rect, snap
 R = kit.RULES
 PATTERNS = ("ABBA", "ABAB")
 RINGS = ("ptap", "ntap")
+# tile(): which neighbours are mirrored about their shared edge
+MIRRORS = ("both", "rows", "columns", "none")
 # ring kind around each kind of pair
 RING_OF = {"nfet": "ptap", "pfet": "ntap"}
 PAIR_PORTS = ("GA", "GB", "DA", "DB", "S", "B")
@@ -571,3 +573,121 @@ def ports(cell):
             found.setdefault(shape.text_string, []).append(
                 (metal, db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)))
     return found
+
+
+def port_shapes(cell):
+    """Every port of cell itself, as {name: [(metal, DBox, DPoint)]}: the box of the merged metal under each label, and the label.
+
+    A label that lies on no shape of its metal is refused."""
+    shapes = {}
+    merged = {}
+    for name, places in sorted(ports(cell).items()):
+        for metal, point in places:
+            if metal not in merged:
+                merged[metal] = geometry.region(cell, metal, False).merged()
+            spot = db.Point(round(point.x / cell.layout().dbu), round(point.y / cell.layout().dbu))
+            found = [polygon for polygon in merged[metal].each() if polygon.inside(spot)]
+            if not found:
+                raise ValueError(f"{cell.name}: port {name} is labelled at ({point.x:g}, {point.y:g}) on no {metal}")
+            shapes.setdefault(name, []).append((metal, found[0].bbox().to_dtype(cell.layout().dbu), point))
+    return shapes
+
+
+# ------------------------------------------------------------------------------
+# Tile
+# ------------------------------------------------------------------------------
+
+def tile(cell, rows, cols, mirror="both", name=None, layout=None):
+    """Abut rows x cols copies of cell into one flat cell and return it, with its ports.
+
+    Row 0 and column 0 lie at the origin. With mirror="both", odd columns are
+    mirrored about their vertical edge and odd rows about their horizontal edge,
+    so that neighbours share what they draw at that edge ("rows" and "columns"
+    mirror only one way, "none" neither). A port that spans the cell's width is
+    joined along its row and named NAME_r, one that spans its height is joined
+    along its column and named NAME_c, and any other port is named NAME_r_c. A
+    port that spans the width or height along the cell's edge, such as a supply
+    rail, is shared by neighbours and keeps its own name on every piece. The
+    cell's own labels are not copied. Copies whose abutment joins two different
+    ports are refused."""
+    for what, count in (("rows", rows), ("cols", cols)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"tile {what} must be a whole number of 1 or more, not {count!r}")
+    if mirror not in MIRRORS:
+        raise ValueError(f"unknown mirror mode {mirror!r}; known: {', '.join(MIRRORS)}")
+    shapes = port_shapes(cell)
+    if not shapes:
+        raise ValueError(f"{cell.name} has no port labels, so its array would have no ports")
+    frame = cell.dbbox()
+    width, height = frame.width(), frame.height()
+    owned = layout is None
+    if owned:
+        layout = geometry.new_layout()
+    array = layout.create_cell(name or f"{cell.name}_{rows}x{cols}")
+    if owned:
+        # A cell does not keep its layout alive, so the new layout rides on the cell.
+        array.owned_layout = layout
+
+    # mirror about the y axis, about the x axis, or both
+    turns = {(False, False): db.DCplxTrans(), (True, False): db.DCplxTrans(1.0, 180.0, True, 0, 0),
+             (False, True): db.DCplxTrans(1.0, 0.0, True, 0, 0), (True, True): db.DCplxTrans(1.0, 180.0, False, 0, 0)}
+
+    def place(row, col):
+        flip_x = mirror in ("both", "columns") and col % 2 == 1
+        flip_y = mirror in ("both", "rows") and row % 2 == 1
+        x = (col + 1) * width if flip_x else col * width
+        y = (row + 1) * height if flip_y else row * height
+        return db.DCplxTrans(x, y) * turns[(flip_x, flip_y)] * db.DCplxTrans(-frame.left, -frame.bottom)
+
+    if abs(cell.layout().dbu - layout.dbu) > 1e-12:
+        raise ValueError(f"{cell.name}: database unit {cell.layout().dbu:g} um, expected {layout.dbu:g}")
+    for row in range(rows):
+        for col in range(cols):
+            geometry.copy_shapes(cell, array, db.ICplxTrans(place(row, col), layout.dbu))
+
+    labels = []
+    for port, pieces in shapes.items():
+        for metal, box, point in pieces:
+            across = box.left <= frame.left and box.right >= frame.right
+            along = box.bottom <= frame.bottom and box.top >= frame.top
+            edge = ((across and (box.bottom <= frame.bottom or box.top >= frame.top))
+                    or (along and (box.left <= frame.left or box.right >= frame.right)))
+            for row in range(rows):
+                for col in range(cols):
+                    if edge:
+                        text = port
+                    elif across:
+                        if col:
+                            continue
+                        text = f"{port}_{row}"
+                    elif along:
+                        if row:
+                            continue
+                        text = f"{port}_{col}"
+                    else:
+                        text = f"{port}_{row}_{col}"
+                    labels.append((metal, text, place(row, col) * point))
+
+    try:
+        _label_pieces(array, labels)
+    except ValueError:
+        layout.delete_cell(array.cell_index())
+        raise
+    return array
+
+
+def _label_pieces(array, labels):
+    """Label each piece of metal once, and refuse a piece that holds two ports."""
+    layout = array.layout()
+    merged, named = {}, {}
+    for metal, text, point in labels:
+        if metal not in merged:
+            merged[metal] = geometry.region(array, metal, False).merged()
+        spot = db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))
+        [piece] = [index for index, polygon in enumerate(merged[metal].each()) if polygon.inside(spot)]
+        if (metal, piece) in named:
+            if named[(metal, piece)] != text:
+                raise ValueError(f"tiling joins ports {named[(metal, piece)]} and {text} on {metal}")
+            continue
+        named[(metal, piece)] = text
+        geometry.label(array, metal, text, point.x, point.y)

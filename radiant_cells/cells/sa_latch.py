@@ -439,12 +439,14 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
 
     # VDD on met3 from the bottom rail to the isolation ring's top side, one column on each side of SAED
     ring_top = isolation.tap.top - tap_height / 2
+    vdd_pads = []
     for vdd_x in (snap(middle + 2 * via2 + R["met3_space"] + R["grid"]),
                   snap(middle - 2 * via2 - R["met3_space"] - R["grid"])):
         for y in (vdd.center().y, ring_top):
             geometry.via(cell, vdd_x, y, vertical=False, vertical2=True)
             geometry.via2(cell, vdd_x, y)
         rect(cell, "met3", vdd_x - via2, vdd.center().y - via2, vdd_x + via2, ring_top + via2)
+        vdd_pads.append([vdd_x, ring_top])
 
     # RBL and VREF from the isolation sources to the top edge
     top = snap(isolation.box.top)
@@ -476,7 +478,8 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
         metal, point = probes[net]
         geometry.label(cell, metal, net, point.x, point.y)
 
-    description = {"cell": name, "kit": kit.NAME, **geometry.outline(cell), "ports": ports}
+    description = {"cell": name, "kit": kit.NAME, **geometry.outline(cell), "ports": ports,
+                   "vdd_pads": sorted(vdd_pads)}
     return cell, description
 
 
