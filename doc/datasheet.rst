@@ -196,8 +196,9 @@ layout of commit 5d57f62, mirrored in this way, had no error in Magic's full
 rules or in the kit's KLayout deck, run through ``signoff`` on a scratch
 configuration that listed the tile alone. The same tile with its last column
 moved 50 nm to the right failed both decks, so both saw the abutments. The
-tiler will carry this check into the sign-off, and ``primitives:tile`` in
-``signoff/pending`` holds it until then.
+tiler's sample ``gc_tile4x4``, the same 4x4 tile drawn by ``tile()``, now
+carries this check into every ``signoff run``, in DRC and LVS (Bitcell column
+and its read window, section 2.3).
 Table 5 gives the layers of the ports.
 
 .. list-table:: Table 5. Bitcell ports.

@@ -21,7 +21,8 @@ Section 5 holds what was found while the blocks were built. After the
 primitives and the sense amplifier were built, the extracted latch and cells
 were measured with review decks that the project does not hold, and a random
 draw of planted faults was run (sections 6 and 7). Section 8 holds what was
-found while the latch's inputs were isolated.
+found while the latch's inputs were isolated, and section 9 what was found
+while the column was built and its read window measured.
 
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A finding whose covering part is not
@@ -293,9 +294,12 @@ design.
        slowest '1'.
      - high
      - A replica column times SAE, and VREF sits near VDD - 0.15 V.
-     - Read-window study of the column and the read-margin study with the
-       replica column.
-     - not yet built: ``studies:read_margin``
+     - The read-window study on the extracted column (run V) confirms it at
+       the 20 points: the widest fixed window is -18.1 mV, 650 ps after RWL
+       rises (the '0' of sf, -40 C, 1.32 V against the '1' of fs, 85 C,
+       1.08 V), and -40 C alone gives 43.4 mV near a fall of 0.45 V. The
+       read-margin study with the replica column covers the fix.
+     - confirmed; fix not yet built: ``studies:read_margin``
    * - 19
      - The clear pulse protects T1 only as far as the word-line edges allow.
        On the schematic cell with ideal 50 ps edges T1 saw 2.005 V (sf, 85 C,
@@ -758,3 +762,33 @@ forms of it.
        match a data column's.
      - The read-margin study and the read bench.
      - not yet built: ``studies:read_margin``
+
+9 Findings made while building the column
+=========================================
+
+Table 8 lists the findings made on the extracted column by the read-window
+study.
+
+.. list-table:: Table 8. Findings made while building the column.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 37
+     - The precharge device's gate charge lifts RBL above VDD as PRE_B rises
+       at the start of the develop phase: by 22 to 43 mV when RWL crosses
+       VDD/2, and a '0' by up to 114 mV (fs, 85 C, 1.32 V) before it turns.
+       A '1' reaches VDD - delta later by that lift over its slope, and a
+       VREF set from VDD sees a bit line that starts high.
+     - medium
+     - None in the column. The replica bit line carries a precharge device
+       of its own and sees the same lift, so the read-margin study takes it
+       into the trip depth and VREF.
+     - The read-window study (run V, Table 3 of the read-window document at
+       0 ps) and the read-margin study.
+     - open: ``studies:read_margin``

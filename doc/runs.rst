@@ -300,6 +300,18 @@ planted faults 364 s, and both faults were caught. The offset estimate passed
 with a slope of 0.969. The whole run took 1135 s, 37.8 core-minutes (26.5 of
 them processor time), and ended ``SIGNOFF OPEN``.
 
+Run V is ``make read-window`` on commit 4607336, outside CI, on eight
+cores: ``signoff sim signoff/gc16x16.toml read_window`` at the 20 points on
+the extracted ``gc_column`` of that commit, which took 9.9 s of wall time and
+58 s of processor time, about 3 s a point. Its falls are
+``doc/read_window.csv`` and its tables ``doc/read_window.inc``, and the same
+study on the working files just before that commit gave the same files byte
+for byte. The windows at -40 C alone and at 85 C alone in the read-window
+document come from the same falls, restricted to those points by the study's
+own functions. ``tests/cases/read_window_hand.sp``, run with ngspice on the
+extracted column of the same run, its storage nodes renamed to the extracted
+nets, gave 50.0 fF on RBL at tt, 27 C, 1.2 V.
+
 2 Against the budget
 ====================
 

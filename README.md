@@ -9,12 +9,12 @@ benches are ngspice decks.
 
 The cells built so far are the bitcell `gc3t1d` (3.87 um x 2.095 um,
 8.11 um2), the latch sense amplifier `sa_latch` with isolated inputs (two
-bitcell pitches wide) and
-the column's precharge device `precharge` (one pitch wide). The primitives
-built so far are matched pairs and guard rings, with a layout check that
-proves every pair ringed and flanked by dummy fingers. The column, slice, the
-mirror and tile primitives and the views are not built yet. `signoff/pending`
-lists everything that is still open.
+bitcell pitches wide), the column's precharge device `precharge` (one pitch
+wide) and the column `gc_column`, sixteen bitcells with their precharge
+device and latch. The primitives built so far are matched pairs, guard rings
+and the array tiler, with a layout check that proves every pair ringed and
+flanked by dummy fingers. The slice, the mirror primitive and the views are
+not built yet. `signoff/pending` lists everything that is still open.
 
 ## Set-up and run
 
@@ -66,10 +66,11 @@ folders. Devices are cached under `build/devices/` below the current folder,
 by a hash of their generator parameters. `--cache FOLDER`, given before the
 command (`radiant --cache FOLDER cell ...`), moves the cache.
 
-The sense amplifier and the precharge device take no options:
+The sense amplifier, the precharge device and the column take no options:
 
     radiant cell sa_latch -o build/gds/sa_latch.gds
     radiant cell precharge -o build/gds/precharge.gds
+    radiant cell gc_column -o build/gds/gc_column.gds
 
 The bitcell's size options apply to `3t1d` alone, and any of them with
 another kind gives a one-line error.
@@ -110,12 +111,27 @@ draw into a layout of the caller's, and adds nothing to it but the pair's
 cell. The API caches devices under `build/devices/` below the current
 folder. `cache=FOLDER` on `pair()` moves it.
 
+Arrays:
+
+    radiant tile --of build/gds/gc3t1d.gds --rows 4 --cols 4 --mirror both -o build/gds/gc_tile4x4.gds
+
+`radiant tile` abuts copies of the top cell of a GDS. With `--mirror both`,
+odd columns are mirrored about their vertical edge and odd rows about their
+horizontal edge (`rows`, `columns` and `none` mirror one way or neither). A
+port that spans the cell's width is named with its row index (`WWL_3`), one
+that spans its height with its column index (`WBL_2`), any other port with
+both (`X_3_2`), and a rail along the cell's edge keeps its name on every
+piece. Zero rows or columns, an unknown mirror mode, a cell without port
+labels or with a label on no metal, and an abutment that joins two different
+ports give a one-line error and write nothing. From Python,
+`tile(cell, rows, cols, mirror="both")` returns the array's cell.
+
 ## Make targets
 
 | Target          | Action                                                  |
 |-----------------|---------------------------------------------------------|
 | `layout`        | GDS of every cell under `build/gds/`                    |
-| `layout-check`  | the layout check on the ringed sample pairs and sa_latch |
+| `layout-check`  | the layout check on the ringed sample pairs, sa_latch and gc_column |
 | `offset-estimate` | the offset bisections of the last sign-off against their DC estimates |
 | `offset-corners` | the offset bench with the rows' 40 seeds at ss, ff, sf and fs, outside CI |
 | `netlist`       | xschem netlists under `build/netlist/`                  |
@@ -123,6 +139,7 @@ folder. `cache=FOLDER` on `pair()` moves it.
 | `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
 | `edges`         | the sharp-edge write and wake benches over edge time (`EDGES=`, `CLEARS=`), outside CI |
 | `pair-sweep`    | DRC and LVS of 22 ringed pairs, and the table in `doc/pair_sweep.inc`, outside CI |
+| `read-window`   | the read-window study on the extracted column at 20 points, and `doc/read_window.inc` and `.csv`, outside CI |
 | `test`          | the tests                                               |
 
 ## Documents
@@ -135,6 +152,9 @@ outside the repository. The table below lists them.
 | `doc/datasheet.rst`   | gc16x16 3T1D gain-cell eDRAM slice       | pins, operation, the bitcell and its measured figures       |
 | `doc/sense.rst`       | Sense amplifier sa_latch and precharge   | the latch, the precharge device, their benches, the offset budget and the sampling error |
 | `doc/primitives.rst`  | Pair and guard-ring primitives           | the pair and ring primitives, the layout check and the pair sweep |
+| `doc/read_window.rst` | Bitcell column and its read window       | the column, the tiler's sample and the read-window study     |
+| `doc/read_window.inc` | (tables of the read-window document)     | the study's tables, written by `make read-window`           |
+| `doc/read_window.csv` | (data of the read-window document)       | every RBL fall of the study, written by `make read-window`  |
 | `doc/pair_sweep.inc`  | (table of the primitives document)       | the pair sweep's table, written by `make pair-sweep`        |
 | `doc/design_review.rst` | gc16x16 design review log              | every design-review finding, its fix and the test or run that covers it |
 | `doc/runs.rst`        | gc16x16 run log                          | every run that a document quotes, with its commit and cost  |
