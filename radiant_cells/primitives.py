@@ -615,6 +615,8 @@ def tile(cell, rows, cols, mirror="both", name=None, layout=None):
             raise ValueError(f"tile {what} must be a whole number of 1 or more, not {count!r}")
     if mirror not in MIRRORS:
         raise ValueError(f"unknown mirror mode {mirror!r}; known: {', '.join(MIRRORS)}")
+    if cell.child_instances():
+        raise ValueError(f"{cell.name} holds {cell.child_instances()} cell instances; tile copies flat cells only")
     shapes = port_shapes(cell)
     if not shapes:
         raise ValueError(f"{cell.name} has no port labels, so its array would have no ports")

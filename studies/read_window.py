@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from radiant_cells import geometry
+
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = Path("build") / "signoff" / "gc16x16.sim.read_window" / "spec" / "read_window"
 SIGNOFF = ["signoff", "sim", "signoff/gc16x16.toml", "read_window",
@@ -334,22 +336,6 @@ def fall_csv(table, shown):
     return "\n".join(lines) + "\n"
 
 
-def write_all(texts):
-    """Write each text beside its target first, then rename them all into place."""
-    staged = []
-    try:
-        for target, text in texts.items():
-            temporary = target.with_name(target.name + ".tmp")
-            staged.append((temporary, target))
-            temporary.write_text(text)
-    except BaseException:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise
-    for temporary, target in staged:
-        temporary.replace(target)
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -379,7 +365,8 @@ def main(argv=None):
         return 2
 
     print(text, end="")
-    write_all(texts)
+    geometry.write_atomically([(target, lambda temporary, text=text: Path(temporary).write_text(text))
+                               for target, text in texts.items()])
     return 0
 
 

@@ -28,3 +28,11 @@ def on_metal(cell, name):
         probe = db.Region(db.DBox(point, point).enlarged(0.001, 0.001).to_itype(cell.layout().dbu))
         found.append((metal, (probe - geometry.region(cell, metal)).is_empty()))
     return found
+
+
+def drawn(module, cache):
+    """A cell module's default drawing in a layout of its own, as (cell, description)."""
+    layout = geometry.new_layout()
+    cell, description = module.draw(layout, cache=cache)
+    cell.owned_layout = layout
+    return cell, description

@@ -16,6 +16,7 @@ from radiant_cells import geometry, primitives, tile
 from radiant_cells.cells import gc3t1d
 
 from decks import build_netlists
+from shapes import drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,10 +25,7 @@ ROWS = COLS = 4
 
 @pytest.fixture(scope="module")
 def bitcell(cache):
-    layout = geometry.new_layout()
-    cell, description = gc3t1d.draw(layout, cache=cache)
-    cell.owned_layout = layout
-    return cell, description
+    return drawn(gc3t1d, cache)
 
 
 @pytest.fixture(scope="module")
@@ -145,6 +143,19 @@ def test_cell_without_ports_is_refused(bitcell):
     with pytest.raises(ValueError, match="bare has no port labels"):
         tile(bare, 2, 2, layout=layout)
     assert [cell.name for cell in layout.each_cell()] == ["bare"]
+
+
+def test_cell_with_instances_is_refused(bitcell):
+    cell, _ = bitcell
+    layout = geometry.new_layout()
+    inner = layout.create_cell("inner")
+    geometry.copy_shapes(cell, inner, db.ICplxTrans())
+    outer = layout.create_cell("outer")
+    outer.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
+    geometry.label(outer, "met1", "VSS", 1.0, 0.07)
+    with pytest.raises(ValueError, match="outer holds 1 cell instances; tile copies flat cells only"):
+        tile(outer, 2, 2, layout=layout)
+    assert sorted(cell.name for cell in layout.each_cell()) == ["inner", "outer"]
 
 
 def test_label_on_no_metal_is_refused(bitcell):

@@ -12,16 +12,14 @@ from radiant_cells import geometry, layout_check, primitives
 from radiant_cells.cells import gc_column
 
 from decks import build_netlists
+from shapes import drawn
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
 def column(cache):
-    layout = geometry.new_layout()
-    cell, description = gc_column.draw(layout, cache=cache)
-    cell.owned_layout = layout
-    return cell, description
+    return drawn(gc_column, cache)
 
 
 def pieces(cell, name):

@@ -121,9 +121,10 @@ horizontal edge (`rows`, `columns` and `none` mirror one way or neither). A
 port that spans the cell's width is named with its row index (`WWL_3`), one
 that spans its height with its column index (`WBL_2`), any other port with
 both (`X_3_2`), and a rail along the cell's edge keeps its name on every
-piece. Zero rows or columns, an unknown mirror mode, a cell without port
-labels or with a label on no metal, and an abutment that joins two different
-ports give a one-line error and write nothing. From Python,
+piece. Zero rows or columns, an unknown mirror mode, a cell that holds
+instances of other cells, a cell without port labels or with a label on no
+metal, and an abutment that joins two different ports give a one-line error
+and write nothing. From Python,
 `tile(cell, rows, cols, mirror="both")` returns the array's cell.
 
 ## Make targets
