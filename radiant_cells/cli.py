@@ -136,6 +136,14 @@ def gds_output(arguments):
     return output, described
 
 
+def read_cell(path):
+    """The one top cell of a GDS, refused unless drawn in the package's database unit."""
+    layout, cell = geometry.read_top(path)
+    if abs(layout.dbu - geometry.DBU) > 1e-12:
+        raise Failure(f"{path}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
+    return layout, cell
+
+
 def write_cell(layout, cell, output, described, description):
     text = json.dumps(description, indent=2, sort_keys=True) + "\n"
     write_outputs([(output, lambda temporary: geometry.write_layout(layout, cell, temporary)),
@@ -182,11 +190,8 @@ def draw_pair(arguments):
 def draw_ring(arguments):
     if arguments.kind not in primitives.RINGS:
         raise Failure(f"unknown ring kind {arguments.kind!r}; known: {', '.join(primitives.RINGS)}")
-    around = Path(arguments.around)
     output, described = gds_output(arguments)
-    layout, cell = geometry.read_top(around)
-    if abs(layout.dbu - geometry.DBU) > 1e-12:
-        raise Failure(f"{around}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
+    layout, cell = read_cell(Path(arguments.around))
     inner = cell.name
     primitives.guard_ring(cell, arguments.kind, port=arguments.port)
     cell.name = output.stem
@@ -197,11 +202,8 @@ def draw_ring(arguments):
 
 
 def draw_tile(arguments):
-    source = Path(arguments.of)
     output, described = gds_output(arguments)
-    layout, cell = geometry.read_top(source)
-    if abs(layout.dbu - geometry.DBU) > 1e-12:
-        raise Failure(f"{source}: database unit {layout.dbu:g} um, expected {geometry.DBU:g}")
+    layout, cell = read_cell(Path(arguments.of))
     array = primitives.tile(cell, arguments.rows, arguments.cols, mirror=arguments.mirror, name=output.stem)
     description = {"cell": array.name, "kit": kit.NAME, "primitive": "tile", "of": cell.name,
                    "rows": arguments.rows, "cols": arguments.cols, "mirror": arguments.mirror,

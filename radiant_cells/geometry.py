@@ -107,8 +107,11 @@ def via2(cell, x, y, vertical=True):
     return rect(cell, "met3", *pad(x, y, R["via2"], enclose, enclose, vertical))
 
 
-def extend_to_outline(cell, name, outline, reach):
-    """Carry each edge of a layer that faces the outline within reach out to it.
+SIDES = ("bottom", "top", "left", "right")
+
+
+def extend_to_outline(cell, name, outline, reach, sides=SIDES):
+    """Carry each edge of a layer that faces one of the outline's sides within reach out to it.
 
     A mirrored neighbour's copy then merges with it instead of breaking a spacing rule."""
     layout = cell.layout()
@@ -120,13 +123,13 @@ def extend_to_outline(cell, name, outline, reach):
     for edge in shapes.edges().each():
         low_x, high_x = sorted((edge.p1.x, edge.p2.x))
         low_y, high_y = sorted((edge.p1.y, edge.p2.y))
-        if edge.dy() == 0 and edge.dx() < 0 and 0 < low_y - frame.bottom < reach:
+        if "bottom" in sides and edge.dy() == 0 and edge.dx() < 0 and 0 < low_y - frame.bottom < reach:
             fills.insert(db.Box(low_x, frame.bottom, high_x, low_y))
-        elif edge.dy() == 0 and edge.dx() > 0 and 0 < frame.top - low_y < reach:
+        elif "top" in sides and edge.dy() == 0 and edge.dx() > 0 and 0 < frame.top - low_y < reach:
             fills.insert(db.Box(low_x, low_y, high_x, frame.top))
-        elif edge.dx() == 0 and edge.dy() > 0 and 0 < low_x - frame.left < reach:
+        elif "left" in sides and edge.dx() == 0 and edge.dy() > 0 and 0 < low_x - frame.left < reach:
             fills.insert(db.Box(frame.left, low_y, low_x, high_y))
-        elif edge.dx() == 0 and edge.dy() < 0 and 0 < frame.right - low_x < reach:
+        elif "right" in sides and edge.dx() == 0 and edge.dy() < 0 and 0 < frame.right - low_x < reach:
             fills.insert(db.Box(low_x, low_y, frame.right, high_y))
     replace(cell, name, (shapes + fills).merged())
 

@@ -625,6 +625,8 @@ def tile(cell, rows, cols, mirror="both", name=None, layout=None):
     owned = layout is None
     if owned:
         layout = geometry.new_layout()
+    if abs(cell.layout().dbu - layout.dbu) > 1e-12:
+        raise ValueError(f"{cell.name}: database unit {cell.layout().dbu:g} um, expected {layout.dbu:g}")
     array = layout.create_cell(name or f"{cell.name}_{rows}x{cols}")
     if owned:
         # A cell does not keep its layout alive, so the new layout rides on the cell.
@@ -641,8 +643,6 @@ def tile(cell, rows, cols, mirror="both", name=None, layout=None):
         y = (row + 1) * height if flip_y else row * height
         return db.DCplxTrans(x, y) * turns[(flip_x, flip_y)] * db.DCplxTrans(-frame.left, -frame.bottom)
 
-    if abs(cell.layout().dbu - layout.dbu) > 1e-12:
-        raise ValueError(f"{cell.name}: database unit {cell.layout().dbu:g} um, expected {layout.dbu:g}")
     for row in range(rows):
         for col in range(cols):
             geometry.copy_shapes(cell, array, db.ICplxTrans(place(row, col), layout.dbu))

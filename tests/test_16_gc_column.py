@@ -107,3 +107,14 @@ def test_schematic_holds_sixteen_rows_a_precharge_and_a_latch():
         assert (wwl, wbl, rwl, rbl, vdd, vss) == (f"WWL_{row}", "WBL", f"RWL_{row}", "RBL", "VDD", "VSS")
     assert re.search(r"(?m)^xprecharge RBL PRE_B VDD precharge$", body)
     assert re.search(r"(?m)^xsense RBL VREF SAE Q QB VDD VSS sa_latch$", body)
+
+
+def test_outline_extension_keeps_to_the_sides_given():
+    layout = geometry.new_layout()
+    cell = layout.create_cell("sides")
+    geometry.rect(cell, "nsdm", 1.0, 1.0, 2.0, 2.0)
+    outline = db.DBox(0.9, 0.9, 2.1, 2.1)
+    geometry.extend_to_outline(cell, "nsdm", outline, 0.2, sides=("top",))
+    assert geometry.region(cell, "nsdm", False).bbox().to_dtype(layout.dbu) == db.DBox(1.0, 1.0, 2.0, 2.1)
+    geometry.extend_to_outline(cell, "nsdm", outline, 0.2)
+    assert geometry.region(cell, "nsdm", False).bbox().to_dtype(layout.dbu) == outline

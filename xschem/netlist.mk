@@ -29,6 +29,13 @@ PORTS_gc_column  := WWL_0 WWL_1 WWL_2 WWL_3 WWL_4 WWL_5 WWL_6 WWL_7 WWL_8 WWL_9 
 NETLIST_CELLS := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge gc_tile4x4 gc_column
 NETLISTS      := $(NETLIST_CELLS:%=$(NETLIST_DIR)/%.spice)
 
+# cells whose schematics hold other cells, netlisted with them
+SUBCELLS_gc_tile4x4 := gc3t1d
+SUBCELLS_gc_column  := gc3t1d precharge sa_latch
+
+$(NETLIST_DIR)/gc_tile4x4.spice: $(SUBCELLS_gc_tile4x4:%=$(XSCHEM_DIR)/%.sch)
+$(NETLIST_DIR)/gc_column.spice:  $(SUBCELLS_gc_column:%=$(XSCHEM_DIR)/%.sch)
+
 # ======================================================================
 # netlist rule
 # ======================================================================

@@ -39,28 +39,6 @@ def _box(port, move):
     return db.DBox(*port["box"]).moved(move)
 
 
-def _implants_up_to(cell, y, reach):
-    """Carry the top edges of implants that end within reach below y up to y.
-
-    The precharge cell carries its implants to its bottom edge, so one left short
-    of that edge below it would be too close."""
-    layout = cell.layout()
-    edge_y, reach = round(y / layout.dbu), round(reach / layout.dbu)
-    for name in ("nsdm", "psdm"):
-        shapes = geometry.region(cell, name, False).merged()
-        fills = db.Region()
-        # Edges run clockwise, so a top edge runs in +x.
-        for edge in shapes.edges().each():
-            if edge.dy() == 0 and edge.dx() > 0 and 0 < edge_y - edge.p1.y < reach:
-                fills.insert(db.Box(edge.p1.x, edge.p1.y, edge.p2.x, edge_y))
-        geometry.replace(cell, name, (shapes + fills).merged())
-
-
-def _via_stack(cell, x, y):
-    """met1 to met2 via on a rail end, its met1 pad lying along the rail."""
-    geometry.via(cell, x, y, vertical=False, vertical2=True)
-
-
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -89,7 +67,6 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     charge_move = _place(charge, cell, 0, sense.dbbox().top)
     array_move = _place(array, cell, 0, charge_move.y + charge.dbbox().top)
     width = array.dbbox().width()
-    top = array_move.y + array.dbbox().top
 
     # RBL jog from the column's track to the sense amplifier's input
     rbl_in = _box(sense_ports["RBL"], sense_move)
@@ -97,16 +74,15 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     jog = R["via"] + 2 * R["met2_enclose_via"]
     rect(cell, "met2", min(rbl_in.left, rbl_track.left), rbl_in.top, max(rbl_in.right, rbl_track.right), rbl_in.top + jog)
 
-    # n-well joined across the notch that the precharge cell leaves above the isolation ring's well
-    wells = geometry.region(cell, "nwell", False)
-    under = db.DBox(0, charge_move.y, width, charge_move.y + R["nwell_space"]).to_itype(layout.dbu)
-    for piece in (db.Region(under) - wells).merged().each():
-        box = piece.bbox()
-        below = db.Region(db.Box(box.left, box.bottom - 1, box.right, box.bottom))
-        if box.bottom == under.bottom and (below - wells).is_empty():
-            cell.shapes(geometry.layer(layout, "nwell")).insert(box)
-
-    _implants_up_to(cell, charge_move.y, R["implant_space"])
+    # The precharge cell's n-well is inset from its bottom edge, and the isolation
+    # ring's n-well below reaches its own top edge; the inset is filled to join
+    # them. The precharge cell carries its implants to its bottom edge, so the
+    # sense amplifier's are carried up to meet them.
+    above = db.DBox(0, charge_move.y, width, charge_move.y + charge.dbbox().top)
+    geometry.extend_to_outline(cell, "nwell", above, R["nwell_space"], sides=("bottom",))
+    below = sense.dbbox().moved(sense_move)
+    for implant in ("nsdm", "psdm"):
+        geometry.extend_to_outline(cell, implant, below, R["implant_space"], sides=("top",))
 
     # rail ends of the bitcells, the precharge cell and the sense amplifier, each as (edge x, centre y)
     charge_vdd = _box(charge_ports["VDD"], charge_move)
@@ -124,7 +100,7 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
         rect(cell, "met2", x - strap / 2, bottom, x + strap / 2, top)
         for edge, y in ends[port]:
             rect(cell, "met1", min(edge, x - pad_x), y - pad_y, max(edge, x + pad_x), y + pad_y)
-            _via_stack(cell, x, y)
+            geometry.via(cell, x, y, vertical=False, vertical2=True)
         return db.DBox(x - strap / 2, bottom, x + strap / 2, top)
 
     # VSS strap left of the column
