@@ -152,9 +152,9 @@ point.
 
 ``tests/test_17_read_window_bench.py`` runs the bench on the schematic netlists
 at tt, 27 C, 1.2 V and holds the '1' fall's slope through 0.2 V against the
-read stack's current over RBL's capacitance, within 15%. A second deck,
-``tests/cases/read_window_hand.sp``, gives 52.6 uA from T3 over T2 with S at
+read stack's current over RBL's capacitance, within 15%. In run W, a second deck,
+``tests/cases/read_window_hand.sp``, gave 52.6 uA from T3 over T2 with S at
 the '1' read level of 1.54 V and RBL at 1.0 V, and 29.8 fF on RBL from a
-10 uA step with every row held and SAE low, so 1.76 V/ns, against 1.65 V/ns
-from the bench. On the extracted column the same step gives 50.0 fF, 20.2 fF
-more than on the schematic, from the wiring and the drawn junctions.
+10 uA step with every row held and SAE low, so 1.765 V/ns, against 1.650 V/ns
+from the bench. On the extracted column the same step gave 50.0 fF in run V,
+20.2 fF more than on the schematic, from the wiring and the drawn junctions.

@@ -312,6 +312,15 @@ own functions. ``tests/cases/read_window_hand.sp``, run with ngspice on the
 extracted column of the same run, its storage nodes renamed to the extracted
 nets, gave 50.0 fF on RBL at tt, 27 C, 1.2 V.
 
+Run W is ngspice, through the helpers of
+``tests/test_17_read_window_bench.py``, on the schematic netlists of commit
+e4b86b1 at tt, 27 C, 1.2 V, outside CI and without the kit's start-up file:
+``benches/read_window.sp`` and ``tests/cases/read_window_hand.sp``. The bench's
+'1' read S at up to 1.542 V and fell through 0.2 V below VDD at 1.650 V/ns,
+between its 0.1 V and 0.3 V crossings. The hand deck gave 52.60 uA from the
+read stack with S at 1.54 V and RBL at 1.0 V, and 29.80 fF on RBL, so
+1.765 V/ns.
+
 2 Against the budget
 ====================
 
