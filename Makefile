@@ -8,7 +8,6 @@ CONFIG  ?= signoff/gc16x16.toml
 
 CELLS    := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge gc_tile4x4 gc_column
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
-PAIRS    := build/gds/sa_pair_gr.gds build/gds/pf_pair_gr.gds build/gds/sa_latch.gds build/gds/gc_column.gds
 SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
 .PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep read-window test clean
@@ -55,9 +54,10 @@ build/gds/pf_pair.gds: $(SOURCES)
 build/gds/pf_pair_gr.gds: build/gds/pf_pair.gds
 	$(RADIANT) ring --kind ntap --around $< -o $@
 
-# every pair has a closed ring and a dummy finger at each end
-layout-check: $(PAIRS)
-	$(RADIANT) check $(PAIRS)
+# every pair ringed, flanked by dummies and of its own sizes, and every cell
+# holding the pairs that its description states
+layout-check: $(LAYOUTS)
+	$(RADIANT) check $(LAYOUTS)
 
 # offset bisections at tt, 85 C, 1.32 V against their DC estimates, after signoff run
 OFFSET_RUNS ?= build/signoff/$(basename $(notdir $(CONFIG)))/spec/offset/tt_temp_85_vdd_1.32_sample_*
@@ -75,13 +75,17 @@ netlist: $(NETLISTS)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-# With CORNER set, one bench (BENCH, default write) at that corner through signoff sim.
-BENCH ?= write
+# With CORNER set, every bench of the configuration at that corner through
+# signoff sim, or those that BENCH names (BENCH="write sense").
+BENCHES = $(shell $(PYTHON) -c 'import sys, tomllib; print(" ".join(bench["name"] for bench in tomllib.load(open(sys.argv[1], "rb"))["bench"]))' $(CONFIG))
+BENCH  ?= $(BENCHES)
 
 signoff: layout netlist
 ifeq ($(CORNER),)
 	signoff run $(CONFIG)
 else
+	@test -n "$(strip $(BENCH))" || { echo "make signoff: no bench in $(CONFIG)" >&2; exit 1; }
+	@echo "signoff sim at $(CORNER): $(strip $(BENCH))"
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 endif
 

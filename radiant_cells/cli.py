@@ -150,6 +150,25 @@ def write_cell(layout, cell, output, described, description):
                    (described, lambda temporary: Path(temporary).write_text(text))])
 
 
+def pairs_of(path, cell):
+    """The pairs that the description beside a GDS states, or else those its layout records, and a note.
+
+    A GDS written from the Python API has no description, so the records on its
+    pairs' diffusion stand in, and the note says so."""
+    beside = path.with_suffix(".json")
+    if beside.is_file():
+        try:
+            return [record.described() for record in layout_check.described_pairs(path)], ""
+        except layout_check.CheckError as error:
+            raise Failure(str(error)) from None
+    records = []
+    for _, texts in primitives.found_pairs(cell):
+        if len(texts) != 1 or "" in texts:
+            raise Failure(f"{path}: a pair's diffusion carries {len(texts - {''})} size records, expected one")
+        records.append(primitives.PairRecord.parse(next(iter(texts))).described())
+    return records, f"; pairs taken from the layout, as no {beside.name} lies beside it"
+
+
 def port_table(cell):
     return {name: [{"layer": metal, "at": [round(point.x, 4), round(point.y, 4)]} for metal, point in places]
             for name, places in sorted(primitives.ports(cell).items())}
@@ -178,10 +197,11 @@ def draw_pair(arguments):
     cell = primitives.pair(arguments.dev, arguments.w, arguments.l, fingers=arguments.fingers,
                            pattern=arguments.pattern, dummies=arguments.dummies, name=output.stem,
                            layout=layout, cache=arguments.cache, sources=arguments.sources)
+    record = primitives.PairRecord(arguments.dev, arguments.w, arguments.l, arguments.fingers, arguments.dummies)
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "pair", "device": arguments.dev,
                    "w_um": arguments.w, "l_um": arguments.l, "fingers": arguments.fingers,
                    "pattern": arguments.pattern, "dummies": arguments.dummies, "sources": arguments.sources,
-                   **geometry.outline(cell),
+                   **geometry.outline(cell), "pairs": [record.described()],
                    "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
@@ -191,26 +211,41 @@ def draw_ring(arguments):
     if arguments.kind not in primitives.RINGS:
         raise Failure(f"unknown ring kind {arguments.kind!r}; known: {', '.join(primitives.RINGS)}")
     output, described = gds_output(arguments)
-    layout, cell = read_cell(Path(arguments.around))
+    around = Path(arguments.around)
+    layout, cell = read_cell(around)
+    pairs, note = pairs_of(around, cell)
     inner = cell.name
     primitives.guard_ring(cell, arguments.kind, port=arguments.port)
     cell.name = output.stem
     description = {"cell": cell.name, "kit": kit.NAME, "primitive": "guard_ring", "kind": arguments.kind,
-                   "around": inner, "port": arguments.port, **geometry.outline(cell), "ports": port_table(cell)}
+                   "around": inner, "port": arguments.port, **geometry.outline(cell), "pairs": pairs,
+                   "ports": port_table(cell)}
     write_cell(layout, cell, output, described, description)
-    return f"{output}: {cell.name}, {arguments.kind} ring, {description['width_um']:g} x {description['height_um']:g} um", 0
+    if not pairs:
+        note += f"; {inner} holds no pair, so the ring guards no pair and stands on its own net {arguments.port}"
+    return f"{output}: {cell.name}, {arguments.kind} ring, {description['width_um']:g} x {description['height_um']:g} um{note}", 0
 
 
 def draw_tile(arguments):
     output, described = gds_output(arguments)
-    layout, cell = read_cell(Path(arguments.of))
+    source = Path(arguments.of)
+    layout, cell = read_cell(source)
+    pairs, note = pairs_of(source, cell)
     array = primitives.tile(cell, arguments.rows, arguments.cols, mirror=arguments.mirror, name=output.stem)
+    naming = primitives.tile_names(cell)
     description = {"cell": array.name, "kit": kit.NAME, "primitive": "tile", "of": cell.name,
                    "rows": arguments.rows, "cols": arguments.cols, "mirror": arguments.mirror,
-                   **geometry.outline(array), "ports": port_table(array)}
+                   **geometry.outline(array), "pairs": pairs * (arguments.rows * arguments.cols),
+                   "port_names": naming, "ports": port_table(array)}
     write_cell(array.layout(), array, output, described, description)
-    return f"{output}: {array.name}, {arguments.rows} x {arguments.cols} of {cell.name}, " \
-           f"{description['width_um']:g} x {description['height_um']:g} um", 0
+    lines = [f"{output}: {array.name}, {arguments.rows} x {arguments.cols} of {cell.name}, "
+             f"{description['width_um']:g} x {description['height_um']:g} um{note}"]
+    # A port that spans neither the width nor the height gets a name that the user never gave.
+    own = [port for port, how in naming.items() if how == "cell"]
+    if own:
+        lines.append(f"{cell.name}'s {', '.join(own)} span{'s' * (len(own) == 1)} neither its width nor its "
+                     f"height, so each copy's is named PORT_ROW_COL ({own[0]}_0_0 is {own[0]} of row 0, column 0)")
+    return "\n".join(lines), 0
 
 
 def check_layouts(arguments):

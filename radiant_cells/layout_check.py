@@ -3,17 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import json
+from pathlib import Path
 
 import klayout.db as db
 
 from . import geometry, kit, primitives
-from .primitives import PAIR_PROPERTY
 
 R = kit.RULES
 
 
 class CheckError(Exception):
-    """The check could not run: a missing or unreadable layout."""
+    """The check could not run: a missing or unreadable layout or description."""
 
 
 @dataclasses.dataclass
@@ -26,6 +27,7 @@ class Pair:
     ring: str = ""                  # "ptap", "ntap", "tap" for neither, "" for none
     clearance: float = 0.0          # pair diffusion to the ring's tap
     dummies: tuple = (0, 0)         # gates on the ring's net at each end of the row
+    record: object = None           # the sizes that its diffusion records, a PairRecord
     faults: list = dataclasses.field(default_factory=list)
 
     @property
@@ -35,6 +37,8 @@ class Pair:
     def line(self):
         where = f"pair at ({self.x:.3f}, {self.y:.3f}) um"
         device = f"{self.device or 'mixed-implant'} pair of {self.gates} gates"
+        if self.record:
+            device += f" of {self.record.w:g} x {self.record.l:g} um"
         if self.ring:
             found = (f"{device}, {self.ring} ring, {self.clearance:.3f} um clear, "
                      f"dummies {self.dummies[0]} left and {self.dummies[1]} right")
@@ -45,9 +49,49 @@ class Pair:
         return f"{where}: {found}: {verdict}"
 
 
+@dataclasses.dataclass
+class Cell:
+    """What the check found in one GDS: its pairs, and its pairs against its description."""
+    path: str
+    pairs: list
+    described: list                 # PairRecords of the description
+    faults: list = dataclasses.field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.faults and all(pair.passed for pair in self.pairs)
+
+    def line(self):
+        """The cell's own line: its count of pairs against its description's."""
+        if not self.pairs and not self.described and not self.faults:
+            return f"{self.path}: no pair, and its description states none: pass"
+        count = f"{len(self.pairs)} pair{'s' * (len(self.pairs) != 1)}"
+        if self.faults:
+            return f"{self.path}: {count}: FAIL: " + "; ".join(self.faults)
+        return f"{self.path}: {count}, as its description states: pass"
+
+
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
+
+def described_pairs(path, description=None):
+    """The PairRecords that a cell's description states: description, or the JSON beside the GDS."""
+    if description is None:
+        beside = Path(path).with_suffix(".json")
+        if not beside.is_file():
+            raise CheckError(f"{path}: no description {beside.name} beside it")
+        try:
+            description = json.loads(beside.read_text())
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            raise CheckError(f"{path}: description {beside.name} is not readable JSON ({error})") from None
+    if not isinstance(description, dict) or not isinstance(description.get("pairs"), list):
+        raise CheckError(f"{path}: its description states no list of pairs")
+    try:
+        return [primitives.PairRecord.from_description(entry) for entry in description["pairs"]]
+    except ValueError as error:
+        raise CheckError(f"{path}: its description: {error}") from None
+
 
 def read(path):
     """The layout's one top cell, flattened, in a layout of its own."""
@@ -93,15 +137,16 @@ class Nets:
 # Check
 # ------------------------------------------------------------------------------
 
-def check(path):
-    """Check every pair of one GDS; return the list of Pair results.
+def check(path, description=None):
+    """Check every pair of one GDS against its description; return a Cell result.
 
-    Raises CheckError if the file is missing or unreadable, or holds no pair."""
+    The description (by default the JSON beside the GDS) states the pairs that
+    the cell holds. Raises CheckError if the layout or the description is
+    missing or unreadable."""
     layout, top = read(path)
+    described = described_pairs(path, description)
     dbu = layout.dbu
-    groups = primitives.pair_diffusions(top)
-    if not groups:
-        raise CheckError(f"{path}: no pair found; a pair's diffusion carries the property {PAIR_PROPERTY[1]!r}")
+    groups = primitives.found_pairs(top)
     poly = geometry.region(top, "poly").merged()
     tap = geometry.region(top, "tap").merged()
     psdm = geometry.region(top, "psdm").merged()
@@ -109,13 +154,18 @@ def check(path):
     nwell = geometry.region(top, "nwell").merged()
     nets = Nets(layout, top)
     results = []
-    for diffusion in groups:
+    for diffusion, texts in groups:
         box = diffusion.bbox()
         result = Pair(round(box.center().x * dbu, 4), round(box.center().y * dbu, 4))
         gates = (poly & diffusion).merged()
         outline = (diffusion + gates).bbox()
         row = _row(gates, dbu)
         result.gates = len(row)
+
+        # sizes: every gate, dummies included, has the W and L that the pair records
+        result.record = _record(texts, result.faults)
+        if result.record:
+            result.faults += _size_faults(gates, result.record, dbu)
 
         # device kind from the implant over its diffusion
         result.device = primitives.polarity(top, diffusion)
@@ -163,7 +213,49 @@ def check(path):
             if count == 0:
                 result.faults.append(f"no dummy finger at its {side} end")
         results.append(result)
-    return sorted(results, key=lambda result: (result.x, result.y))
+    results.sort(key=lambda result: (result.x, result.y))
+    cell = Cell(str(path), results, described)
+    found = sorted(result.record for result in results if result.record)
+    if len(results) != len(described):
+        cell.faults.append(f"its description states {len(described)} pair{'s' * (len(described) != 1)}")
+    elif len(found) == len(results) and found != sorted(described):
+        cell.faults.append("its pairs are " + ", ".join(record.text() for record in found)
+                           + "; its description states " + ", ".join(record.text() for record in sorted(described)))
+    return cell
+
+
+def _record(texts, faults):
+    """The one PairRecord that a pair's diffusion carries, or None with a fault."""
+    records = texts - {""}
+    if "" in texts:
+        faults.append("part of its diffusion carries no record of the pair's sizes")
+    if len(records) > 1:
+        faults.append(f"its diffusion carries {len(records)} different records of the pair's sizes")
+    if len(records) != 1 or "" in texts:
+        return None
+    try:
+        return primitives.PairRecord.parse(next(iter(texts)))
+    except ValueError as error:
+        faults.append(str(error))
+        return None
+
+
+def _size_faults(gates, record, dbu):
+    """A fault for a gate count other than the record's, and for each gate of other W or L."""
+    faults = []
+    boxes = _row_boxes(gates)
+    if len(boxes) != record.gates:
+        faults.append(f"{len(boxes)} gates in its row, where {record.fingers} fingers and {record.dummies} "
+                      f"dummies at each end make {record.gates}")
+    spread_x, spread_y = _spread(boxes)
+    for index, (polygon, box) in enumerate(boxes, 1):
+        along, across = (box.width(), box.height()) if spread_x >= spread_y else (box.height(), box.width())
+        w, l = across * dbu, along * dbu
+        if not polygon.is_box() or abs(w - record.w) > dbu / 2 or abs(l - record.l) > dbu / 2:
+            shape = "" if polygon.is_box() else ", not a rectangle"
+            faults.append(f"gate {index} of {len(boxes)} is {w:g} x {l:g} um{shape}, "
+                          f"where the pair's W x L is {record.w:g} x {record.l:g} um")
+    return faults
 
 
 def _clearance(diffusion, ring, hole):
@@ -184,15 +276,26 @@ def _point_on(polygon, dbu):
     return db.DPoint(center.x * dbu, center.y * dbu)
 
 
+def _spread(boxes):
+    """How far the centres of (polygon, box) pairs spread in x and in y."""
+    if not boxes:
+        return 0, 0
+    xs = [box.center().x for _, box in boxes]
+    ys = [box.center().y for _, box in boxes]
+    return max(xs) - min(xs), max(ys) - min(ys)
+
+
+def _row_boxes(gates):
+    """Each gate as (polygon, bounding box), in order along the row."""
+    boxes = [(polygon, polygon.bbox()) for polygon in gates.each()]
+    spread_x, spread_y = _spread(boxes)
+    along = (lambda item: item[1].center().x) if spread_x >= spread_y else (lambda item: item[1].center().y)
+    return sorted(boxes, key=along)
+
+
 def _row(gates, dbu):
     """One point inside each gate, in order along the row."""
-    boxes = [polygon.bbox() for polygon in gates.each()]
-    if not boxes:
-        return []
-    spread_x = max(box.center().x for box in boxes) - min(box.center().x for box in boxes)
-    spread_y = max(box.center().y for box in boxes) - min(box.center().y for box in boxes)
-    along = (lambda box: box.center().x) if spread_x >= spread_y else (lambda box: box.center().y)
-    return [db.DPoint(box.center().x * dbu, box.center().y * dbu) for box in sorted(boxes, key=along)]
+    return [db.DPoint(box.center().x * dbu, box.center().y * dbu) for _, box in _row_boxes(gates)]
 
 
 def _leading(flags):
@@ -209,18 +312,23 @@ def _leading(flags):
 # ------------------------------------------------------------------------------
 
 def report(paths):
-    """Check each GDS and return (lines, passed): one line for each pair or unreadable file, then a total."""
+    """Check each GDS and return (lines, passed).
+
+    One line for each pair, one for each file's count of pairs against its
+    description or for an unreadable file, then a total."""
     lines, failed = [], 0
     for path in paths:
         try:
-            results = check(path)
+            cell = check(path)
         except CheckError as error:
             lines.append(f"{error}: FAIL")
             failed += 1
             continue
-        for result in results:
+        for result in cell.pairs:
             lines.append(f"{path}: {result.line()}")
             failed += not result.passed
+        lines.append(cell.line())
+        failed += bool(cell.faults)
     verdict = "PASS" if failed == 0 else "FAIL"
     lines.append(f"layout check: {len(lines)} items, {failed} failed: {verdict}")
     return lines, failed == 0

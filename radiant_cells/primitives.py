@@ -21,8 +21,68 @@ SOURCES = ("joined", "split")
 # ports of a pair whose sides keep sources of their own, such as two matched switches
 SPLIT_PORTS = ("GA", "GB", "DA", "DB", "SA", "SB", "B")
 
-# GDS property on every diffusion shape of a pair, by which the layout check finds it.
+# GDS properties on every diffusion shape of a pair: the mark by which the
+# layout check finds it, and the sizes that it was drawn with.
 PAIR_PROPERTY = (1, "radiant_cells pair")
+PAIR_SIZES = 2
+
+
+# ------------------------------------------------------------------------------
+# Pair record
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True, order=True)
+class PairRecord:
+    """The sizes of a drawn pair: device, finger W and L in um, active fingers and dummies at each end."""
+    device: str
+    w: float
+    l: float
+    fingers: int
+    dummies: int
+
+    @property
+    def gates(self):
+        return self.fingers + 2 * self.dummies
+
+    def text(self):
+        return f"{self.device} w={kit.number(self.w)} l={kit.number(self.l)} fingers={self.fingers} dummies={self.dummies}"
+
+    def described(self):
+        return {"device": self.device, "w_um": self.w, "l_um": self.l, "fingers": self.fingers,
+                "dummies": self.dummies}
+
+    @classmethod
+    def parse(cls, text):
+        """The record of a size text; ValueError for a garbled one."""
+        words = str(text).split()
+        keys = ("w", "l", "fingers", "dummies")
+        if len(words) != 5 or [word.split("=")[0] for word in words[1:]] != list(keys):
+            raise ValueError(f"garbled pair sizes {text!r}")
+        values = dict(word.split("=", 1) for word in words[1:])
+        try:
+            return cls.checked(words[0], float(values["w"]), float(values["l"]), int(values["fingers"]),
+                               int(values["dummies"]))
+        except ValueError:
+            raise ValueError(f"garbled pair sizes {text!r}") from None
+
+    @classmethod
+    def from_description(cls, entry):
+        """The record of one entry of a description's pairs; ValueError for a garbled one."""
+        keys = ("device", "w_um", "l_um", "fingers", "dummies")
+        if not isinstance(entry, dict) or sorted(entry) != sorted(keys):
+            raise ValueError(f"a pair is described by {', '.join(keys)}, not {entry!r}")
+        numbers = [entry[key] for key in keys[1:]]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers) \
+                or any(not isinstance(entry[key], int) for key in ("fingers", "dummies")):
+            raise ValueError(f"garbled pair sizes {entry!r}")
+        return cls.checked(entry["device"], *numbers)
+
+    @classmethod
+    def checked(cls, device, w, l, fingers, dummies):
+        kit.check_device(device, w, l)
+        if fingers < 2 or fingers % 2 or dummies < 1:
+            raise ValueError(f"{fingers} fingers and {dummies} dummies make no pair")
+        return cls(device, float(w), float(l), fingers, dummies)
 
 
 # ------------------------------------------------------------------------------
@@ -188,7 +248,8 @@ def pair(device, w, l, fingers=4, pattern="ABBA", dummies=1, name=None, layout=N
         split = "_split" if sources == "split" else ""
         name = f"pair_{device}_w{_tag(w)}_l{_tag(l)}_f{fingers}_{pattern.lower()}_d{dummies}{split}"
     cell = layout.create_cell(name)
-    property_id = layout.properties_id({PAIR_PROPERTY[0]: PAIR_PROPERTY[1]})
+    record = PairRecord(device, float(w), float(l), fingers, dummies)
+    property_id = layout.properties_id({PAIR_PROPERTY[0]: PAIR_PROPERTY[1], PAIR_SIZES: record.text()})
 
     # fingers and their diffusion stripes, left to right
     unit = Unit(layout, devices.Device(device, w, l, nf=1, topc=0, botc=0), cache)
@@ -375,22 +436,36 @@ def _stripe(cell, stripe, targets):
 # ------------------------------------------------------------------------------
 
 def pair_diffusions(cell):
-    """The diffusion of each pair in cell and its children, one merged region a pair.
+    """The diffusion of each pair in cell and its children, one merged region a pair."""
+    return [diffusion for diffusion, _ in found_pairs(cell)]
+
+
+def found_pairs(cell):
+    """Each pair in cell and its children, as (merged diffusion, the set of size texts on its shapes).
 
     A pair is found by the property on its diffusion. Marked diffusion within
     the kit's diffusion spacing of other marked diffusion belongs to the same
-    pair, because a pair's row breaks by exactly that spacing."""
+    pair, because a pair's row breaks by exactly that spacing. A shape without
+    a size text adds "" to the set."""
     layout = cell.layout()
     key, value = PAIR_PROPERTY
-    marked = db.Region()
+    marked, sized = db.Region(), []
     shapes = cell.begin_shapes_rec(geometry.layer(layout, "diff"))
     while not shapes.at_end():
-        if shapes.shape().property(key) == value:
-            marked.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shape = shapes.shape()
+        if shape.property(key) == value:
+            polygon = shape.polygon.transformed(shapes.trans())
+            marked.insert(polygon)
+            sized.append((polygon, str(shape.property(PAIR_SIZES) or "")))
         shapes.next()
     marked.merge()
     reach = round(R["diff_space"] / layout.dbu / 2) + 1
-    return [marked & db.Region(cluster) for cluster in marked.sized(reach).merged().each()]
+    found = []
+    for cluster in marked.sized(reach).merged().each():
+        around = db.Region(cluster)
+        texts = {text for polygon, text in sized if not (db.Region(polygon) & around).is_empty()}
+        found.append((marked & around, texts))
+    return found
 
 
 def polarity(cell, diffusion):
@@ -650,25 +725,22 @@ def tile(cell, rows, cols, mirror="both", name=None, layout=None):
     labels = []
     for port, pieces in shapes.items():
         for metal, box, point in pieces:
-            across = box.left <= frame.left and box.right >= frame.right
-            along = box.bottom <= frame.bottom and box.top >= frame.top
-            edge = ((across and (box.bottom <= frame.bottom or box.top >= frame.top))
-                    or (along and (box.left <= frame.left or box.right >= frame.right)))
+            naming = _naming(box, frame)
             for row in range(rows):
                 for col in range(cols):
-                    if edge:
+                    if naming == "shared":
                         text = port
-                    elif across:
+                    elif naming == "row":
                         if col:
                             continue
                         text = f"{port}_{row}"
-                    elif along:
+                    elif naming == "column":
                         if row:
                             continue
                         text = f"{port}_{col}"
                     else:
                         text = f"{port}_{row}_{col}"
-                    labels.append((metal, text, place(row, col) * point))
+                    labels.append((metal, text, place(row, col) * point, f"port {port} of {cell.name} at row {row}, column {col}"))
 
     try:
         _label_pieces(array, labels)
@@ -678,18 +750,46 @@ def tile(cell, rows, cols, mirror="both", name=None, layout=None):
     return array
 
 
+def tile_names(cell):
+    """How tile() names each port of cell in an array, as {port: kind}.
+
+    "shared" keeps the port's name on every piece, "row" adds the row index,
+    "column" the column index, and "cell" both. A port with pieces of two
+    kinds takes the kind of its first piece."""
+    frame = cell.dbbox()
+    return {port: _naming(pieces[0][1], frame) for port, pieces in port_shapes(cell).items()}
+
+
+def _naming(box, frame):
+    """How a port's metal box within a cell's frame is named in an array."""
+    across = box.left <= frame.left and box.right >= frame.right
+    along = box.bottom <= frame.bottom and box.top >= frame.top
+    if ((across and (box.bottom <= frame.bottom or box.top >= frame.top))
+            or (along and (box.left <= frame.left or box.right >= frame.right))):
+        return "shared"
+    if across:
+        return "row"
+    if along:
+        return "column"
+    return "cell"
+
+
 def _label_pieces(array, labels):
-    """Label each piece of metal once, and refuse a piece that holds two ports."""
+    """Label each piece of metal once, and refuse a piece that holds two ports.
+
+    labels holds (metal, text, point, origin), where origin says which copy's port it is."""
     layout = array.layout()
     merged, named = {}, {}
-    for metal, text, point in labels:
+    for metal, text, point, origin in labels:
         if metal not in merged:
             merged[metal] = geometry.region(array, metal, False).merged()
         spot = db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))
         [piece] = [index for index, polygon in enumerate(merged[metal].each()) if polygon.inside(spot)]
         if (metal, piece) in named:
-            if named[(metal, piece)] != text:
-                raise ValueError(f"tiling joins ports {named[(metal, piece)]} and {text} on {metal}")
+            first, first_origin = named[(metal, piece)]
+            if first != text:
+                raise ValueError(f"tiling joins ports {first} and {text} on {metal} "
+                                 f"({first_origin}, and {origin})")
             continue
-        named[(metal, piece)] = text
+        named[(metal, piece)] = (text, origin)
         geometry.label(array, metal, text, point.x, point.y)

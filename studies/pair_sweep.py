@@ -114,8 +114,10 @@ def results(report, drawn, layouts=WORK / "gds"):
         area = report["figures"].get(f"{name}.area_um2")
         if area is None:
             raise RuntimeError(f"{REPORT} has no area of {name}")
-        found = layout_check.check(Path(layouts) / f"{name}.gds")
-        verdicts["layout check"] = "pass" if all(pair.passed for pair in found) else "FAIL"
+        device, w, l, fingers, _, dummies = combination
+        stated = {"pairs": [primitives.PairRecord(device, w, l, fingers, dummies).described()]}
+        found = layout_check.check(Path(layouts) / f"{name}.gds", stated)
+        verdicts["layout check"] = "pass" if found.passed else "FAIL"
         rows.append((name, combination, kind, area, verdicts))
     return rows
 

@@ -214,9 +214,10 @@ def test_check_fails_the_bare_pair(readme_flow, cache):
     folder, _, _ = readme_flow
     done = radiant_in(folder, cache, "check", "build/sa_pair.gds")
     assert done.returncode == 1, done.stderr
-    [line] = [line for line in done.stdout.splitlines() if line.startswith("build/sa_pair.gds")]
+    [line, count] = [line for line in done.stdout.splitlines() if line.startswith("build/sa_pair.gds")]
     assert line.endswith("FAIL: no closed ring around it")
-    assert "nfet pair of 6 gates, no closed ring, dummies not counted" in line
+    assert "nfet pair of 6 gates of 1 x 0.5 um, no closed ring, dummies not counted" in line
+    assert count == "build/sa_pair.gds: 1 pair, as its description states: pass"
 
 
 def test_api_example_gives_one_top_cell_that_the_command_rings(cache, tmp_path):
@@ -228,6 +229,74 @@ def test_api_example_gives_one_top_cell_that_the_command_rings(cache, tmp_path):
     assert ringed.returncode == 0, ringed.stderr
     checked = radiant_in(tmp_path, cache, "check", "x_gr.gds")
     assert checked.returncode == 0, checked.stdout
+
+
+@pytest.fixture(scope="module")
+def bitcell_drawn(cache, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bitcell")
+    done = radiant_in(folder, cache, "cell", "3t1d", "-o", "gc3t1d.gds")
+    assert done.returncode == 0, done.stderr
+    return folder / "gc3t1d.gds"
+
+
+def copied(path, folder):
+    """A GDS and its description copied into folder."""
+    for source in (path, path.with_suffix(".json")):
+        (folder / source.name).write_bytes(source.read_bytes())
+    return folder / path.name
+
+
+def test_check_passes_a_cell_without_pairs_whose_description_states_none(bitcell_drawn, cache, tmp_path):
+    copied(bitcell_drawn, tmp_path)
+    done = radiant_in(tmp_path, cache, "check", "gc3t1d.gds")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines() == ["gc3t1d.gds: no pair, and its description states none: pass",
+                                        "layout check: 1 items, 0 failed: PASS"]
+
+
+def test_check_fails_a_cell_without_pairs_whose_description_states_one(bitcell_drawn, cache, tmp_path):
+    path = copied(bitcell_drawn, tmp_path)
+    description = json.loads(path.with_suffix(".json").read_text())
+    description["pairs"] = [{"device": "nfet_01v8_lvt", "w_um": 1.0, "l_um": 0.5, "fingers": 4, "dummies": 1}]
+    path.with_suffix(".json").write_text(json.dumps(description))
+    done = radiant_in(tmp_path, cache, "check", "gc3t1d.gds")
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[0] == "gc3t1d.gds: 0 pairs: FAIL: its description states 1 pair"
+
+
+def test_check_fails_a_gds_without_its_description(bitcell_drawn, cache, tmp_path):
+    (tmp_path / "gc3t1d.gds").write_bytes(bitcell_drawn.read_bytes())
+    done = radiant_in(tmp_path, cache, "check", "gc3t1d.gds")
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[0] == "gc3t1d.gds: no description gc3t1d.json beside it: FAIL"
+
+
+def test_ring_around_a_cell_without_pairs_says_so(bitcell_drawn, cache, tmp_path):
+    copied(bitcell_drawn, tmp_path)
+    done = radiant_in(tmp_path, cache, "ring", "--kind", "ptap", "--around", "gc3t1d.gds", "-o", "ringed.gds")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().endswith("gc3t1d holds no pair, so the ring guards no pair and stands on its own net B")
+    assert json.loads((tmp_path / "ringed.json").read_text())["pairs"] == []
+
+
+def test_ring_around_a_gds_without_description_takes_its_pairs_from_the_layout(readme_flow, cache, tmp_path):
+    folder, _, _ = readme_flow
+    (tmp_path / "bare.gds").write_bytes((folder / "build" / "sa_pair.gds").read_bytes())
+    done = radiant_in(tmp_path, cache, "ring", "--kind", "ptap", "--around", "bare.gds", "-o", "bare_gr.gds")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().endswith("; pairs taken from the layout, as no bare.json lies beside it")
+    assert json.loads((tmp_path / "bare_gr.json").read_text())["pairs"] == [
+        {"device": "nfet_01v8_lvt", "w_um": 1.0, "l_um": 0.5, "fingers": 4, "dummies": 1}]
+
+
+def test_ring_refuses_a_garbled_description_beside_its_input(readme_flow, cache, tmp_path):
+    folder, _, _ = readme_flow
+    (tmp_path / "pair.gds").write_bytes((folder / "build" / "sa_pair.gds").read_bytes())
+    (tmp_path / "pair.json").write_text("{\"pairs\": 3}\n")
+    done = radiant_in(tmp_path, cache, "ring", "--kind", "ptap", "--around", "pair.gds", "-o", "ringed.gds")
+    assert done.returncode == 2
+    assert done.stderr.strip() == "radiant: pair.gds: its description states no list of pairs"
+    assert not (tmp_path / "ringed.gds").exists()
 
 
 def test_check_fails_a_missing_file(cache, tmp_path):

@@ -365,8 +365,10 @@ def test_readme_usage_draws_a_pair_that_passes_the_check(cache, tmp_path):
     assert guard_ring(sa, kind="ptap") is sa
     path = tmp_path / "sa.gds"
     geometry.write_layout(sa.layout(), sa, path)
-    [result] = layout_check.check(path)
-    assert result.passed, result.faults
+    stated = {"pairs": [{"device": "nfet_01v8_lvt", "w_um": 1.0, "l_um": 0.5, "fingers": 4, "dummies": 1}]}
+    checked = layout_check.check(path, stated)
+    [result] = checked.pairs
+    assert checked.passed, (checked.faults, result.faults)
     assert result.ring == "ptap"
 
 

@@ -116,13 +116,18 @@ def test_layer_below_the_pair_is_its_own_mirror_image(latch, name):
 
 def test_pairs_are_found_with_their_rings_and_dummies(latch):
     # From the bottom: the input pair and the isolation devices.
-    _, _, path = latch
-    results = sorted(layout_check.check(path), key=lambda result: result.y)
+    _, description, path = latch
+    checked = layout_check.check(path, description)
+    assert checked.passed, checked.line()
+    results = sorted(checked.pairs, key=lambda result: result.y)
     assert [(result.device, result.ring, result.gates) for result in results] == [
         ("nfet", "ptap", 10), ("pfet", "ntap", 10)]
     for result in results:
         assert result.passed, result.line()
         assert result.dummies == (1, 1)
+    sizes = sa_latch.Sizes()
+    assert [(result.record.w, result.record.l) for result in results] == [
+        (sizes.pair_w, sizes.pair_l), (sizes.isolation_w, sizes.isolation_l)]
 
 
 # ------------------------------------------------------------------------------

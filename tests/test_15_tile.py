@@ -206,6 +206,40 @@ def test_command_writes_the_sample_and_its_description(cache, bitcell_gds, tmp_p
     assert set(description["ports"]) == set(label_points(cell))
 
 
+def test_command_takes_the_pairs_of_the_description_beside_its_cell(cache, tmp_path):
+    record = {"device": "nfet_01v8_lvt", "w_um": 1.0, "l_um": 0.5, "fingers": 4, "dummies": 1}
+    for step in (["pair", "--dev", "nfet_01v8_lvt", "--w", "1.0", "--l", "0.5", "-o", "pair.gds"],
+                 ["ring", "--kind", "ptap", "--around", "pair.gds", "-o", "ringed.gds"],
+                 ["tile", "--of", "ringed.gds", "--rows", "1", "--cols", "2", "-o", "two.gds"]):
+        done = radiant(cache, *step, cwd=tmp_path)
+        assert done.returncode == 0, done.stderr
+    description = json.loads((tmp_path / "two.json").read_text())
+    assert description["pairs"] == [record, record]
+    assert description["port_names"] == {port: "cell" for port in ("B", "DA", "DB", "GA", "GB", "S")}
+    assert done.stdout.splitlines()[1] == ("ringed's B, DA, DB, GA, GB, S span neither its width nor its height, "
+                                           "so each copy's is named PORT_ROW_COL (B_0_0 is B of row 0, column 0)")
+    checked = radiant(cache, "check", "two.gds", cwd=tmp_path)
+    assert checked.returncode == 0, checked.stdout
+    assert "two.gds: 2 pairs, as its description states: pass" in checked.stdout.splitlines()
+
+
+def test_command_without_a_description_takes_the_pairs_of_the_layout(cache, bitcell_gds, tmp_path):
+    done = radiant(cache, "tile", "--of", str(bitcell_gds), "--rows", "2", "--cols", "2", "-o", "out.gds", cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == [
+        "out.gds: out, 2 x 2 of gc3t1d, 7.74 x 4.19 um; pairs taken from the layout, as no gc3t1d.json lies beside it"]
+    description = json.loads((tmp_path / "out.json").read_text())
+    assert description["pairs"] == []
+    assert set(description["port_names"].values()) == {"shared", "row", "column"}
+
+
+def test_joined_ports_are_named_with_the_cell_port_and_copies(bitcell):
+    cell, _ = bitcell
+    with pytest.raises(ValueError, match=r"\(port (VDD|VSS) of gc3t1d at row \d, column \d, and port (VDD|VSS) "
+                                         r"of gc3t1d at row \d, column \d\)"):
+        tile(cell, 2, 2, mirror="none", layout=geometry.new_layout())
+
+
 # arguments after tile, message words
 COMMAND_FAILURES = {
     "no_rows":        (["--rows", "0", "--cols", "4"], "rows must be"),

@@ -2,6 +2,7 @@
 # test_16_gc_column.py    column layout, its wiring and its schematic
 # ------------------------------------------------------------------------------
 
+import json
 import re
 from pathlib import Path
 
@@ -85,12 +86,21 @@ def test_supplies_are_not_joined_to_each_other(column):
 
 
 def test_pairs_of_the_latch_keep_their_rings_and_dummies(column, tmp_path):
-    cell, _ = column
+    cell, description = column
     path = tmp_path / "gc_column.gds"
     geometry.write_layout(cell.layout(), cell, path)
+    path.with_suffix(".json").write_text(json.dumps(description))
     lines, passed = layout_check.report([str(path)])
     assert passed, "\n".join(lines)
     assert sum("pair at" in line for line in lines) == 2
+    assert f"{path}: 2 pairs, as its description states: pass" in lines
+
+
+def test_origin_is_the_lower_left_corner(column):
+    cell, description = column
+    box = cell.dbbox()
+    assert (box.left, box.bottom) == (0, 0)
+    assert (description["width_um"], description["height_um"]) == (round(box.width(), 4), round(box.height(), 4))
 
 
 # ------------------------------------------------------------------------------

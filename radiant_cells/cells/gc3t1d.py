@@ -283,6 +283,7 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
         "kit": kit.NAME,
         **geometry.outline(cell),
         "devices": {"T1": t1.record, "D1": d1.record, "T2": t2.record, "T3": t3.record},
+        "pairs": [],
         "ports": ports,
     }
     return cell, description

@@ -53,7 +53,8 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     amplifier to its RBL input. VSS rises on a met2 strap left of the column
     and VDD on one right of it, with a via at every rail end, so that every
     rail of the column is joined in metal. The n-well of the precharge cell
-    is joined to the isolation ring's n-well under it."""
+    is joined to the isolation ring's n-well under it. The origin is the
+    lower-left corner, at the VSS strap's left edge."""
     parts = geometry.new_layout()
     bitcell, _ = gc3t1d.draw(parts, sizes.bitcell, cache=cache)
     array = primitives.tile(bitcell, ROWS, 1, mirror="both", name="gc_column_array", layout=parts)
@@ -62,10 +63,17 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     charge_ports, sense_ports = charge_description["ports"], sense_description["ports"]
     array_ports = primitives.port_shapes(array)
 
+    # The VSS strap's widest shape, its met2 or a via's met1 pad, starts at x = 0,
+    # and the parts lie one met2 spacing right of the strap.
+    strap = R["via"] + 2 * R["met2_enclose_via"]
+    pad_x = R["via"] / 2 + R["met1_enclose_via_end"]
+    pad_y = R["via"] / 2 + R["met1_enclose_via"]
+    vss_x = snap(max(strap / 2, pad_x))
+    left = snap(vss_x + strap / 2 + R["met2_space"])
     cell = layout.create_cell(name)
-    sense_move = _place(sense, cell, 0, 0)
-    charge_move = _place(charge, cell, 0, sense.dbbox().top)
-    array_move = _place(array, cell, 0, charge_move.y + charge.dbbox().top)
+    sense_move = _place(sense, cell, left, 0)
+    charge_move = _place(charge, cell, left, sense.dbbox().top)
+    array_move = _place(array, cell, left, charge_move.y + charge.dbbox().top)
     width = array.dbbox().width()
 
     # RBL jog from the column's track to the sense amplifier's input
@@ -78,7 +86,7 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     # ring's n-well below reaches its own top edge; the inset is filled to join
     # them. The precharge cell carries its implants to its bottom edge, so the
     # sense amplifier's are carried up to meet them.
-    above = db.DBox(0, charge_move.y, width, charge_move.y + charge.dbbox().top)
+    above = db.DBox(left, charge_move.y, left + width, charge_move.y + charge.dbbox().top)
     geometry.extend_to_outline(cell, "nwell", above, R["nwell_space"], sides=("bottom",))
     below = sense.dbbox().moved(sense_move)
     for implant in ("nsdm", "psdm"):
@@ -88,11 +96,8 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
     charge_vdd = _box(charge_ports["VDD"], charge_move)
     sense_vss = _box(sense_ports["VSS"], sense_move)
     ends = {"VDD": [(charge_vdd.right, charge_vdd.center().y)], "VSS": [(sense_vss.left, sense_vss.center().y)]}
-    for port, edge in (("VDD", width), ("VSS", 0.0)):
+    for port, edge in (("VDD", left + width), ("VSS", left)):
         ends[port] += [(edge, point.y + array_move.y) for metal, _, point in array_ports[port] if metal == "met1"]
-    strap = R["via"] + 2 * R["met2_enclose_via"]
-    pad_x = R["via"] / 2 + R["met1_enclose_via_end"]
-    pad_y = R["via"] / 2 + R["met1_enclose_via"]
 
     def strap_to(x, bottom, port):
         """A met2 strap at x from bottom to the last rail end of port, with a via on each end."""
@@ -104,11 +109,11 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
         return db.DBox(x - strap / 2, bottom, x + strap / 2, top)
 
     # VSS strap left of the column
-    vss_strap = strap_to(snap(-R["met2_space"] - strap / 2), sense_vss.center().y, "VSS")
+    vss_strap = strap_to(vss_x, sense_vss.center().y, "VSS")
 
     # VDD strap right of the column, from the isolation ring's VDD pad
     pads = [db.DPoint(x, y) + sense_move for x, y in sense_description["vdd_pads"]]
-    pads = [pad for pad in pads if pad.x - strap / 2 > width + R["met2_space"]]
+    pads = [pad for pad in pads if pad.x - strap / 2 > left + width + R["met2_space"]]
     if len(pads) != 1:
         raise RuntimeError(f"{len(pads)} VDD pads of the sense amplifier lie right of the column, expected one")
     vdd_strap = strap_to(pads[0].x, pads[0].y, "VDD")
@@ -137,6 +142,7 @@ def draw(layout, sizes=Sizes(), name="gc_column", cache=devices.CACHE):
         **geometry.outline(cell),
         "parts": {"sense": [sense_move.x, sense_move.y], "precharge": [charge_move.x, charge_move.y],
                   "bitcells": [array_move.x, array_move.y]},
+        "pairs": sense_description["pairs"],
         "ports": ports,
     }
     return cell, description

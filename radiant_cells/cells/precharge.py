@@ -218,6 +218,7 @@ def draw(layout, sizes=Sizes(), name="precharge", cache=devices.CACHE, bitcell=g
         "pitch_of": "gc3t1d",
         **geometry.outline(cell),
         "devices": {"P1": pfet.record},
+        "pairs": [],
         "ports": ports,
     }
     return cell, description

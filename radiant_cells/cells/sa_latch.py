@@ -68,6 +68,7 @@ class Pair:
                                     layout=layout, cache=cache, sources=sources)
         kind = "ntap" if kit.DEVICES[device]["type"] == "p" else "ptap"
         primitives.guard_ring(self.cell, kind)
+        self.record = primitives.PairRecord(device, w, l, fingers, dummies)
         self.dbu = layout.dbu
         self.tap = geometry.region(self.cell, "tap", False).bbox().to_dtype(self.dbu)
         self.box = self.cell.dbbox()
@@ -479,7 +480,7 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
         geometry.label(cell, metal, net, point.x, point.y)
 
     description = {"cell": name, "kit": kit.NAME, **geometry.outline(cell), "ports": ports,
-                   "vdd_pads": sorted(vdd_pads)}
+                   "pairs": [pair.record.described(), isolation.record.described()], "vdd_pads": sorted(vdd_pads)}
     return cell, description
 
 
