@@ -14,17 +14,24 @@ gc16x16 is a 16x16 gain-cell eDRAM slice in SKY130 for a single 1.2 V supply
 configuration: a pfet_01v8 write device T1, a gated diode D1 of nfet_01v8, and
 an nfet_01v8_lvt read stack of T2 and T3. The cell is written with RWL high and
 holds with RWL low. The bitcell, the column's sense amplifier sa_latch and
-precharge device, and the pair and guard-ring primitives are built so far. The
-sense amplifier and the precharge device are described in the sense document,
-and the primitives in the primitives document. The column and the slice
-follow, and ``signoff/pending`` lists them.
+precharge device, the column gc_column (sixteen bitcells with their precharge
+device and latch), and the pair, guard-ring and tiler primitives are built so
+far, and each is clean in DRC and LVS in every sign-off run. The sense
+amplifier and the precharge device are described in the sense document, the
+column in the column document, and the primitives in the primitives
+document. The slice itself, its replica column and its read, energy, retention
+and pattern benches are not built yet, and ``signoff/pending`` lists them with
+every row that they serve. The sign-off ends ``SIGNOFF OPEN`` today, which is
+not a sign-off. The README gives the rows met and the run that shows them.
 
 2 Pins
 ======
 
-Table 1 gives the levels that the slice expects at its pins.
+Table 1 gives the levels that the planned slice will expect at its pins. The
+slice is not built yet, so these are the pins of the plan, not of a layout.
+The column's own pins are given in the column document.
 
-.. list-table:: Table 1. Pin levels.
+.. list-table:: Table 1. Pin levels of the planned slice.
    :header-rows: 1
 
    * - Pin
@@ -54,7 +61,9 @@ Table 1 gives the levels that the slice expects at its pins.
    * - VREF
      - VDD - 0.25 V
      -
-     - source resistance at most 10 kOhm, decoupling at least 5 pF
+     - level of the present benches, which the read-margin study replaces
+       for the slice. Source resistance at most 10 kOhm, decoupling at least
+       5 pF
    * - Q[15:0]
      -
      -

@@ -792,3 +792,114 @@ study.
      - The read-window study (run V, Table 3 of the read-window document at
        0 ps) and the read-margin study.
      - open: ``studies:read_margin``
+
+10 Second fault draw and a second new user's trial
+===================================================
+
+A second random draw of eight planted faults (seed 1223) was run on copies of
+the project at commit a261f96, each fault alone, through the build, the
+layout check, the tests, DRC and LVS, and the rows where the views still
+matched. Seven were caught. The eighth exchanged the drain and source of the
+latch's one-finger tail, which is the same circuit and no fault. The project
+was also tried again as a new user would try it on a fresh clone, with 31
+wrong inputs, each refused with one line and nothing written. Table 9 lists
+the weaknesses that the two showed. The draw is a score, not a gate, and it
+is not part of CI.
+
+.. list-table:: Table 9. Findings of the second fault draw and the second new user's trial.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - E1
+     - A dummy of the latch's input pair widened by half, or one active
+       finger lengthened by half, passed the layout check and the pair
+       tests. The offset rows caught the longer finger, and a mirror-symmetry
+       test caught the wider dummy only by chance.
+     - high
+     - ``pair()`` records the pair's device, W, L, fingers and dummies on its
+       diffusion, and the layout check requires every gate of the pair,
+       dummies included, to be a rectangle of that W and L, and the row to
+       hold as many gates as the record makes.
+     - The planted cases ``sa_latch_dummy_widened.patch`` and
+       ``sa_latch_finger_lengthened.patch`` in ``tests/cases``, applied to a
+       copy of the package by ``test_planted_case_fails_the_latch``, and
+       ``test_dummy_one_grid_step_wider_fails_at_its_size`` and
+       ``test_finger_one_grid_step_longer_fails_at_its_size`` in
+       ``tests/test_06_layout_check.py``.
+     - fixed
+   * - E2
+     - With the isolation pair removed, the layout check passed the latch
+       with one pair, because it did not know how many pairs a cell holds.
+     - high
+     - Every cell's JSON description states the pairs that it holds, written
+       by its generator from the sizes that it draws with, and the check
+       fails a cell with other pairs than its description states. A cell
+       without pairs whose description states none passes with one line,
+       and ``make layout-check`` runs the check on every cell of the build.
+     - The planted case ``sa_latch_isolation_removed.patch`` in
+       ``test_planted_case_fails_the_latch``, and
+       ``test_pairs_other_than_the_description_states_fail`` and
+       ``test_cell_without_pairs_fails_when_its_description_states_one``.
+     - fixed
+   * - E3
+     - With the isolation pair removed, the sampling bench errored at all 20
+       points, and the pending row of the unmet ``sense_sample_error``
+       covered the error, so the verdict did not change.
+     - high
+     - Every bench behind a pending row runs once in the tests, on the
+       stand-in netlists at tt, 27 C, 1.2 V, and must print its figure as a
+       finite number with no error line. A pending row whose bench is not
+       configured must say that the bench is not built, and no deck of that
+       name may exist.
+     - ``tests/test_18_pending_benches.py``, whose own tests feed it error
+       lines, a missing figure and garbled values and pending lines.
+     - fixed
+   * - E4
+     - The planted fault of a storage node shorted to RBL, named by the
+       architecture, was not written, although the bitcell exists.
+     - medium
+     - STORAGE_FIX
+     - STORAGE_COVER
+     - caught
+   * - E5
+     - Neither the README nor the datasheet said that the project ends
+       ``SIGNOFF OPEN``, which rows are met, or which promised commands are
+       not built. The column document called a DRC and LVS pass "signed
+       off", the datasheet said that the column was still to come, and the
+       run log skipped run U.
+     - medium
+     - The README states the verdict with its run and the rows met and
+       open, and names the commands not built. The datasheet and the
+       column document say what is built, and the pins of the slice are
+       marked as planned. Run U is in the run log.
+     - ``tests/test_12_documents.py`` for the run names, and a reading of
+       the documents.
+     - fixed
+   * - E6
+     - ``make signoff CORNER=ss`` ran only the write bench and ended "Not a
+       sign-off."
+     - low
+     - With CORNER set the target runs every bench of the configuration at
+       that corner and first prints their names. BENCH picks some.
+     - Run Y of the run log.
+     - fixed
+   * - E7
+     - ``radiant ring`` around a cell with no pair drew a ring on its own net
+       ``B`` with no word; tiling the column named a port ``SAE_0_0`` that
+       the user never gave; the column's origin lay at x = -0.43 um.
+     - low
+     - The ring command says when the cell holds no pair. The tile command
+       lists the ports named with both indices, and a refused abutment names
+       each port's cell port and copy. The column's origin is its lower-left
+       corner.
+     - ``test_ring_around_a_cell_without_pairs_says_so``,
+       ``test_command_takes_the_pairs_of_the_description_beside_its_cell``,
+       ``test_joined_ports_are_named_with_the_cell_port_and_copies`` and
+       ``test_origin_is_the_lower_left_corner``.
+     - fixed

@@ -178,9 +178,14 @@ tap, which is the kit's spacing of that layer to the ring's own layers.
 
 The README gives the commands. ``radiant pair`` writes the GDS, whose top cell
 takes the file's name, and a JSON description beside it with the parameters,
-outline and ports. ``radiant ring --around`` reads a GDS with one top cell,
-rings that cell and renames it after its output. In Python, ``pair()`` returns
-a klayout.db cell and ``guard_ring()`` rings it in place::
+outline, ports and the pairs that the cell holds. ``radiant ring --around``
+reads a GDS with one top cell, rings that cell and renames it after its
+output. Its description takes its pairs from the description beside the
+input, or, where there is none, from the size records on the pairs' diffusion
+(section 5), and its line of output then says so. Around a cell that holds no
+pair, the ring guards nothing and stands on its own net ``B`` (or the net of
+``--port``), and the line of output says that too. In Python, ``pair()``
+returns a klayout.db cell and ``guard_ring()`` rings it in place::
 
     from radiant_cells import pair, guard_ring
     sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
@@ -195,19 +200,39 @@ devices are cached under ``build/devices/`` below the current folder, and
 ``cache=`` on ``pair()`` or ``--cache`` on the command line moves the cache.
 
 Odd fingers, an ABBA count that is not a multiple of 4, an unknown pattern or
-ring kind, a ring of the wrong kind for the pair, a second ring, and a missing
-or unreadable GDS for ``--around`` each give a one-line error, and nothing is
-written.
+ring kind, a ring of the wrong kind for the pair, a second ring, a missing or
+unreadable GDS for ``--around`` and a garbled description beside it each give
+a one-line error, and nothing is written.
+
+``radiant tile`` names each port of the tiled cell by how its metal lies in
+the cell: a rail along an edge keeps its name (``shared``), a port across the
+cell's width takes the row index (``row``), one along its height the column
+index (``column``), and any other port both (``cell``, ``SAE_0_1`` for port
+``SAE`` of row 0, column 1). The description records the kind of each port
+under ``port_names``, and the command prints one line that lists the ports of
+the last kind, because their names are new to the user. An abutment that
+joins two different ports is refused with both names and the cell's port and
+copy that each came from. The tiled description states the pairs of the cell
+once for every copy.
 
 5 Layout check
 ==============
 
-``radiant check GDS ...`` reads each GDS alone with klayout.db, flattens its
-one top cell and finds every pair by the GDS property that ``pair()`` sets on
-its diffusion (attribute 1, ``radiant_cells pair``). Diffusion of one pair that
-lies within the diffusion spacing of other diffusion of a pair counts as one
-pair. For each pair the check requires:
+``radiant check GDS ...`` reads each GDS with klayout.db, flattens its one top
+cell and finds every pair by the GDS properties that ``pair()`` sets on its
+diffusion: attribute 1, ``radiant_cells pair``, and attribute 2, the record of
+the pair's sizes (``nfet_01v8_lvt w=1 l=0.5 fingers=8 dummies=1``). Diffusion
+of one pair that lies within the diffusion spacing of other diffusion of a
+pair counts as one pair. It also reads the JSON description beside each GDS,
+which states the pairs that the cell holds (``pairs``, each with its device,
+W, L, fingers and dummies). The cell generators write that list from the sizes
+that they draw with, so the description and the layout are written apart. For
+each pair the check requires:
 
+* one size record on all of its diffusion;
+* as many gates in its row as the record's fingers and dummies make, and every
+  gate, dummies included, a rectangle of the record's W and L (within half a
+  database unit);
 * a diffusion wholly under one implant, n+ for an nfet pair and p+ for a
   pfet pair, and for a pfet pair inside n-well;
 * a tap polygon with a hole that holds the pair's diffusion and gates (a
@@ -219,17 +244,27 @@ pair. For each pair the check requires:
 * at each end of the row, at least one gate whose poly is connected, through
   contacts, li1 and metal, to the ring's tap (a dummy finger).
 
-It prints one line for each pair and a total, and exits 0 only when every pair
-passes. The line gives the pair's place, its kind and the gates of its row,
-then the ring's kind, its clearance and the dummies at each end, or, for a
-pair without a closed ring, that no dummy was counted, because a dummy is a
-gate on the ring's net. A pair drawn by other means than ``pair()`` carries no property and is
-not checked, and the check does not look at how a dummy's diffusions are
-tied. A missing or unreadable file, a file with more than one top cell and a
-file with no pair each fail. ``make layout-check`` runs it on the sample
-cells, and the planted fault ``guard_ring_deleted`` in
-``signoff/gc16x16.toml`` builds sa_pair_gr without its ring and requires the
-check to fail.
+For each cell it requires as many pairs as its description states, and the
+same records. It prints one line for each pair, one for each cell's count of
+pairs against its description, and a total, and exits 0 only when every line
+passes. A pair's line gives its place, its kind, the gates of its row and
+their W and L, then the ring's kind, its clearance and the dummies at each
+end, or, for a pair without a closed ring, that no dummy was counted, because
+a dummy is a gate on the ring's net. A cell that holds no pair and whose
+description states none passes with one line that says so. A pair drawn by
+other means than ``pair()`` carries no property and is not checked, and the
+check does not look at how a dummy's diffusions are tied. A missing or
+unreadable file, a file with more than one top cell, a missing or garbled
+description and a missing or garbled size record each fail.
+
+``make layout-check`` runs the check on every cell of the build, and the
+planted fault ``guard_ring_deleted`` in ``signoff/gc16x16.toml`` builds
+sa_pair_gr without its ring and requires the check to fail. The tests apply
+three planted cases of ``tests/cases`` to a copy of the package and require
+the check to fail the latch each draws: a dummy of the input pair widened by
+half (W = 1.5 um), an active finger lengthened by half (L = 0.75 um), and the
+isolation pair left out of the drawing (one pair against the two that the
+description states).
 
 6 Sample cells
 ==============

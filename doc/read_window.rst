@@ -13,8 +13,9 @@ Bitcell column and its read window
 ``tile()``, one ``precharge`` cell and one ``sa_latch``, drawn whole by
 ``radiant cell gc_column``. Its xschem schematic, ``xschem/gc_column.sch``, is
 drawn apart from the layout. The column is 8.17 um wide and 73.775 um high. It
-is signed off in every ``signoff run`` (DRC and LVS), and its extracted
-netlist carries the read-window study of section 3.
+is clean in DRC and LVS in every ``signoff run``, and its extracted netlist
+carries the read-window study of section 3. DRC and LVS are two checks of the
+sign-off, not a sign-off, which only a last line of ``SIGNOFF PASS`` gives.
 
 This document gives the column's layout and ports, the read-window bench and
 the study's results. Figures come from run V of the gc16x16 run log unless
@@ -30,7 +31,9 @@ From the bottom, the column holds the sense amplifier (two bitcell pitches
 wide), the precharge cell and the sixteen bitcells, whose rows are mirrored
 about their shared rails, row 0 at the bottom. The precharge cell and the
 bitcells are one pitch wide and stand on the left half of the sense
-amplifier.
+amplifier. The column's origin is its lower-left corner, the left edge of the
+VSS strap and its via pads, so the sense amplifier, the precharge cell and
+the bitcells start 0.43 um to the right of it.
 
 RBL runs on met2 through the bitcells and the precharge cell and jogs at the
 top edge of the sense amplifier to its RBL input. VSS rises on a met2 strap
@@ -81,8 +84,10 @@ edge. Ports that span the cell's width are named with their row index
 (``WWL_3``), ports that span its height with their column index (``RBL_2``),
 and rails along the cell's edge keep their own names on every piece. The
 sample ``gc_tile4x4``, a 4x4 tile of the bitcell built by ``radiant tile``, is
-signed off in DRC and LVS in every run, with the pieces of its VDD and VSS
-rails taken as joined by the level above.
+clean in DRC and LVS in every run, with the pieces of its VDD and VSS rails
+taken as joined by the level above. A port that spans neither the cell's
+width nor its height takes both indices (``SAE_0_1``), and ``radiant tile``
+lists such ports in its output (the primitives document, section 4).
 
 3 Read window
 =============

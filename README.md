@@ -12,9 +12,33 @@ The cells built so far are the bitcell `gc3t1d` (3.87 um x 2.095 um,
 bitcell pitches wide), the column's precharge device `precharge` (one pitch
 wide) and the column `gc_column`, sixteen bitcells with their precharge
 device and latch. The primitives built so far are matched pairs, guard rings
-and the array tiler, with a layout check that proves every pair ringed and
-flanked by dummy fingers. The slice, the mirror primitive and the views are
-not built yet. `signoff/pending` lists everything that is still open.
+and the array tiler, with a layout check that proves every pair ringed,
+flanked by dummy fingers and drawn at its own sizes, and every cell holding
+the pairs that its description states. The slice, the mirror primitive and
+the views are not built yet. `signoff/pending` lists everything that is still
+open.
+
+## Present verdict
+
+The project is not signed off. The last whole run, RUNLINE
+
+| Rows met (14 binding and project rows) | Rows open, with their reason in `signoff/pending` |
+|---|---|
+| write_access_ss, sense_offset_3sigma, bitcell_area | retention_ff_85c (retention bench not built) |
+| write_oxide_stress, write_oxide_stress_sharp | read_access_ss (slice and read bench not built) |
+| wake_oxide_stress, wake_oxide_stress_sharp | read_energy_tt (slice and energy bench not built) |
+| wake_storage_peak, wake_storage_peak_sharp | pattern_errors (slice and pattern bench not built) |
+| sense_offset_every_sample, precharge_restore | sense_sample_error (unmet, -109 to +208 mV against 10 mV) |
+| sense_q_reset, sense_q_fired, sense_qb_fired | |
+
+The stretch row write_access_full_ss is met, bitcell_area_stretch is missed
+(8.11 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
+bench yet. The run log in `doc/runs.rst` gives the run.
+
+These commands and targets of the plan are not built yet, and `signoff/pending`
+lists each: `radiant array` (the slice), `radiant mirror` and `mirror()` (the
+mirror primitive), `make mc N=500` (the slice's mismatch run), `make sizing`,
+`make views` and `make datasheet`.
 
 ## Set-up and run
 
@@ -26,7 +50,7 @@ On a fresh machine, from the repository root:
 The first command installs the package and its Python dependencies. The second
 installs the Debian packages it needs, runs the tests (`python3 -m pytest -q`),
 builds every layout and netlist from source (`make layout netlist`), runs the
-layout check on the ringed pairs (`make layout-check`), runs the sign-off
+layout check on every cell (`make layout-check`), runs the sign-off
 (`signoff run signoff/gc16x16.toml`) and then the offset estimate on its offset
 runs (`make offset-estimate`). Its last line is the sign-off's verdict again,
 and it exits with the sign-off's status.
@@ -89,15 +113,23 @@ two matched switches such as the sense amplifier's isolation devices.
 `radiant ring` closes a `ptap` or `ntap` ring around the top cell of a GDS,
 ties its met2 port `B` to the ring,
 and names the new top cell after its output. Each writes a JSON description
-beside the GDS. Odd fingers, an unknown pattern or ring kind, and a missing or
-unreadable GDS for `--around` give a one-line error and write nothing. So do
-a ring of the wrong kind for a pair in the cell (an nfet pair takes `ptap`, a
-pfet pair `ntap`) and a second ring around a pair that has one.
+beside the GDS, which states the pairs that the cell holds; `radiant ring`
+takes them from the description beside its input, or from the layout where
+there is none, and says which. Around a cell that holds no pair it says that
+the ring guards no pair and stands on its own net `B`. Odd fingers, an unknown
+pattern or ring kind, and a missing or unreadable GDS for `--around` give a
+one-line error and write nothing. So do a ring of the wrong kind for a pair in
+the cell (an nfet pair takes `ptap`, a pfet pair `ntap`) and a second ring
+around a pair that has one.
 `radiant check` exits 0 only when every pair in every file given has a closed
-ring of its own kind (an ntap ring also in n-well) and a dummy finger at each
-end. It prints one line for each pair, with the kind of pair, its gates, its
-ring and the dummies it found on the ring's net, and a last line with the
-total. The same from Python:
+ring of its own kind (an ntap ring also in n-well), a dummy finger at each end
+and every gate, dummies included, at the W and L that the pair was drawn
+with, and when each file holds as many pairs as the JSON description beside it
+states. It prints one line for each pair, with the kind of pair, its gates,
+their W and L, its ring and the dummies it found on the ring's net, one line
+for each file's count of pairs, and a last line with the total. A GDS without
+its description fails, and a cell with no pair whose description states none
+passes with one line that says so. The same from Python:
 
     from radiant_cells import pair, guard_ring
     sa = pair("nfet_01v8_lvt", w=1.0, l=0.5, pattern="ABBA")
@@ -121,23 +153,29 @@ horizontal edge (`rows`, `columns` and `none` mirror one way or neither). A
 port that spans the cell's width is named with its row index (`WWL_3`), one
 that spans its height with its column index (`WBL_2`), any other port with
 both (`X_3_2`), and a rail along the cell's edge keeps its name on every
-piece. Zero rows or columns, an unknown mirror mode, a cell that holds
-instances of other cells, a cell without port labels or with a label on no
-metal, and an abutment that joins two different ports give a one-line error
-and write nothing. From Python,
+piece. The command prints one more line that lists the ports named with both
+indices, since the user never gave those names. Zero rows or columns, an
+unknown mirror mode, a cell that holds instances of other cells, a cell
+without port labels or with a label on no metal, and an abutment that joins
+two different ports (named with the cell's port and copy of each) give a
+one-line error and write nothing. From Python,
 `tile(cell, rows, cols, mirror="both")` returns the array's cell.
+
+The column `gc_column` has its origin at its lower-left corner, the left edge
+of its VSS strap.
 
 ## Make targets
 
 | Target          | Action                                                  |
 |-----------------|---------------------------------------------------------|
 | `layout`        | GDS of every cell under `build/gds/`                    |
-| `layout-check`  | the layout check on the ringed sample pairs, sa_latch and gc_column |
+| `layout-check`  | the layout check on every cell of `layout`              |
 | `offset-estimate` | the offset bisections of the last sign-off against their DC estimates |
 | `offset-corners` | the offset bench with the rows' 40 seeds at ss, ff, sf and fs, outside CI |
 | `netlist`       | xschem netlists under `build/netlist/`                  |
 | `signoff`       | the whole sign-off run                                  |
-| `signoff CORNER=ss BENCH=write` | one bench at one corner through `signoff sim` |
+| `signoff CORNER=ss` | every bench of the configuration at one corner through `signoff sim`, which prints each bench's figures; the first line names the benches |
+| `signoff CORNER=ss BENCH="write sense"` | the benches named, at one corner                 |
 | `edges`         | the sharp-edge write and wake benches over edge time (`EDGES=`, `CLEARS=`), outside CI |
 | `pair-sweep`    | DRC and LVS of 22 ringed pairs, and the table in `doc/pair_sweep.inc`, outside CI |
 | `read-window`   | the read-window study on the extracted column at 20 points, and `doc/read_window.inc` and `.csv`, outside CI |
