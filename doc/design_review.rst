@@ -891,8 +891,9 @@ is not part of CI.
      - fixed
    * - E7
      - ``radiant ring`` around a cell with no pair drew a ring on its own net
-       ``B`` with no word; tiling the column named a port ``SAE_0_0`` that
-       the user never gave; the column's origin lay at x = -0.43 um.
+       ``B`` with no word. Tiling the column named a port ``SAE_0_0`` that
+       the user never gave. The column's origin lay at x = -0.43 um, not at
+       its lower-left corner.
      - low
      - The ring command says when the cell holds no pair. The tile command
        lists the ports named with both indices, and a refused abutment names
@@ -903,3 +904,18 @@ is not part of CI.
        ``test_joined_ports_are_named_with_the_cell_port_and_copies`` and
        ``test_origin_is_the_lower_left_corner``.
      - fixed
+   * - E8
+     - Found by run Y of the run log, which ran every bench at ss. At ss,
+       -40 C, 1.08 V the latch leaves an input of a few mV undecided at the
+       end of the sense phase, 4.1 ns after SAE, so the offset bench stops
+       at that step. Every one of the rows' 40 samples on the extracted
+       latch stopped at a step between 0 and 6 mV, and the nominal stand-in
+       latch at its first step, 0 mV. The offset rows judge tt only, where
+       they are met, and ``make offset-corners`` stops at this point.
+     - medium
+     - None yet. The latch's redesign for the read energy row sets its
+       decision time at ss, -40 C, 1.08 V, and the bench's rule that a step
+       must decide within the sense phase stays.
+     - ``test_bisection_decides_every_step_at_ss_cold`` in
+       ``tests/test_09_offset.py``, a listed miss.
+     - open: ``misses:offset_undecided_ss_cold``

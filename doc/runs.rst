@@ -300,6 +300,12 @@ planted faults 364 s, and both faults were caught. The offset estimate passed
 with a slope of 0.969. The whole run took 1135 s, 37.8 core-minutes (26.5 of
 them processor time), and ended ``SIGNOFF OPEN``.
 
+Run U is ``bash .ci/run`` on commit 0e22a84, in a fresh clone with an empty
+HOME, on all eight cores. It ran the tests, built the cells and ran the
+sign-off, which ended ``SIGNOFF OPEN``, in 575 s of wall time. Only that
+time was recorded, beside the two-core run T of the same work, and no
+document quotes other figures of it.
+
 Run V is ``make read-window`` on commit 4607336, outside CI, on eight
 cores: ``signoff sim signoff/gc16x16.toml read_window`` at the 20 points on
 the extracted ``gc_column`` of that commit, which took 9.9 s of wall time and
@@ -320,6 +326,18 @@ e4b86b1 at tt, 27 C, 1.2 V, outside CI and without the kit's start-up file:
 between its 0.1 V and 0.3 V crossings. The hand deck gave 52.60 uA from the
 read stack with S at 1.54 V and RBL at 1.0 V, and 29.80 fF on RBL, so
 1.765 V/ns.
+
+Run Y is ``make signoff CORNER=ss`` on commit f28b890, outside CI, on eight
+cores, after ``make layout netlist``. It ran ``signoff sim`` with all nine
+benches of the configuration (write, wake, write_sharp, wake_sharp, offset,
+sense, sense_sample, read_window and precharge) at ss on the extracted cells,
+in 86 s of wall time and 7.7 minutes of processor time, and printed each
+bench's figures and the 15 rows at ss. Twelve of the rows held at ss. The
+offset bench stopped in all 40 samples at -40 C, 1.08 V, at a step between
+0 and 6 mV that the latch left undecided 4.1 ns after SAE, so the two offset
+rows were not measured (design review log, finding E8). The sampling error
+was 163.6 mV at worst, against the 10 mV of its unmet row. The target exited
+with the sim's failure.
 
 2 Against the budget
 ====================

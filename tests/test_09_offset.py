@@ -335,6 +335,36 @@ def test_estimate_follows_a_known_input_shift_through_the_held_gates(shifted_run
     assert estimates.dc_offset_mv(run / estimates.SWEEP_FILE) == pytest.approx(expected, abs=0.05)
 
 
+@pytest.fixture(scope="module")
+def slow_cold(tmp_path_factory):
+    """The bench with the ss models on the nominal stand-in latch at -40 C and 1.08 V."""
+    folder = tmp_path_factory.mktemp("slow_cold")
+    (folder / "build" / "netlist").mkdir(parents=True)
+    (folder / "build" / "netlist" / "sa_latch.spice").write_text(STAND_IN.read_text())
+    run = folder / "run"
+    run.mkdir()
+    text = BENCH.read_text()
+    assert text.count('sky130.lib.spice" tt') == 1
+    (run / "offset_ss.sp").write_text(text.replace('sky130.lib.spice" tt', 'sky130.lib.spice" ss'))
+    shutil.copy(CASES / "offset_ss_1v08_m40c.sp", run)
+    (run / ".spiceinit").write_text(decks.SPICEINIT)
+    return decks.ngspice(run / "offset_ss_1v08_m40c.sp", run)
+
+
+def test_slow_cold_case_runs_at_its_point(slow_cold):
+    assert "Doing analysis at TEMP = -40.000000" in slow_cold
+    assert not re.search(r"(?mi)could not find|unknown subckt|no such file", slow_cold), slow_cold[-3000:]
+
+
+@pytest.mark.xfail(strict=True, reason="misses:offset_undecided_ss_cold in signoff/pending")
+def test_bisection_decides_every_step_at_ss_cold(slow_cold):
+    # At ss, -40 C, 1.08 V the nominal latch leaves its first step, 0 mV, undecided
+    # 4.1 ns after SAE, and every one of the rows' 40 samples stopped at a step
+    # between 0 and 6 mV on the extracted latch.
+    assert not re.search(r"(?m)^\s*Error", slow_cold), slow_cold[-3000:]
+    assert printed(slow_cold, "offset_mv")
+
+
 # ------------------------------------------------------------------------------
 # Undecided steps
 # ------------------------------------------------------------------------------
