@@ -208,6 +208,14 @@ moved 50 nm to the right failed both decks, so both saw the abutments. The
 tiler's sample ``gc_tile4x4``, the same 4x4 tile drawn by ``tile()``, now
 carries this check into every ``signoff run``, in DRC and LVS (Bitcell column
 and its read window, section 2.3).
+
+The planted fault ``storage_node_short`` of ``signoff/gc16x16.toml`` joins S
+to RBL in the bitcell's layout generator, by a met1 path from a new contact
+on S's li1 to the met1 pad of T3's drain contact, which keeps the met1 rules.
+The sign-off builds the cell from the patched generator in a copy of the
+project and requires LVS to fail, which it does because S and RBL extract as
+one net.
+
 Table 5 gives the layers of the ports.
 
 .. list-table:: Table 5. Bitcell ports.

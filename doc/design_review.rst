@@ -864,8 +864,12 @@ is not part of CI.
      - The planted fault of a storage node shorted to RBL, named by the
        architecture, was not written, although the bitcell exists.
      - medium
-     - STORAGE_FIX
-     - STORAGE_COVER
+     - The patch ``tests/faults/storage_node_short.patch`` joins S to RBL
+       by a met1 path in the bitcell's layout generator, and the
+       ``[[fault]]`` entry of that name requires LVS to fail. The
+       schematic is left as it is.
+     - The faults check of every ``signoff run``, which catches the fault in
+       LVS of gc3t1d (S's three devices extract on RBL).
      - caught
    * - E5
      - Neither the README nor the datasheet said that the project ends
