@@ -829,8 +829,8 @@ is not part of CI.
      - The planted cases ``sa_latch_dummy_widened.patch`` and
        ``sa_latch_finger_lengthened.patch`` in ``tests/cases``, applied to a
        copy of the package by ``test_planted_case_fails_the_latch``, and
-       ``test_dummy_one_grid_step_wider_fails_at_its_size`` and
-       ``test_finger_one_grid_step_longer_fails_at_its_size`` in
+       ``test_dummy_one_database_unit_wider_fails_at_its_size`` and
+       ``test_finger_one_database_unit_longer_fails_at_its_size`` in
        ``tests/test_06_layout_check.py``.
      - fixed
    * - E2

@@ -334,18 +334,20 @@ def lengthen_gate(cell, gate, more):
     edit(cell, "poly", db.DBox(gate.right, gate.bottom, gate.right + more, gate.top), add=True)
 
 
-def test_dummy_one_grid_step_wider_fails_at_its_size(clean, tmp_path):
+# The check allows half a database unit, so one unit (1 nm) is just past its limit.
+
+def test_dummy_one_database_unit_wider_fails_at_its_size(clean, tmp_path):
     layout, cell = opened(clean["ptap_abba"])
-    widen_diffusion(cell, gate_boxes(cell)[0], 0.005)
+    widen_diffusion(cell, gate_boxes(cell)[0], 0.001)
     result = only(written(layout, cell, tmp_path / "wide_dummy.gds"))
-    assert result.faults == ["gate 1 of 6 is 1.005 x 0.5 um, where the pair's W x L is 1 x 0.5 um"]
+    assert result.faults == ["gate 1 of 6 is 1.001 x 0.5 um, where the pair's W x L is 1 x 0.5 um"]
 
 
-def test_finger_one_grid_step_longer_fails_at_its_size(clean, tmp_path):
+def test_finger_one_database_unit_longer_fails_at_its_size(clean, tmp_path):
     layout, cell = opened(clean["ptap_abba"])
-    lengthen_gate(cell, gate_boxes(cell)[2], 0.005)
+    lengthen_gate(cell, gate_boxes(cell)[2], 0.001)
     result = only(written(layout, cell, tmp_path / "long_finger.gds"))
-    assert result.faults == ["gate 3 of 6 is 1 x 0.505 um, where the pair's W x L is 1 x 0.5 um"]
+    assert result.faults == ["gate 3 of 6 is 1 x 0.501 um, where the pair's W x L is 1 x 0.5 um"]
 
 
 @pytest.mark.parametrize("first, second", [(1, 4), (4, 1)])
@@ -353,9 +355,9 @@ def test_every_gate_of_other_size_is_named(clean, tmp_path, first, second):
     layout, cell = opened(clean["ptap_abba"])
     boxes = gate_boxes(cell)
     lengthen_gate(cell, boxes[first], 0.25)
-    lengthen_gate(cell, boxes[second], 0.005)
+    lengthen_gate(cell, boxes[second], 0.001)
     result = only(written(layout, cell, tmp_path / "two_long.gds"))
-    lengths = {first: 0.75, second: 0.505}
+    lengths = {first: 0.75, second: 0.501}
     assert result.faults == [f"gate {index + 1} of 6 is 1 x {lengths[index]:g} um, where the pair's W x L is 1 x 0.5 um"
                              for index in sorted(lengths)]
 
