@@ -28,8 +28,9 @@ not a sign-off. The README gives the rows met and the run that shows them.
 ======
 
 Table 1 gives the levels that the planned slice will expect at its pins. The
-slice is not built yet, so these are the pins of the plan, not of a layout.
-The column's own pins are given in the column document.
+slice is not built yet, so these are the pins that it is designed to have,
+not pins of a layout. The column's own pins are given in the column
+document.
 
 .. list-table:: Table 1. Pin levels of the planned slice.
    :header-rows: 1

@@ -35,7 +35,7 @@ The stretch row write_access_full_ss is met, bitcell_area_stretch is missed
 (8.11 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
 bench yet. The run log in `doc/runs.rst` gives the run.
 
-These commands and targets of the plan are not built yet, and `signoff/pending`
+These commands and targets are designed but not built yet, and `signoff/pending`
 lists each: `radiant array` (the slice), `radiant mirror` and `mirror()` (the
 mirror primitive), `make mc N=500` (the slice's mismatch run), `make sizing`,
 `make views` and `make datasheet`.
