@@ -327,6 +327,18 @@ between its 0.1 V and 0.3 V crossings. The hand deck gave 52.60 uA from the
 read stack with S at 1.54 V and RBL at 1.0 V, and 29.80 fF on RBL, so
 1.765 V/ns.
 
+Run X is ``bash .ci/run`` on commit 99dfa94, in a fresh clone with an empty
+HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
+pinned to two cores with ``taskset -c 0,1``. It ran 525 tests in 473 s, of
+which 520 passed and the 5 listed misses failed as expected, built the seven
+cells, and passed the layout check on all of them (13 items). In the sign-off
+the lock check passed, the seven cells were clean in DRC, LVS and
+extraction, 15 of the 20 spec items passed in 519 s, with the five open rows
+of ``signoff/pending`` failing, and the three planted faults were caught in
+468 s, ``storage_node_short`` by LVS of gc3t1d. The offset estimate passed
+with a slope of 0.969. The whole run took 1478 s, 49.3 core-minutes (33.4 of
+them processor time), and ended ``SIGNOFF OPEN``.
+
 Run Y is ``make signoff CORNER=ss`` on commit f28b890, outside CI, on eight
 cores, after ``make layout netlist``. It ran ``signoff sim`` with all nine
 benches of the configuration (write, wake, write_sharp, wake_sharp, offset,
@@ -420,3 +432,10 @@ Each offset step now runs to the end of the sense phase, 4.6 ns against
 fault's 160 offset runs, took 364 s in run T against 266 s in run M. Run T used 37.8 of the 120
 core-minutes, and the 19 minutes of wall time leave 41 minutes of the hour on
 two cores.
+
+Against run T, run X added the column, the tiler's sample, the third planted
+fault, whose build and LVS are short, and 162 tests, among them one run of the
+sampling bench on the stand-in latch and three latches drawn from patched
+copies of the package. It used 49.3 of the
+120 core-minutes, and its 25 minutes of wall time leave 35 minutes of the hour
+on two cores.

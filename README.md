@@ -20,7 +20,13 @@ open.
 
 ## Present verdict
 
-The project is not signed off. The last whole run, RUNLINE
+The project is not signed off. The last whole run of `.ci/run`, run X of
+the run log (commit 99dfa94, two cores), ended `SIGNOFF OPEN`: DRC, LVS and
+extraction clean on all seven cells, the three planted faults caught, the
+layout check passed, and 15 of the 20 spec items passed. The table below
+gives the rows. Every failure is on the pending list, which is why the
+verdict is OPEN and not FAIL, and only `SIGNOFF PASS` would be a sign-off.
+
 
 | Rows met (14 binding and project rows) | Rows open, with their reason in `signoff/pending` |
 |---|---|
@@ -33,7 +39,7 @@ The project is not signed off. The last whole run, RUNLINE
 
 The stretch row write_access_full_ss is met, bitcell_area_stretch is missed
 (8.11 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
-bench yet. The run log in `doc/runs.rst` gives the run.
+bench yet.
 
 These commands and targets are designed but not built yet, and `signoff/pending`
 lists each: `radiant array` (the slice), `radiant mirror` and `mirror()` (the
