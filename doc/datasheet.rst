@@ -214,8 +214,8 @@ The planted fault ``storage_node_short`` of ``signoff/gc16x16.toml`` joins S
 to RBL in the bitcell's layout generator, by a met1 path from a new contact
 on S's li1 to the met1 pad of T3's drain contact, which keeps the met1 rules.
 The sign-off builds the cell from the patched generator in a copy of the
-project and requires LVS to fail, which it does because S and RBL extract as
-one net.
+project and requires LVS to fail. In run X of the run log it failed, because
+S and RBL extracted as one net with S's three devices on it.
 
 Table 5 gives the layers of the ports.
 

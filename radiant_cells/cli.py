@@ -161,11 +161,10 @@ def pairs_of(path, cell):
             return [record.described() for record in layout_check.described_pairs(path)], ""
         except layout_check.CheckError as error:
             raise Failure(str(error)) from None
-    records = []
-    for _, texts in primitives.found_pairs(cell):
-        if len(texts) != 1 or "" in texts:
-            raise Failure(f"{path}: a pair's diffusion carries {len(texts - {''})} size records, expected one")
-        records.append(primitives.PairRecord.parse(next(iter(texts))).described())
+    try:
+        records = [primitives.PairRecord.of_texts(texts).described() for _, texts in primitives.found_pairs(cell)]
+    except ValueError as error:
+        raise Failure(f"{path}: a pair in it: {error}") from None
     return records, f"; pairs taken from the layout, as no {beside.name} lies beside it"
 
 

@@ -225,18 +225,11 @@ def check(path, description=None):
 
 
 def _record(texts, faults):
-    """The one PairRecord that a pair's diffusion carries, or None with a fault."""
-    records = texts - {""}
-    if "" in texts:
-        faults.append("part of its diffusion carries no record of the pair's sizes")
-    if len(records) > 1:
-        faults.append(f"its diffusion carries {len(records)} different records of the pair's sizes")
-    if len(records) != 1 or "" in texts:
-        return None
+    """The one PairRecord that a pair's diffusion carries, or None with its faults."""
     try:
-        return primitives.PairRecord.parse(next(iter(texts)))
+        return primitives.PairRecord.of_texts(texts)
     except ValueError as error:
-        faults.append(str(error))
+        faults += str(error).split("; ")
         return None
 
 

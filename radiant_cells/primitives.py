@@ -66,6 +66,20 @@ class PairRecord:
             raise ValueError(f"garbled pair sizes {text!r}") from None
 
     @classmethod
+    def of_texts(cls, texts):
+        """The one record among the size texts of a pair's shapes, as found_pairs() gives them.
+
+        ValueError where a shape carries none, where they differ, or for a garbled one."""
+        faults = []
+        if "" in texts:
+            faults.append("part of its diffusion carries no record of the pair's sizes")
+        if len(texts - {""}) > 1:
+            faults.append(f"its diffusion carries {len(texts - {''})} different records of the pair's sizes")
+        if faults:
+            raise ValueError("; ".join(faults))
+        return cls.parse(next(iter(texts)))
+
+    @classmethod
     def from_description(cls, entry):
         """The record of one entry of a description's pairs; ValueError for a garbled one."""
         keys = ("device", "w_um", "l_um", "fingers", "dummies")
@@ -754,8 +768,8 @@ def tile_names(cell):
     """How tile() names each port of cell in an array, as {port: kind}.
 
     "shared" keeps the port's name on every piece, "row" adds the row index,
-    "column" the column index, and "cell" both. A port with pieces of two
-    kinds takes the kind of its first piece."""
+    "column" the column index, and "cell" both. tile() names each piece by its
+    own kind, so a port whose pieces differ is reported by its first piece."""
     frame = cell.dbbox()
     return {port: _naming(pieces[0][1], frame) for port, pieces in port_shapes(cell).items()}
 

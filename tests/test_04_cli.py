@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from radiant_cells import cli
+from radiant_cells import cli, kit, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -287,6 +287,32 @@ def test_ring_around_a_gds_without_description_takes_its_pairs_from_the_layout(r
     assert done.stdout.strip().endswith("; pairs taken from the layout, as no bare.json lies beside it")
     assert json.loads((tmp_path / "bare_gr.json").read_text())["pairs"] == [
         {"device": "nfet_01v8_lvt", "w_um": 1.0, "l_um": 0.5, "fingers": 4, "dummies": 1}]
+
+
+@pytest.mark.parametrize("texts, words", [
+    (("nfet_01v8_lvt w=1 l=0.5 fingers=4 dummies=1", ""), "carries no record of the pair's sizes"),
+    (("nfet_01v8_lvt w=one l=0.5 fingers=4 dummies=1",), "garbled pair sizes"),
+])
+def test_ring_refuses_a_bare_gds_whose_pair_records_are_missing_or_garbled(readme_flow, cache, tmp_path, texts,
+                                                                            words):
+    folder, _, _ = readme_flow
+    layout = db.Layout()
+    layout.read(str(folder / "build" / "sa_pair.gds"))
+    [top] = layout.top_cells()
+    index = layout.find_layer(*kit.LAYERS["diff"])
+    shapes = sorted(top.shapes(index).each(), key=lambda shape: shape.bbox().left)
+    for number, shape in enumerate(shapes):
+        text = texts[min(number, len(texts) - 1)]
+        properties = {primitives.PAIR_PROPERTY[0]: primitives.PAIR_PROPERTY[1]}
+        if text:
+            properties[primitives.PAIR_SIZES] = text
+        shape.prop_id = layout.properties_id(properties)
+    layout.write(str(tmp_path / "bare.gds"))
+    done = radiant_in(tmp_path, cache, "ring", "--kind", "ptap", "--around", "bare.gds", "-o", "ringed.gds")
+    assert done.returncode == 2
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("radiant: bare.gds: a pair in it:") and words in lines[0], done.stderr
+    assert not (tmp_path / "ringed.gds").exists()
 
 
 def test_ring_refuses_a_garbled_description_beside_its_input(readme_flow, cache, tmp_path):
