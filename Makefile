@@ -10,7 +10,7 @@ CELLS    := gc3t1d sa_pair_gr pf_pair_gr sa_latch precharge gc_tile4x4 gc_column
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 SOURCES  := $(wildcard radiant_cells/*.py radiant_cells/cells/*.py)
 
-.PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep read-window test clean
+.PHONY: all layout netlist layout-check offset-estimate offset-corners signoff edges pair-sweep read-window latch-forms test clean
 
 all: layout netlist
 
@@ -109,6 +109,10 @@ pair-sweep:
 # RBL's fall for a written '0' and '1' on the extracted column at the 20 points, outside CI.
 read-window: layout netlist
 	$(PYTHON) studies/read_window.py --table doc/read_window.inc --csv doc/read_window.csv
+
+# Offset, energy, RBL load and 5 mV decision of seven latch forms, each extracted, outside CI.
+latch-forms: layout netlist
+	$(PYTHON) studies/latch_forms.py --table doc/latch_forms.inc --csv doc/latch_forms.csv
 
 test:
 	$(PYTHON) -m pytest -q

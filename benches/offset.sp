@@ -108,7 +108,7 @@ if decided
   alter rforce_db = 1
   alter rforce_fa = 1
   alter rforce_fb = 1
-  dc vinput -0.128 0.128 1m
+  dc vinput -0.256 0.256 1m
 
   * sweep file, in the run folder
   let vd         = v(RBL) - v(VREF)

@@ -27,6 +27,7 @@
 .csparam read_at     = {fire + edge/2 + sense_end}
 .csparam period      = {period}
 .csparam below_small = {below_small}
+.csparam sae_high    = {fire + edge + width/2}
 
 * ------------------------------------------------------------------------------
 * Latch
@@ -87,6 +88,13 @@ let power = -i(vsupply)*v(VDD)
 meas tran firing_energy integ power from=0 to=$&period
 let firing_energy_fj = 1e15*firing_energy
 print firing_energy_fj
+
+* SAE's charge as it rises, which its driver draws from VDD
+let sae_current = -i(vsae)
+meas tran sae_charge integ sae_current from=0 to=$&sae_high
+let sae_energy_fj   = 1e15*sae_charge*supply
+let sense_energy_fj = firing_energy_fj + sae_energy_fj
+print sae_energy_fj sense_energy_fj
 
 * ------------------------------------------------------------------------------
 * RBL 5 mV below VREF, to the end of the sense phase

@@ -157,13 +157,13 @@ foreach x0_reads_one 1 0
       let undecided = undecided + 1
     end
 
-    * SAE at 50%, and the freeze as SAED starts to rise
+    * SAE at 50%, and the freeze as SAE reaches 90%, when the isolation devices are off
     * A measure that finds nothing leaves the value set before it, so each time
     * starts at -1 and a failed one is caught below.
     let sae_half = -1
     let freeze   = -1
     meas tran sae_half when v(SAE)=$&half rise=1
-    meas tran freeze when v(x0.saed)=$&tenth rise=1
+    meas tran freeze when v(SAE)=$&ninety rise=1
 
     if sae_half < 0 or freeze < sae_half
       echo Error: $case: no freeze moment after SAE at 50%

@@ -103,6 +103,9 @@ VWLN while it is within 10% of its swing of VWLN.
    * - Clear after power-up or a lapsed refresh, WWL at VWLN
      - at least 1 ns
      - RWL low, every WBL at 0 V (section 3.2)
+   * - Rise of SAE at the farthest latch
+     - at most 350 ps
+     - from 10% to 90% of VDD (section 5.3)
 
 3 Operation
 ===========
@@ -381,7 +384,7 @@ with the clear before the write.
 5.3 Sense amplifier and precharge
 ---------------------------------
 
-Table 9 gives the column periphery's figures from run N of the gc16x16 run
+Table 9 gives the column periphery's figures from run AB of the gc16x16 run
 log, on the extracted sa_latch and precharge cells. The sense document
 describes the cells, their benches and their budgets.
 
@@ -392,24 +395,51 @@ describes the cells, their benches and their budgets.
      - Worst over the row's points
      - Limit
    * - Offset, mean and 3 sigma of 40 samples at tt
-     - 18.94 mV (85 C, 1.32 V)
+     - 22.47 mV (85 C, 1.32 V)
      - 30 mV
    * - Offset, every one of 160 samples
-     - 13.5 mV (85 C, 1.32 V)
+     - 21.5 mV (85 C, 1.32 V)
      - 30 mV
    * - Q at the end of the sense phase, RBL 30 mV below VREF
-     - 0.9983 VDD (ss, -40 C, 1.08 V)
+     - 0.9999 VDD (ss, -40 C, 1.08 V)
      - at least 0.9 VDD
    * - SAE 50% to Q 90%, RBL 5 mV below VREF
-     - 3.21 ns (ss, -40 C, 1.08 V)
+     - 2.28 ns (ss, -40 C, 1.08 V)
      - 4.1 ns, the sense phase after SAE
    * - Sampling error, sixteen latches on VREF at 10 kOhm and 5 pF
-     - 208.4 mV (sf, -40 C, 1.08 V)
+     - 251.0 mV (sf, -40 C, 1.08 V)
      - 10 mV, not met
    * - RBL below VDD 2 ns into the precharge phase
-     - 0.074 mV (sf, -40 C, 1.08 V)
+     - 0.027 mV (ss, -40 C, 1.08 V)
      - 10 mV
 
 The sampling error row is out of reach for a latch that samples its inputs
 through a device, and stays open in ``signoff/pending`` (design review log,
-finding 31). The latch draws 118.6 fJ a firing at tt, 27 C, 1.2 V (run R).
+finding 31).
+
+SAE must rise from 10% to 90% of VDD within 350 ps at the farthest latch of
+the slice (Table 2). The isolation devices turn off over SAE's edge, and while
+they do, the edge lifts a floating RBL through them, so a slower edge moves
+the latch's flip point against the '1'. With RBL floating on the column's
+capacitance and VREF through 10 kOhm and 5 pF, the latch needs RBL 29.8 to
+69.8 mV below VREF to read '1' with a 50 ps edge and 82.8 to 158.3 mV with
+350 ps (run AB, tt, ff and fs corners), against the 20 mV of the project row
+``sense_flip_floating``, which stays open. The SAE driver of the slice must
+meet the bound, and the read-margin study takes the shift at the bound into
+VREF. Table 9a gives the latch's energy and the guard rows added with it.
+
+.. list-table:: Table 9a. Sense amplifier energy and guard rows, run AB.
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the row's points
+     - Limit
+   * - Energy of one firing and its reset, from VDD and SAE's driver
+     - 144.7 fJ (tt, 85 C, 1.32 V)
+     - 69 fJ, not met
+   * - RBL - VREF at the flip, RBL floating, SAE rising in 50 ps and 350 ps
+     - -158.3 mV (ff, 85 C, 1.32 V, 350 ps)
+     - +-20 mV, not met
+   * - Trip point's move after a decision and 2 ns of reset
+     - 0.6 mV (tt, 27 C, 1.2 V)
+     - 3 mV; not measured at ss, -40 C, 1.08 V

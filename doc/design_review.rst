@@ -22,7 +22,9 @@ primitives and the sense amplifier were built, the extracted latch and cells
 were measured with review decks that the project does not hold, and a random
 draw of planted faults was run (sections 6 and 7). Section 8 holds what was
 found while the latch's inputs were isolated, and section 9 what was found
-while the column was built and its read window measured.
+while the column was built and its read window measured. Section 10 holds the
+second fault draw and a second new user's trial, and section 11 the review's
+findings 38 to 43 with what the latch's energy redesign showed.
 
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A finding whose covering part is not
@@ -923,3 +925,143 @@ is not part of CI.
      - ``test_bisection_decides_every_step_at_ss_cold`` in
        ``tests/test_09_offset.py``, a listed miss.
      - open: ``misses:offset_undecided_ss_cold``
+
+11 Findings of the latch energy redesign
+========================================
+
+After the column was built, the extracted latch and cells were measured again
+with review decks that the project does not hold, and the review's findings
+38 to 43 were raised against the read energy row and the latch's timing. The
+latch was then redesigned for energy (the sense document, section 7), and the
+redesign showed the weaknesses F1 to F4. Table 10 lists both.
+
+.. list-table:: Table 10. Findings of the review after the column and of the latch redesign.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - 38
+     - With isolated inputs every read of both data was correct on two
+       extracted columns with a replica, but a read of sixteen '1's drew
+       4.54 pJ at tt, 27 C, 1.2 V against the 2 pJ row, and with VREF at
+       VDD - 0.25 V the '1' at ss, -40 C, 1.08 V reached Q at 90% 5.08 ns
+       after RWL.
+     - high
+     - The latch's energy a firing is a project row with SAE's charge
+       counted, and the latch was redesigned to 144.7 fJ at tt, 85 C,
+       1.32 V from 215.2 fJ. VREF near VDD - 0.17 V and the read path are
+       left to the read-margin study and the slice.
+     - ``sense_firing_energy`` in every ``signoff run`` and
+       ``tests/test_10_sense_bench.py``; ``make latch-forms`` (run AA).
+     - open: ``gc16x16:spec:sense_firing_energy``,
+       ``gc16x16:spec:read_energy_tt``
+   * - 39
+     - The reset pfets and the SAE delay carry the latch's energy, and SAE's
+       own charge was counted by no figure.
+     - high
+     - The sense bench prints ``sae_energy_fj`` and their sum. On the
+       earlier latch at tt, 85 C, 1.32 V the reset devices drew 75.1 fJ and
+       the delay 69.0 fJ of 163.2 fJ from VDD, and SAE took 52.1 fJ (run
+       Z). The delay is gone and the reset, cross-coupled and output pfets
+       are 0.8 um. Fourteen forms are recorded, with the carry-over and
+       floating-RBL rows as guards.
+     - ``test_firing_energy_is_near_the_hand_count`` and
+       ``test_sae_energy_is_near_the_hand_count``; run AA.
+     - open: ``gc16x16:spec:sense_firing_energy``
+   * - 40
+     - Back-to-back reads with SAE low for 0.5 ns repeated the previous
+       decision, and the lean form's trip point moved by up to 47 mV after
+       1 ns of reset.
+     - high
+     - The project row ``sense_carry_over`` bisects the trip point after a
+       decision of +50 and -50 mV and 2 ns of SAE low, and prints the move
+       after 1 ns too. The built latch moves 0.6 mV after 2 ns and 0.9 mV
+       after 1 ns at tt, 27 C, 1.2 V (run AB). At ss, -40 C, 1.08 V the
+       bisection stops at an undecided step.
+     - ``sense_carry_over_tt`` and ``sense_carry_over_ss`` in every
+       ``signoff run``; ``tests/test_19_flip_and_carry.py``. The read path's
+       back-to-back case belongs to the slice.
+     - open: ``gc16x16:spec:sense_carry_over_ss``
+   * - 41
+     - The read energy's worst point is 85 C, 1.32 V, and the energy grows
+       1.35 times from 27 C, 1.2 V, not as C V^2.
+     - medium
+     - ``sense_firing_energy`` is judged at 27 and 85 C and 1.2 and 1.32 V.
+       The built latch grows 1.38 times, from 105.0 to 144.7 fJ (run AB).
+     - ``sense_firing_energy`` in every ``signoff run``. The energy bench
+       belongs to the slice.
+     - open: ``gc16x16:spec:read_energy_tt``
+   * - 42
+     - With RBL floating the latch's flip point moves against the '1' as
+       SAE's edge slows: -1 to -24 mV at 50 ps, -6 to -79 mV at 330 ps and
+       -13 to -107 mV at 800 ps on the review's deck.
+     - high
+     - The datasheet bounds SAE's rise at the farthest latch at 350 ps, and
+       the project row ``sense_flip_floating`` measures the flip at 50 ps and
+       at that bound at four points. The built latch gives -29.8 to -69.8 mV
+       at 50 ps and -82.8 to -158.3 mV at 350 ps (run AB), on the column's
+       16.8 fF without its latch.
+     - ``sense_flip_floating_tt``, ``_ff``, ``_fs`` and ``_ss`` in every
+       ``signoff run``; ``tests/test_19_flip_and_carry.py``.
+     - open: the four ``gc16x16:spec:sense_flip_floating`` rows
+   * - 43
+     - The energy measures named so far come to about 3.9 pJ for a 16-bit
+       read, not 2 pJ.
+     - high
+     - Every form tried is recorded with its figures (the sense document,
+       section 7.3). The smallest pair that keeps the offset rows, one
+       shared delay (here, none), and the read path's measures are counted
+       in the 16-bit budget of section 7.5, which still misses the row.
+     - Run AA and ``sense_firing_energy``.
+     - open: ``gc16x16:spec:read_energy_tt``
+   * - F1
+     - Without the SAE delay the tail draws current while the isolation
+       devices are still on. With a 0.15 um tail the sampling bench's '1'
+       was read as '0' at ff, 85 C, 1.32 V, and the same latch read it
+       correctly with an ideal 100 ps delay on the tail's gate (run Z).
+     - high
+     - The tail is 0.35 um long, which slows its pull on the inputs while
+       they are connected. Every one of the sampling bench's 20 points reads
+       its data in run AB.
+     - ``sense_sample_error`` in every ``signoff run``, whose bench fails a
+       point where x0 misreads.
+     - fixed
+   * - F2
+     - At tt, -40 C, 1.08 V an offset step near the trip point ended the
+       sense phase with both outputs low, so that Q and QB both read high,
+       when the latch nfets outweighed its pfets: 1.5 um nfets with 0.6 or
+       0.8 um pfets on a 1.0 um2 pair under the half-width fault (run Z), and
+       the earlier sizes without the delay in two of the rows' own samples
+       (run AA).
+     - high
+     - The pair is 1.5 um2 a side and the pfets 0.8 um. Every one of the
+       160 offset runs decides with and without the half-width fault in run
+       AB. How far that margin reaches over other seeds is not known.
+     - The offset rows and the ``sense_pair_half_width`` fault in every
+       ``signoff run``.
+     - fixed for the rows' seeds
+   * - F3
+     - The offset bench's DC sweep ran over +-128 mV, and the half-width
+       fault on a four-finger pair has a DC offset up to 148 mV (190 mV on
+       1.0 um fingers in run Z), so the
+       estimate's post script failed and the fault's row gave no value
+       instead of failing.
+     - medium
+     - The sweep runs over +-256 mV.
+     - The ``sense_pair_half_width`` fault in every ``signoff run``.
+     - fixed
+   * - F4
+     - The isolation devices' channel charge lifts FA and FB by about
+       0.3 V as SAE rises, and the tail's fall pulls them back. With
+       0.42 um isolation devices the lift was too small, and the lean form
+       left a 5 mV input undecided at ss, -40 C, 1.08 V (run AA).
+     - medium
+     - The isolation devices stay at eight fingers of 1.0 um, which costs
+       SAE's charge.
+     - The sense bench's 5 mV decision at every corner, and run AA.
+     - fixed

@@ -300,7 +300,7 @@ Each schematic holds one device for each side, of W = 2 um in two fingers, and
 one device for each dummy, shorted on the net whose diffusion it shares (S in
 ABBA, a drain in ABAB). Both cells were clean in DRC and LVS, and passed the
 layout check, in run H of the gc16x16 run log. The sense amplifier's input
-pair (the sense document) is a third sample, of eight fingers.
+pair (the sense document) is a third sample, of four fingers.
 
 7 Sweep
 =======

@@ -351,6 +351,38 @@ rows were not measured (design review log, finding E8). The sampling error
 was 163.6 mV at worst, against the 10 mV of its unmet row. The target exited
 with the sim's failure.
 
+Run Z is the set of design runs of the latch's energy redesign, made on
+working files of commit 850bb41 outside CI, on eight cores. Each form was drawn
+into a scratch copy of the project with its sizes changed and run through
+``signoff sim`` with the sense bench at tt and ss, -40 and 85 C, 1.08 and
+1.32 V, the offset bench with the rows' 40 seeds at their four points, and
+for some forms the sampling, flip-point and carry-over benches and the
+offset bench with the half-width fault planted. The energy of the extracted
+earlier latch was split with a deck that feeds each group of pfet sources
+from its own supply, at tt, 27 C, 1.2 V and at tt, 85 C, 1.32 V. One deck put
+an ideal delay of 30 to 100 ps on the tail's gate of the extracted latch in
+the sampling bench at ff, 85 C, 1.32 V. The RBL input of the earlier latch,
+33.2 fF with SAE low at tt, 27 C, 1.2 V, was read with the 10 uA step of
+``studies/latch_input_cap.sp``. The forms that the sense document quotes were
+measured again in runs AA and AB.
+
+Run AA is ``make latch-forms`` on the working files of the final commit of
+the latch redesign, outside CI, on eight cores. It drew fourteen forms of the
+latch and ran the sense bench at tt, 85 C, 1.32 V and ss, -40 C, 1.08 V, the
+offset bench with the rows' 40 seeds at their four points, and the RBL input
+deck, and wrote ``doc/latch_forms.inc`` and ``doc/latch_forms.csv``.
+
+Run AB is ``signoff run signoff/gc16x16.toml`` on the working files of the
+final commit of the latch redesign, in a scratch copy with the locked
+specification beside it, on eight cores. DRC, LVS and extraction were clean
+on all seven cells, the lock check passed, 16 of the 27 spec items passed,
+and the three planted faults were caught in 205 s. The 11 rows that failed
+are the five open rows of the earlier pending list and six new ones,
+``sense_firing_energy`` (144.7 fJ), the four ``sense_flip_floating`` rows and
+``sense_carry_over_ss``, which the pending list now holds. The run ended
+``SIGNOFF FAIL`` because that list did not hold the six yet.
+``sense_carry_over_tt`` was met at 0.6 mV. The run took 402 s of wall time.
+
 2 Against the budget
 ====================
 

@@ -19,7 +19,10 @@ columns. The precharge cell is one pitch wide and stacks under its column.
 Both cells are drawn by the package from Magic's generator devices (``radiant
 cell sa_latch``, ``radiant cell precharge``) and have xschem schematics drawn
 apart, ``xschem/sa_latch.sch`` and ``xschem/precharge.sch``. Figures in this
-document come from run N of the gc16x16 run log unless another run is named.
+document come from run AB of the gc16x16 run log unless another run is named.
+Run N measured the earlier form of the latch, with its SAE delay, and the
+figures of sections 2.3, 5 and 6 are still that form's where run N or an
+earlier run is named.
 
 2 Sense amplifier
 =================
@@ -30,15 +33,23 @@ document come from run N of the gc16x16 run log unless another run is named.
 While SAE is low, the isolation devices, a pfet_01v8_lvt on each input,
 connect RBL to the RBL side's gates (node FA) and VREF to the VREF side's
 gates (node FB), and four reset pfets hold both latch outputs (OUTA, OUTB) and
-both inner nodes (DA, DB) at VDD. When SAE rises, the isolation devices turn
-off and FA and FB hold their levels. Two inverters delay SAE to SAED, which
-turns the tail device on and the reset devices off, so that no input is
-connected while the input pair draws current. The side whose frozen gate is
-higher then discharges its inner node and its output faster, and the
-cross-coupled inverters regenerate the difference until one output is at 0 V.
-Q is OUTB through one inverter, and QB is OUTA through a matching one. Q is
-therefore low in reset and rises when RBL was below VREF, which is the case
-when the cell holds '1' (design review log, finding 17).
+both inner nodes (DA, DB) at VDD. SAE drives the isolation devices, the reset
+devices and the tail directly. As SAE rises, the isolation devices turn off
+and FA and FB hold their levels, the tail turns on, and the reset devices let
+go of the outputs. The side whose frozen gate is higher then discharges its
+inner node and its output faster, and the cross-coupled inverters regenerate
+the difference until one output is at 0 V. Q is OUTB through one inverter, and
+QB is OUTA through a matching one. Q is therefore low in reset and rises when
+RBL was below VREF, which is the case when the cell holds '1' (design review
+log, finding 17).
+
+The latch has no SAE delay of its own. The earlier form delayed SAE through
+two inverters to a node SAED that drove the tail and the reset devices, so
+that the tail turned on only after the isolation devices were off. Those
+inverters and the SAED net took 42% of the latch's energy (section 7), and
+the form without them is the one built. Section 7.3 records what the delay
+bought and what its removal costs: the tail now turns on while the isolation
+devices are still turning off, which is why the tail keeps its 0.35 um length.
 
 Without the isolation devices, firing the latch pulled a floating RBL down by
 90 to 130 mV and a '0' that kept discharging RBL crossed VREF while the latch
@@ -81,8 +92,8 @@ Table 1 lists the ports.
      - supply
      - VDD rail at the bottom edge, VSS rail on the input pair's ring
 
-The inner nets DA, DB, OUTA, OUTB, TAIL, FA, FB and SAED are labelled in the
-top cell, so that benches reach them by name in any extraction.
+The inner nets DA, DB, OUTA, OUTB, TAIL, FA and FB are labelled in the top
+cell, so that benches reach them by name in any extraction.
 
 2.2 Devices
 -----------
@@ -116,63 +127,57 @@ for the latch. With its gate and drain 1.08 V below its source, a pfet_01v8 of
      - 1.0 / 0.35
      - 2
      - RBL, VDD, RBL
-   * - SAE delay
-     - pfet_01v8_lvt and nfet_01v8_lvt
-     - 2.0 / 0.35 and 1.0 / 0.35
-     - 2 each
-     - SAEB from SAE, SAED from SAEB
    * - input pair, side A
      - nfet_01v8_lvt
-     - 1.0 / 0.5
-     - 4
+     - 1.5 / 0.5
+     - 2
      - DA, FA, TAIL
    * - input pair, side B
      - nfet_01v8_lvt
-     - 1.0 / 0.5
-     - 4
+     - 1.5 / 0.5
+     - 2
      - DB, FB, TAIL
    * - pair dummies
      - nfet_01v8_lvt
-     - 1.0 / 0.5
+     - 1.5 / 0.5
      - 2
      - TAIL, VSS, TAIL
    * - tail
      - nfet_01v8_lvt
      - 1.0 / 0.35
      - 1
-     - TAIL, SAED, VSS
+     - TAIL, SAE, VSS
    * - cross-coupled nfets
      - nfet_01v8_lvt
-     - 2.0 / 0.3
+     - 1.5 / 0.3
      - 2
      - OUTA, OUTB, DA and OUTB, OUTA, DB
    * - cross-coupled pfets
      - pfet_01v8_lvt
-     - 1.0 / 0.35
+     - 0.8 / 0.35
      - 2
      - OUTA, OUTB, VDD and OUTB, OUTA, VDD
    * - reset pfets
      - pfet_01v8_lvt
-     - 1.0 / 0.35
+     - 0.8 / 0.35
      - 4
-     - OUTA, OUTB, DA and DB from VDD, gates on SAED
+     - OUTA, OUTB, DA and DB from VDD, gates on SAE
    * - output inverters
      - pfet_01v8_lvt and nfet_01v8_lvt
-     - 1.0 / 0.35 and 0.5 / 0.15
+     - 0.8 / 0.35 and 0.5 / 0.15
      - 2 each
      - Q from OUTB, QB from OUTA
 
-The input pair has eight fingers, four on each side (2 um2 of gate a side),
-because a four-finger pair gave a 3 sigma of 29.7 mV on the schematic (run G),
-past the 26 mV target of section 4.2. The cross-coupled nfets are 2.0 um by
-0.3 um, because at 1.0 um by 0.15 um their mismatch put the latch's share of
-the offset past its budget (design review log, finding B7). The tail is 1.0 um
-wide. With a 0.42 um tail, an earlier form of the isolated latch took longer
-than the sense phase to decide inputs within a fraction of a millivolt of its
-trip point, and offset runs of a sign-off at tt, -40 C and 85 C, 1.08 V failed
-an undecided step (run O). On the schematic of that form a 30 mV input took
-1.88 ns with the 0.42 um tail and 1.34 ns with the 1.0 um tail at tt, -40 C,
-1.08 V (run O). No offset step of run N is undecided.
+The input pair has four fingers, two on each side, of 1.5 um by 0.5 um
+(1.5 um2 of gate a side). Section 7.4 gives the trade of the pair's area
+against the offset rows and the energy. The cross-coupled nfets are 1.5 um by
+0.3 um. At 1.0 um by 0.15 um their mismatch put the latch's share of the
+offset past its budget (design review log, finding B7), and with 0.6 um pfets
+a latch whose nfets were 2.5 times wider than its pfets left a near-trip input
+at tt, -40 C, 1.08 V with both outputs low at the end of the sense phase
+(section 7.3). The tail is 1.0 um by 0.35 um. With a 0.15 um tail the latch
+read a '1' of the sampling bench as '0' at ff, 85 C, 1.32 V, because the tail
+drew current while the isolation devices were still on.
 
 2.3 Sizing of the isolation devices
 -----------------------------------
@@ -234,20 +239,26 @@ no hold capacitance is drawn.
 2.4 Layout
 ----------
 
-The cell measures 7.74 um by 37.14 um (287.46 um2). From the bottom edge it
-holds the VDD rail over an n-tap, two strips of four pfets in one n-well, a
-routing channel, the row of nfets, the VSS rail, the input pair turned upright
-in its p-tap ring, the SAE delay, and the isolation devices turned upright in
-their n-tap ring. The input pair is drawn by ``pair()`` (ABBA, one dummy at
-each end) and the isolation devices by ``pair()`` with split sources (ABBA,
-one dummy at each end), each ringed by ``guard_ring()``, and ``make
+The cell measures 7.74 um by 28.36 um (219.5 um2; the earlier latch with its
+SAE delay measured 7.74 um by 37.14 um). From the bottom edge it holds the
+VDD rail over an n-tap, two strips of four pfets in one n-well, a routing
+channel, the row of nfets, the VSS rail, the input pair turned upright in its
+p-tap ring, the SAE rail, and the isolation devices turned upright in their
+n-tap ring. The input pair is drawn by ``pair()`` (ABBA, one dummy at each
+end) and the isolation devices by ``pair()`` with split sources (ABBA, one
+dummy at each end), each ringed by ``guard_ring()``, and ``make
 layout-check`` checks both on every build. SAE runs on met1 over the full
-width between the delay's nfets and pfets. SAED leaves the delay on met3 down
-the middle of the cell to the channel, where a met1 track that stops inside
-the cell reaches the tail and reset gates. VDD reaches the isolation ring on
-two met3 columns beside it. FA and FB rise on met2 from the input pair's gate
-pads to the isolation devices' drain tracks, and RBL and VREF leave the
-isolation devices' source tracks on met2 at the top edge.
+width between the two rings, and FA and FB jog on met2 below it. SAE reaches
+the channel on met3 down the middle of the cell, where a met1 track that
+stops inside the cell reaches the tail and reset gates. VDD reaches the
+isolation ring on two met3 columns halfway between the SAE column and the
+input columns. FA and FB rise on met2 from the input pair's gate pads to the
+isolation devices' drain tracks, and RBL and VREF leave the isolation
+devices' source tracks on met2 at the top edge.
+
+The latch is two bitcell pitches wide and 28.36 um tall, more than the
+sixteen bitcells of its column, so it does not fit one bitcell pitch (3.87 um),
+and two latches stack for each pair of columns as before.
 
 Both halves must load the latch equally, because half a femtofarad more on one
 inner node gives tens of millivolts of offset (design review log, finding B5).
@@ -266,25 +277,25 @@ the middle, so that each lies low on its own side and high on the other
      - Net
      - Total
    * - DA
-     - 5.60
+     - 4.05
      - DB
-     - 5.60
+     - 4.05
    * - OUTA
-     - 3.29
+     - 3.19
      - OUTB
-     - 3.27
+     - 3.16
    * - FA
-     - 8.59
+     - 6.59
      - FB
-     - 8.55
+     - 6.55
    * - RBL
-     - 4.34
+     - 4.37
      - VREF
-     - 3.62
+     - 3.65
    * - TAIL
-     - 11.41
-     - SAED
-     - 8.06
+     - 8.11
+     - SAE
+     - 12.24
 
 RBL carries more than VREF because the isolation devices' dummies share its
 end diffusion. RBL and VREF are driven nets, so the difference does not reach
@@ -301,7 +312,8 @@ so every bench that reads a decision reads it 4.1 ns after SAE crosses 50%,
 and fails a run in which neither output, or both, has passed 90% of VDD by
 then. The bench also prints the delay from SAE at 50% to Q at 90% for RBL
 30 mV and 5 mV below VREF. Table 5 gives the worst figures of each corner over
--40, 27 and 85 C and 1.08 and 1.32 V. Every row is met at every point.
+-40, 27 and 85 C and 1.08 and 1.32 V from run AB (at tt also 1.2 V, for the
+energy row). Every row is met at every point.
 
 .. list-table:: Table 5. Sense bench on the extracted sa_latch.
    :header-rows: 1
@@ -313,41 +325,42 @@ then. The bench also prints the delay from SAE at 50% to Q at 90% for RBL
      - SAE to Q, 30 mV (ns)
      - SAE to Q, 5 mV (ns)
    * - tt
-     - 0.7
+     - 6.6
      - 1.0000
-     - 0.15
-     - 0.81 to 1.80
-     - 0.92 to 2.01
+     - 0.13
+     - 0.52 to 1.19
+     - 0.65 to 1.40
    * - ss
-     - 0.6
-     - 0.9983
-     - 0.03
-     - 1.01 to 2.86
-     - 1.15 to 3.21
+     - 6.5
+     - 0.9999
+     - 0.02
+     - 0.64 to 1.95
+     - 0.81 to 2.28
    * - ff
-     - 1.4
+     - 7.2
      - 1.0000
-     - 0.80
-     - 0.68 to 1.31
-     - 0.77 to 1.50
+     - 0.74
+     - 0.43 to 0.83
+     - 0.54 to 1.02
    * - sf
-     - 0.6
+     - 6.1
      - 1.0000
      - 0.00
-     - 0.84 to 1.98
-     - 0.96 to 2.27
+     - 0.52 to 1.34
+     - 0.66 to 1.64
    * - fs
-     - 3.2
-     - 0.9999
-     - 2.65
-     - 0.83 to 1.78
-     - 0.93 to 1.99
+     - 9.3
+     - 1.0000
+     - 2.47
+     - 0.54 to 1.13
+     - 0.65 to 1.32
 
-At ss, 85 C, 1.08 V the latch decides 30 mV in 2.07 ns and 5 mV in 2.33 ns,
-against 2.31 ns for 30 mV before its inputs were isolated. The slowest
-decision, 3.21 ns for 5 mV at ss, -40 C, 1.08 V, with the 0.9 ns that SAE may
-take after RWL, keeps RWL 50% to Q 90% at 4.1 ns, inside the 5 ns of the read
-access row.
+At ss, 85 C, 1.08 V the latch decides 30 mV in 1.38 ns and 5 mV in 1.64 ns.
+The slowest decision, 2.28 ns for 5 mV at ss, -40 C, 1.08 V (3.21 ns for the
+earlier latch in run N), with the 0.9 ns that SAE may take after RWL, keeps
+RWL 50% to Q 90% at 3.2 ns, inside the 5 ns of the read access row. Q in
+reset is 6 to 9 mV, against under 1.5 mV for the earlier latch, inside the
+100 mV row.
 
 4 Offset
 ========
@@ -373,7 +386,7 @@ devices' unequal charge are part of the offset.
 The offset budget is 26 mV in 3 sigma, inside the 30 mV of the offset rows,
 of which at most 8 mV is the share of the latch, the reset and isolation
 devices and unequal loading (design review log, finding 10). Table 6 sets it
-beside the Monte Carlo of run N: 40 mismatch samples at tt at each of the four
+beside the Monte Carlo of run AB: 40 mismatch samples at tt at each of the four
 points of the offset rows. The pair's share is the 3 sigma of the DC estimate
 (section 5), which sees the pair alone. The latch's share is three times the
 rms difference between the bisection and the estimate over the same samples.
@@ -381,9 +394,9 @@ rms difference between the bisection and the estimate over the same samples.
 The pair's hand figure is Pelgrom's. The kit gives nfet_01v8_lvt a threshold
 mismatch of 5.456 mV um for one device
 (``sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt`` in its models), and
-each side has 2 um2 of gate, so each side's threshold has a sigma of
-5.456 / sqrt(2) = 3.86 mV and the difference of the two sides
-3.86 x sqrt(2) = 5.46 mV, 16.4 mV in 3 sigma (design review log, finding 26).
+each side has 1.5 um2 of gate, so each side's threshold has a sigma of
+5.456 / sqrt(1.5) = 4.45 mV and the difference of the two sides
+4.45 x sqrt(2) = 6.30 mV, 18.9 mV in 3 sigma (design review log, finding 26).
 
 .. list-table:: Table 6. Offset budget against the Monte Carlo (mV, 3 sigma).
    :header-rows: 1
@@ -395,47 +408,48 @@ each side has 2 um2 of gate, so each side's threshold has a sigma of
      - 85 C, 1.08 V
      - 85 C, 1.32 V
    * - input pair
-     - 16.4 (hand)
-     - 12.2
-     - 12.3
-     - 12.3
-     - 12.3
+     - 18.9 (hand)
+     - 20.3
+     - 20.4
+     - 20.2
+     - 20.3
    * - latch, reset and isolation devices, loading
      - at most 8
-     - 11.2
-     - 12.6
-     - 12.0
-     - 14.7
+     - 12.7
+     - 13.9
+     - 13.5
+     - 15.7
    * - whole latch, about the mean
      - 26 (target), 30 (row)
-     - 12.4
-     - 14.8
-     - 14.5
-     - 18.6
+     - 17.2
+     - 19.5
+     - 18.4
+     - 21.7
    * - mean
      -
-     - 0.50
-     - 0.50
-     - 0.50
-     - 0.33
+     - 0.60
+     - 0.72
+     - 0.90
+     - 0.80
    * - worst of the 40 samples
      - 30 (project row)
-     - 8.5
-     - 10.5
-     - 9.5
-     - 13.5
+     - -16.5
+     - -19.5
+     - -18.5
+     - -21.5
 
-The pair measures 25% below the hand figure. The four points share the 40
-seeds, so they are one draw, and the 3 sigma of 40 samples has a standard
-error of about 11% (1 / sqrt(2 x 39)), so the difference is about two
-standard errors. The latch's share is 11.2 to 14.7 mV, past its 8 mV budget,
-because the frozen gates take charge from the pair as it decides (section
-4.3) and the DC estimate does not see that, so the difference between the
-bisection and the estimate grows. The whole latch stays inside the 26 mV
+The pair measures 7% above the hand figure, inside two standard errors: the
+four points share the 40 seeds, so they are one draw, and the 3 sigma of 40
+samples has a standard error of about 11% (1 / sqrt(2 x 39)). The latch's
+share is 12.7 to 15.7 mV, past its 8 mV budget, because the frozen gates take
+charge from the pair as it decides (section 4.3) and the DC estimate does not
+see that. The whole latch is smaller than the sum of the parts, because the
+frozen gates also shrink the pair's share, and it stays inside the 26 mV
 target. The locked row ``sense_offset_3sigma`` holds the mean plus and minus
-3 sigma inside 30 mV, and its worst is 18.94 mV (85 C, 1.32 V). The project
+3 sigma inside 30 mV, and its worst is 22.47 mV (85 C, 1.32 V). The project
 row ``sense_offset_every_sample`` holds each of the 160 samples inside 30 mV,
-and its worst is 13.5 mV.
+and its worst is -21.5 mV. The earlier latch, with 2 um2 a side and its SAE
+delay, measured 18.94 and 13.5 mV in run N.
 
 4.3 Frozen gates during the decision
 ------------------------------------
@@ -490,9 +504,10 @@ under test reads the '1' in one transient and the '0' in another, with the
 fifteen others reading the opposite data and then the same data, four
 transients in one ngspice process.
 
-The figure ``sample_error_mv`` is the difference of FA and FB as SAED starts
-to rise (the isolation devices are off and the tail draws no current yet),
-less RBL - VREF at SAE 50%, the worst of the four transients with its sign. A
+The figure ``sample_error_mv`` is the difference of FA and FB as SAE reaches
+90% of VDD (the isolation devices are off; on the earlier latch it was taken
+as SAED started to rise, before its tail drew current), less RBL - VREF at
+SAE 50%, the worst of the four transients with its sign. A
 transient whose latch under test misreads its data by the end of the sense
 phase prints no figure. The bench also prints the same difference taken
 against RBL - VREF at the start of SAE's edge (``sample_error_from_start_mv``),
@@ -520,10 +535,10 @@ the resistance.
 
 Table 7 gives the errors of the '1' and the '0' with the other fifteen latches
 reading the opposite data, against RBL - VREF at SAE 50% and at the start of
-SAE's edge, at the 20 points of the row ``sense_sample_error`` (run S). The
+SAE's edge, at the 20 points of the row ``sense_sample_error`` (run AB). The
 latch under test read its data in every transient. The row holds the error
-inside 10 mV and is missed at every point: its worst is 208.4 mV (sf, -40 C,
-1.08 V).
+inside 10 mV and is missed at every point: its worst is 251.0 mV (sf, -40 C,
+1.08 V), against 208.4 mV for the earlier latch (run S).
 
 .. list-table:: Table 7. Sampling error on the extracted latch, other latches reading the opposite data (mV).
    :header-rows: 1
@@ -535,130 +550,130 @@ inside 10 mV and is missed at every point: its worst is 208.4 mV (sf, -40 C,
      - '0', edge start
      - VREF kick, worst
    * - tt, -40 C, 1.08 V
-     - 86
-     - -22
-     - 58
-     - 57
+     - 127
+     - -10
+     - 98
+     - 70
      - 6
    * - tt, -40 C, 1.32 V
-     - -12
-     - -54
-     - 26
-     - 67
-     - 12
+     - 13
+     - -52
+     - 50
+     - 71
+     - 13
    * - tt, 85 C, 1.08 V
-     - 19
-     - -50
-     - 37
-     - 41
-     - 12
+     - 67
+     - -44
+     - 82
+     - 49
+     - 11
    * - tt, 85 C, 1.32 V
-     - -35
-     - -89
-     - 29
-     - 28
-     - 18
+     - -7
+     - -82
+     - 58
+     - 39
+     - 17
    * - ss, -40 C, 1.08 V
-     - 164
-     - 1
-     - 113
-     - 55
+     - 210
+     - 15
+     - 157
+     - 69
      - 4
    * - ss, -40 C, 1.32 V
-     - 26
-     - -47
-     - 35
+     - 55
+     - -37
      - 62
-     - 9
+     - 72
+     - 10
    * - ss, 85 C, 1.08 V
-     - 58
-     - -29
-     - 54
-     - 56
+     - 114
+     - -21
+     - 108
+     - 65
      - 9
    * - ss, 85 C, 1.32 V
-     - -15
-     - -64
-     - 34
+     - 21
+     - -66
+     - 69
      - 51
      - 15
    * - ff, -40 C, 1.08 V
-     - 35
-     - -35
-     - 36
-     - 60
+     - 69
+     - -29
+     - 68
+     - 67
      - 9
    * - ff, -40 C, 1.32 V
-     - -35
-     - -60
-     - 25
-     - 67
+     - -13
+     - -73
+     - 47
+     - 59
      - 16
    * - ff, 85 C, 1.08 V
-     - -9
-     - -76
-     - 27
-     - 17
+     - 31
+     - -60
+     - 66
+     - 36
      - 14
    * - ff, 85 C, 1.32 V
-     - -52
-     - -104
-     - 22
-     - 13
-     - 21
+     - -24
+     - -89
+     - 52
+     - 33
+     - 20
    * - sf, -40 C, 1.08 V
-     - 208
-     - 16
-     - 148
-     - 53
+     - 251
+     - 27
+     - 189
+     - 63
      - 3
    * - sf, -40 C, 1.32 V
-     - 53
-     - -40
-     - 45
-     - 59
+     - 75
+     - -32
+     - 65
+     - 68
      - 8
    * - sf, 85 C, 1.08 V
-     - 85
-     - -22
-     - 69
-     - 57
-     - 7
+     - 131
+     - -13
+     - 113
+     - 66
+     - 8
    * - sf, 85 C, 1.32 V
-     - 0
-     - -56
-     - 41
-     - 57
+     - 29
+     - -60
+     - 68
+     - 56
      - 13
    * - fs, -40 C, 1.08 V
-     - 8
-     - -41
-     - 22
-     - 57
+     - 56
+     - -39
+     - 68
+     - 61
      - 11
    * - fs, -40 C, 1.32 V
-     - -45
-     - -75
-     - 23
-     - 53
-     - 17
+     - -17
+     - -84
+     - 50
+     - 49
+     - 18
    * - fs, 85 C, 1.08 V
-     - -30
-     - -90
-     - 12
-     - 1
-     - 16
+     - 25
+     - -62
+     - 66
+     - 32
+     - 15
    * - fs, 85 C, 1.32 V
-     - -64
-     - -109
-     - 12
-     - 4
-     - 23
+     - -25
+     - -87
+     - 53
+     - 30
+     - 21
 
 Against the start of SAE's edge every error is positive: the frozen difference
 is larger than RBL - VREF, so a '1' looks weaker and a '0' stronger. For the
 '1' that is the lag of section 2.3, largest at 1.08 V and in the slow-pfet
-corners, where the isolation devices are weakest (148 mV at sf, -40 C,
+corners, where the isolation devices are weakest (189 mV at sf, -40 C,
 1.08 V). For the '0', which moves slowly, it is mostly the charge of the
 isolation devices: the RBL side's devices turn off from a higher source and
 leave more charge on FA (section 6.4). Against SAE 50% the same edge has
@@ -678,10 +693,11 @@ VREF (design review log, finding 31).
 a hand count at tt, 27 C, 1.2 V on the stand-in latch: half the channel charge
 of the isolation devices and their overlap onto FA and FB (with the kit's
 parameters, 3.83 fC on the RBL side against 2.92 fC on the VREF side) over the
-frozen node's 4.61 fF, plus the lag of FA behind RBL (the bit line's slope
-times the devices' on-resistance and FA's capacitance, 8.0 mV). The count
-gives 206 mV and the bench 49.6 mV, the same sign but a factor of 4 apart, so
-the test fails and is listed as a miss in ``signoff/pending``. Runs of the
+frozen node's 4.09 fF, plus the lag of FA behind RBL (the bit line's slope
+times the devices' on-resistance and FA's capacitance, about 8 mV). The count
+gives 231 mV and the bench 33.1 mV, the same sign but a factor of 7 apart
+(206 mV and 49.6 mV, a factor of 4, on the earlier latch), so the test fails
+and is listed as a miss in ``signoff/pending``. Runs of the
 stand-in alone showed why (run Q): FA charges through about 2 kOhm in about 10 ps,
 short against SAE's 50 ps edge, so most of the channel charge returns to RBL
 and VREF instead of half of it landing on each frozen node, and the floating
@@ -692,64 +708,195 @@ factor of 2.
 7 Energy
 ========
 
-The sense bench prints ``firing_energy_fj``, the energy drawn from VDD over
-one firing and its reset. The extracted latch drew 118.6 fJ at tt, 27 C, 1.2 V
-(run R), and 79 to 248 fJ over the corners and supplies of run N. A hand count
-of C V^2 over the switched nodes (SAEB, SAED, DA, DB, OUTA, OUTB, TAIL and Q,
-with the gates they drive) is compared with the bench's figure on the stand-in
-latch at tt, 27 C, 1.2 V in ``tests/test_10_sense_bench.py``, and must agree
-within 0.6 to 1.6 times. There the hand count gives 88.5 fJ and the bench
-84.3 fJ. SAED (13.4 fF), TAIL (14.2 fF, with a 0.51 V swing) and the two inner
-nodes (8.8 and 9.4 fF), which the tail drains every firing, carry most of it.
-FA and FB are charged from RBL and VREF, not from VDD.
+7.1 Figures
+-----------
 
-Table 8 gives the budget of a 16-bit read at tt, 27 C, 1.2 V against the 2 pJ
-of the read energy row, with RWL lowered once FIRED rises so that a '1' bit
-line swings about 0.4 V. The bit line of a '1' holds its 14.5 fF and the
-latch's input, 34.6 fF at RBL with SAE low at tt, 27 C, 1.2 V on the extracted
-latch (run R), 49 fF in all. The figures other than the latches' are
-estimates from the devices' sizes.
+The sense bench prints three energies of one firing and its reset, over one
+20 ns period with RBL 30 mV below VREF: ``firing_energy_fj``, drawn from VDD;
+``sae_energy_fj``, the charge that SAE's source delivers as SAE rises times
+VDD, which is what SAE's driver draws from its supply; and
+``sense_energy_fj``, their sum. The project row ``sense_firing_energy`` holds
+the sum within 69 fJ at tt, 27 and 85 C, 1.2 and 1.32 V, the latch's share of
+the read energy row at its worst point (architecture, section 6.6). Table 8
+gives the built latch's figures from run AB of the gc16x16 run log. The row is
+not met, and it stays open in ``signoff/pending``.
 
-.. list-table:: Table 8. Energy of a 16-bit read at tt, 27 C, 1.2 V (pJ).
+.. list-table:: Table 8. Energy of one firing of the extracted latch at tt, run AB (fJ).
+   :header-rows: 1
+
+   * - Point
+     - Sum
+     - Row
+   * - 27 C, 1.2 V
+     - 105.0
+     - 69
+   * - 85 C, 1.32 V
+     - 144.7, of which 79.7 from VDD and 65.0 from SAE
+     - 69
+
+Both figures are compared with a hand count on the stand-in latch at tt,
+27 C, 1.2 V in ``tests/test_10_sense_bench.py``. For VDD the count is C V
+over the nodes that VDD charges again after each firing (DA, DB, OUTB and Q
+fully, OUTA by its 0.2 V dip, TAIL by the 0.51 V it regains), each node's
+capacitance read from the devices' BSIM4 capacitances, times VDD: 37.0 fJ
+against 38.5 fJ from the bench, within the test's 0.6 to 1.6. For SAE the
+count is the gate capacitance on SAE, eight isolation fingers, four reset
+pfets and the tail, 21.1 fF as the mean of a reading in reset and one fired,
+times VDD squared: 30.4 fJ against 29.7 fJ, within the test's 0.75 to 1.33.
+The extracted latch draws more than the stand-in, because its wiring adds
+about a third to the inner nodes and to SAE.
+
+7.2 Where the energy goes
+-------------------------
+
+On the earlier latch, with its SAE delay, the pfets' sources were split onto
+one supply for each group in run Z. At tt, 85 C, 1.32 V the reset pfets drew
+75.1 fJ, recharging DA, DB, OUTA, OUTB and, through the pair, TAIL; the two
+SAE delay inverters 69.0 fJ, charging SAEB and SAED with the four reset
+gates, the tail's gate and the SAED wire; the cross-coupled pfets 11.0 fJ and
+the output inverters 7.9 fJ, 163.2 fJ in all from VDD. SAE took 52.1 fJ more.
+At 27 C, 1.2 V the same split gave 55.7, 52.2, 7.1 and 3.5 fJ, and 38.8 fJ from
+SAE.
+
+7.3 Forms tried
+---------------
+
+Table 8a lists the forms of the latch measured on the extracted layout by
+``make latch-forms`` (``studies/latch_forms.py``), run AA of the run log: the
+energy at tt, 85 C, 1.32 V, the offset rows' figures over the rows' 40 seeds
+at their four points, the offset runs left undecided, the RBL input with SAE
+low, and the 5 mV decision at ss, -40 C, 1.08 V. The study draws each form
+with ``radiant cell sa_latch --size``, and ``--size delay=true`` draws the
+earlier form with its SAE delay.
+
+.. include:: latch_forms.inc
+
+The forms fall into four groups.
+
+- The earlier latch and its pair areas keep the SAE delay. The delay and the
+  reset devices it drives cost most of the energy, and no pair area brings
+  the sum below 200 fJ.
+- ``shrunk`` keeps the delay with small devices, and ``lean`` drops the
+  delay as well, with 0.42 um isolation devices and a 0.15 um tail. Both draw
+  far less, but their frozen gates droop when the tail fires: the isolation
+  devices' channel charge lifts FA and FB by about 0.3 V as SAE rises and the
+  tail's fall pulls them back, and with small isolation devices the pair is
+  left with too little overdrive at ss, -40 C, 1.08 V. Offset runs are left
+  undecided at tt, -40 C, 1.08 V, the 5 mV decision at ss comes at 3.98 ns or
+  not at all, and ``lean``'s 3 sigma passes 30 mV (design review log,
+  finding F4).
+  ``lean_wide_isolation`` restores the decision with 1.0 um isolation
+  devices, which raises SAE's charge, and still misses the 3 sigma row.
+- ``no_delay`` and ``no_delay_short_tail`` drop the delay with the earlier
+  isolation devices. Without the delay the tail draws current while the
+  isolation devices are still on. With a 0.15 um tail the sampling bench's
+  '1' was read as '0' at ff, 85 C, 1.32 V in run Z, and the latch read it
+  correctly with a 100 ps delay on the tail's gate, so the tail keeps 0.35 um
+  (finding F1). With the earlier 2.0 um nfets and 1.0 um pfets, or with
+  1.5 um nfets and 0.6 um pfets, near-trip steps at tt, -40 C, 1.08 V ended
+  with both outputs low in run Z (finding F2).
+- ``chosen`` is the built latch, and the three forms after it trade its pair
+  area (section 7.4).
+
+None of the forms reaches 69 fJ while it keeps the offset rows, the decision
+at ss, -40 C, 1.08 V and the half-width fault. The built latch draws 144.7 fJ
+against the earlier 215.2 fJ, and the row stays open with that figure. The
+next form to try is a first stage that senses current and keeps RBL near VDD
+(architecture, section 6.6).
+
+7.4 Input pair area
+-------------------
+
+The last four forms of Table 8a hold the built latch with a pair of 2.0, 1.5
+and 1.0 um2 a side, the last with three pfet widths. A smaller pair lowers the
+inner nodes', the RBL input's and the frozen gates' capacitance, and raises
+the offset: 150.2, 144.7 and 139.1 fJ, and 16.9, 22.5 and 26.1 mV for mean and
+3 sigma. At 1.0 um2 the offset rows pass with 0.6 and 0.8 um pfets and the 3
+sigma reaches 31.0 mV with 1.0 um pfets. With 0.6 and 0.8 um pfets, though,
+the half-width fault leaves an offset step at tt, -40 C, 1.08 V undecided
+with both outputs low, so the fault's row gives no value and the fault is not
+caught (run Z, finding F2). At 1.5 um2 a side the offset holds with 7.5 mV to
+spare, every run decides with and without the fault (run AB), and the energy
+is 5.6 fJ above the 1.0 um2 form's, so the built pair is 1.5 um2 a side in
+four fingers of 1.5 um by 0.5 um. Its RBL input is 30.4 fF with SAE low,
+against 33.2 fF for the earlier latch.
+
+7.5 Budget of a 16-bit read
+---------------------------
+
+Table 8b gives a 16-bit read of sixteen '1's at tt, 85 C, 1.32 V, the read
+energy row's worst point, with the latch measured here and the other parts as
+the architecture gives them (section 6.6, Table 8a, measured there on the
+earlier latch).
+
+.. list-table:: Table 8b. A 16-bit read at tt, 85 C, 1.32 V (pJ).
    :header-rows: 1
 
    * - Part
      - Energy
      - Basis
-   * - sixteen latch firings
-     - 1.90
-     - 16 x 118.6 fJ, run R
-   * - sixteen '1' bit lines
-     - 0.38
-     - 16 x 49 fF x 0.4 V x 1.2 V
-   * - read word line
-     - 0.18
-     - 16 gated diodes of about 8 fF, 1.2 V swing
-   * - precharge gates
-     - 0.26
-     - 16 gates of 4.0 um by 0.35 um, about 11.5 fF each, 1.2 V swing
-   * - total, before the replica and VREF
-     - 2.72
+   * - sixteen latches from VDD
+     - 1.28
+     - 16 x 79.7 fJ, run AB
+   * - sixteen latches' SAE inputs
+     - 1.04
+     - 16 x 65.0 fJ, run AB, before the SAE driver and its wire
+   * - sixteen '1' bit lines, RWL stopped at SAE
+     - 0.54
+     - 16 x 48 fF x 0.53 V x 1.32 V: the column's 16.8 fF and the latch's
+       input, a fall of 0.43 to 0.53 V at SAE 50% (architecture, section 6.6)
+   * - precharge gates, read word line, replica column, VREF
+     - 0.67
+     - architecture, Table 8a
+   * - total
+     - 3.53
      - against the 2 pJ row
 
-The latches alone take 95% of the row, so the slice misses the read energy
-row unless the latch's energy a firing falls to about 80 fJ. That is recorded
-as design review log, finding 34, and the row ``read_energy_tt`` stays in
-``signoff/pending``.
+The latches alone take more than the whole row, and the SAE inputs of the
+sixteen latches take half of the latches' share. The read energy row stays
+open in ``signoff/pending``.
+
+7.6 Guard rows
+--------------
+
+Two project rows guard a leaner latch. ``sense_carry_over``
+(``benches/carry_over.sp``, post script ``radiant_cells.sense_checks``) makes
+a decision at +50 or -50 mV, holds SAE low for the read cycle's least 2 ns,
+and bisects the trip point, and must stay within 3 mV of a fresh trip point at
+tt, 27 C, 1.2 V and ss, -40 C, 1.08 V. It also prints the move after 1 ns of
+reset. The built latch moves 0.6 mV after 2 ns and 0.9 mV after 1 ns at tt
+(run AB). At ss, -40 C, 1.08 V the fresh bisection stops at a step within
+1 mV of the trip point that the latch leaves undecided, as the offset bench
+does there (section 4), so that point is open.
+
+``sense_flip_floating`` (``benches/flip_floating.sp``) floats RBL on 16.8 fF,
+the extracted column's RBL without its latch (50.0 fF in run V, less the
+earlier latch's 33.2 fF input in run Z), drives VREF at VDD - 0.17 V through
+10 kOhm onto 5 pF, and bisects the RBL - VREF at which the decision flips, with
+SAE rising in 50 ps and in 350 ps, the datasheet's bound at the farthest
+latch. The row holds it within 20 mV at tt, 27 C, 1.2 V, ff, 85 C, 1.32 V,
+fs, -40 C, 1.08 V and ss, -40 C, 1.08 V. SAE's edge lifts the floating RBL
+through the isolation devices before they turn off, so the latch needs RBL
+29.8 to 69.8 mV below VREF to read '1' with 50 ps and 82.8 to 158.3 mV with
+350 ps (run AB). At ss, -40 C, 1.08 V the bisection stops at an undecided step.
+All four rows stay open.
 
 8 Planted fault
 ===============
 
-The fault ``sense_pair_half_width`` draws the RBL input device, its four
+The fault ``sense_pair_half_width`` draws the RBL input device, its two
 fingers, at half width in the layout generator and the schematic, so that the
-two still agree in LVS. It must fail ``sense_offset_every_sample``. In run N
-it did, at -54.5 mV (tt, 85 C, 1.08 V), with 93 of the 160 samples outside
-30 mV. The cut leaves poly touching diffusion beside each narrowed channel,
-which Magic's DRC would report, so the fault is judged on the offset row
-alone.
+two still agree in LVS. It must fail ``sense_offset_every_sample``. In run AB
+it did, at -39.5 mV (tt, -40 C, 1.08 V), with 11 of the 160 samples outside
+30 mV; the earlier latch's four fingers gave -54.5 mV and 93 samples in run N.
+The fault's DC offset reaches 148 mV on the four-finger pair, so the offset
+bench's DC sweep runs over +-256 mV, where its estimate finds a crossing
+(design review log, finding F3). The cut leaves poly touching diffusion beside
+each narrowed channel, which Magic's DRC would report, so the fault is judged
+on the offset row alone.
 
-A single finger of the eight at half width moved the offset by only 2 to
-3 mV on the schematic (run G), which no row catches (design review log, finding
+On the earlier eight-finger pair a single finger at half width moved the
+offset by only 2 to 3 mV on the schematic (run G), which no row catches (design review log, finding
 B8).
 
 9 Precharge

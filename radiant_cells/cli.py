@@ -46,6 +46,8 @@ def parser():
     for name in BITCELL_OPTIONS[3:]:
         cell.add_argument("--" + name.replace("_", "-"), type=float,
                           help=f"bitcell {name.replace('_', ' ')} in um (default {getattr(defaults, name)})")
+    cell.add_argument("--size", action="append", default=[], metavar="NAME=VALUE",
+                      help="one size of the sense amplifier, by its name in sa_latch.Sizes (repeatable)")
     cell.add_argument("-o", "--output", required=True, help="GDS to write; a JSON description goes beside it")
 
     pair = commands.add_parser("pair", help="draw a matched pair")
@@ -180,14 +182,44 @@ def draw_cell(arguments):
     if given and arguments.kind != "3t1d":
         option = "--" + next(iter(given)).replace("_", "-")
         raise Failure(f"{option} sizes the bitcell and does not apply to {arguments.kind}")
+    if arguments.size and arguments.kind != "sa_latch":
+        raise Failure(f"--size sizes the sense amplifier and does not apply to {arguments.kind}")
+    given.update(latch_sizes(arguments.size))
     output, described = gds_output(arguments)
     module, name = CELLS[arguments.kind]
-    sizes = module.Sizes(**given)
+    try:
+        sizes = module.Sizes(**given)
+    except ValueError as error:
+        raise Failure(str(error)) from None
     layout = geometry.new_layout()
     cell, description = module.draw(layout, sizes, name=name, cache=arguments.cache)
     description["sizes"] = dataclasses.asdict(sizes)
     write_cell(layout, cell, output, described, description)
     return f"{output}: {cell.name}, {description['width_um']:g} x {description['height_um']:g} um", 0
+
+
+def latch_sizes(pairs):
+    """Sizes of the sense amplifier from NAME=VALUE texts, each typed as its field."""
+    fields = {field.name: field.type for field in dataclasses.fields(sa_latch.Sizes)}
+    sizes = {}
+    for text in pairs:
+        name, equals, value = text.partition("=")
+        if not equals or not value:
+            raise Failure(f"--size {text!r} is not NAME=VALUE")
+        if name not in fields:
+            raise Failure(f"--size {name} is no size of sa_latch; known: {', '.join(fields)}")
+        kind = fields[name] if isinstance(fields[name], type) else {"float": float, "int": int, "bool": bool,
+                                                                     "str": str}[fields[name]]
+        if kind is bool:
+            if value not in ("true", "false"):
+                raise Failure(f"--size {name} takes true or false, not {value!r}")
+            sizes[name] = value == "true"
+            continue
+        try:
+            sizes[name] = kind(value)
+        except ValueError:
+            raise Failure(f"--size {name} must be {kind.__name__}, not {value!r}") from None
+    return sizes
 
 
 def draw_pair(arguments):

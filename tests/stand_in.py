@@ -17,13 +17,12 @@ BANNER = [RULE, "* offset_sa_latch.spice    sa_latch stand-in netlist for bench 
 
 # group label, instance names
 GROUPS = [
-    ("SAE inverters, SAED from SAE through SAEB", r"XE[PN]\d"),
     ("isolation pair, four fingers a side",        r"XI[AB]\d"),
     ("isolation dummies",                         r"XID\d"),
     ("hold capacitors, four fingers a side",      r"XH[AB]\d"),
     ("hold dummies",                              r"XHD\d"),
     ("tail",                                      r"XT"),
-    ("input pair, four fingers a side",           r"X[AB]\d"),
+    ("input pair, two fingers a side",            r"X[AB]\d"),
     ("dummy fingers",                             r"XD\d"),
     ("cross-coupled pair",                        r"X[NP][AB]"),
     ("reset",                                     r"XR[A-D]"),

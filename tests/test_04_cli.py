@@ -31,6 +31,13 @@ FAILURES = {
     "output_not_gds":    (["cell", "3t1d"],                          "out/gc3t1d.oas",        ".gds"),
     "bitcell_option":    (["cell", "sa_latch", "--write-w", "1"],    "out/sa_latch.gds",      "--write-w"),
     "bitcell_device":    (["cell", "precharge", "--read", "nfet_01v8"], "out/precharge.gds",  "--read"),
+    "latch_size_kind":   (["cell", "precharge", "--size", "fingers=8"], "out/precharge.gds",  "--size"),
+    "latch_size_name":   (["cell", "sa_latch", "--size", "finger=8"],   "out/sa_latch.gds",   "finger is no size"),
+    "latch_size_type":   (["cell", "sa_latch", "--size", "fingers=8.5"], "out/sa_latch.gds",  "must be int"),
+    "latch_size_bool":   (["cell", "sa_latch", "--size", "delay=yes"],  "out/sa_latch.gds",   "true or false"),
+    "latch_size_form":   (["cell", "sa_latch", "--size", "fingers"],    "out/sa_latch.gds",   "NAME=VALUE"),
+    "latch_size_pair":   (["cell", "sa_latch", "--size", "fingers=6"],  "out/sa_latch.gds",   "multiple of 4"),
+    "latch_size_small":  (["cell", "sa_latch", "--size", "pair_w=0.3"], "out/sa_latch.gds",   "0.3"),
 }
 
 PAIR = ["--dev", "nfet_01v8_lvt", "--w", "1.0", "--l", "0.5"]
@@ -134,6 +141,15 @@ def test_outputs_follow_umask(built, tmp_path):
     expected = stat.S_IMODE(plain.stat().st_mode)
     modes = {name: stat.S_IMODE((folder / name).stat().st_mode) for name in ("gc3t1d.gds", "gc3t1d.json")}
     assert modes == {"gc3t1d.gds": expected, "gc3t1d.json": expected}
+
+
+def test_latch_sizes_are_drawn_and_described(cache, tmp_path):
+    output = tmp_path / "sa_latch.gds"
+    done = radiant(cache, "cell", "sa_latch", "--size", "fingers=8", "--size", "pair_w=1.0",
+                   "--size", "delay=true", "-o", str(output))
+    assert done.returncode == 0, done.stderr
+    sizes = json.loads(output.with_suffix(".json").read_text())["sizes"]
+    assert (sizes["fingers"], sizes["pair_w"], sizes["delay"]) == (8, 1.0, True)
 
 
 # ------------------------------------------------------------------------------

@@ -489,8 +489,8 @@ def test_missing_or_garbled_description_raises(tmp_path, text, words):
 
 # patch: the kind of pair it damages, that pair's faults and the cell's
 PLANTED = {
-    "sa_latch_dummy_widened":     ("nfet", ["gate 1 of 10 is 1.5 x 0.5 um, where the pair's W x L is 1 x 0.5 um"], []),
-    "sa_latch_finger_lengthened": ("nfet", ["gate 2 of 10 is 1 x 0.75 um, where the pair's W x L is 1 x 0.5 um"], []),
+    "sa_latch_dummy_widened":     ("nfet", ["gate 1 of 6 is 2.25 x 0.5 um, where the pair's W x L is 1.5 x 0.5 um"], []),
+    "sa_latch_finger_lengthened": ("nfet", ["gate 2 of 6 is 1.5 x 0.75 um, where the pair's W x L is 1.5 x 0.5 um"], []),
     "sa_latch_isolation_removed": (None, [], ["its description states 2 pairs"]),
 }
 

@@ -19,8 +19,8 @@ from radiant_cells.estimates import AGREEMENT, EstimateError
 BENCH        = ROOT / "benches" / "offset.sp"
 SAMPLE       = CASES / "offset_tt_1v32_85c_seed28.sp"
 NOMINAL      = CASES / "offset_tt_1v2_27c.sp"
-SAED_LATE    = CASES / "offset_saed_late.sp"
-SAED_HELD    = CASES / "offset_saed_held_below_50mv.sp"
+SLOW         = CASES / "offset_slow_decision.sp"
+TAIL_HELD    = CASES / "offset_tail_held_below_50mv.sp"
 OUTPUTS_HIGH = CASES / "offset_outputs_high.sp"
 
 # error lines of a step that did not decide
@@ -54,7 +54,7 @@ POST_LOG = "offset_dc_mv = {estimate}\n"
 def shifted(shift):
     """The stand-in latch with the RBL fingers' gates at FA + shift, in volts."""
     text = STAND_IN.read_text()
-    assert text.count(" FA   TAIL ") == 4
+    assert text.count(" FA   TAIL ") == 2
     text = text.replace(" FA   TAIL ", " FA_SEEN TAIL ")
     return text.replace("* tail\n", f"vshift FA_SEEN FA {shift}\n\n* tail\n")
 
@@ -121,7 +121,7 @@ def test_generator_refuses_what_it_cannot_carry(old, new, reason):
 def test_stand_in_holds_the_inner_nets_benches_reach():
     devices = [line.split() for line in STAND_IN.read_text().splitlines() if line.startswith("X")]
     nets = {net for words in devices for net in words[1:5]}
-    assert {"DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB", "SAED"} <= nets
+    assert {"DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB"} <= nets
 
 
 # ------------------------------------------------------------------------------
@@ -377,10 +377,10 @@ def test_decision_is_read_at_the_end_of_the_sense_phase():
     assert re.search(r"(?m)^\s*tran 5p \$&read_at$", text)
 
 
-@pytest.mark.parametrize("case, line, transients", [(SAED_LATE, NEITHER.format(step=1, vd=0), 1),
-                                                    (SAED_HELD, NEITHER.format(step=2, vd=-64), 2),
+@pytest.mark.parametrize("case, line, transients", [(SLOW, NEITHER.format(step=1, vd=0), 1),
+                                                    (TAIL_HELD, NEITHER.format(step=2, vd=-64), 2),
                                                     (OUTPUTS_HIGH, BOTH.format(step=1, vd=0), 1)],
-                         ids=["saed_late", "saed_held_at_minus_64_mv", "outputs_high"])
+                         ids=["slow_decision", "tail_held_at_minus_64_mv", "outputs_high"])
 def test_undecided_step_fails_the_run(tmp_path, case, line, transients):
     log, run = run_on_stand_in(case, tmp_path)
     assert line in log.splitlines(), log[-3000:]

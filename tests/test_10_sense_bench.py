@@ -13,10 +13,10 @@ BENCH        = ROOT / "benches" / "sense.sp"
 TYPICAL      = CASES / "sense_tt_1v08_85c.sp"
 NOMINAL      = CASES / "sense_tt_1v2_27c.sp"
 RBL_ABOVE    = CASES / "sense_rbl_above_vref.sp"
-SAED_LATE    = CASES / "sense_saed_late.sp"
+SLOW         = CASES / "sense_slow_decision.sp"
 OUTPUTS_HIGH = CASES / "sense_outputs_high.sp"
 FIGURES      = ["q_reset_v", "q_fired_fraction", "qb_fired_v", "sense_delay_ns", "sense_delay_5mv_ns",
-                "firing_energy_fj"]
+                "firing_energy_fj", "sae_energy_fj", "sense_energy_fj"]
 FIRED        = ["q_fired_fraction", "qb_fired_v"]
 
 # error lines of a read that found no decision
@@ -83,8 +83,8 @@ def test_q_stays_low_and_no_delay_is_printed_when_rbl_is_above_vref(tmp_path):
 # No decision at the end of the sense phase
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, line", [(SAED_LATE, NEITHER), (OUTPUTS_HIGH, BOTH)],
-                         ids=["saed_late", "outputs_high"])
+@pytest.mark.parametrize("case, line", [(SLOW, NEITHER), (OUTPUTS_HIGH, BOTH)],
+                         ids=["slow_decision", "outputs_high"])
 def test_undecided_read_prints_no_fired_figure(tmp_path, case, line):
     log, _ = run_on_stand_in(case, tmp_path)
     assert line in log.splitlines(), log[-3000:]
@@ -100,25 +100,21 @@ SUPPLY = 1.2
 
 # Capacitances in fF, read with ngspice from the schematic netlist at tt, 27 C,
 # 1.2 V, RBL 30 mV below VREF. Each is a node's sum, over the devices on it, of
-# the BSIM4 capacitances of the terminals on the node (cgg, cdd or css and the
-# terms between two terminals on it), their overlaps (cgso, cgdo, cgbo) and
-# junctions (capbd, capbs), as the mean of a reading in reset (an op, SAE low)
-# and one 9.5 ns into a firing. A node's figure holds the gates it drives. A
-# swing is the charge a node draws from VDD over the window over its
-# capacitance: VDD for a node that falls to 0 V and is charged again. FA and FB
-# are charged from RBL and VREF, not from VDD, so their swing is 0.
+# the BSIM4 capacitances of the terminals on the node (cgg, cdd or css) and
+# the junctions (capbd, capbs), as the mean of a reading in reset (an op, SAE
+# low) and one 9.5 ns into a firing. A node's figure holds the gates it drives.
+# A swing is the charge a node draws from VDD over the window over its
+# capacitance: VDD for a node that falls to 0 V and is charged again. SAE's
+# gates are charged by SAE's driver, and FA and FB from RBL and VREF, so none
+# of them counts here.
 HAND_COUNT = {
     # node  capacitance, swing   why the swing
-    "SAEB": (9.73, SUPPLY),    # falls as SAE rises, charged again as SAE falls
-    "SAED": (13.38, SUPPLY),   # charged as SAE rises
-    "DA":   (8.77, SUPPLY),    # the tail, on for all 10 ns, drains both inner nodes to 0 V
-    "DB":   (9.37, SUPPLY),
-    "OUTB": (10.69, SUPPLY),   # falls to 0 V when RBL is below VREF
-    "OUTA": (9.82, 0.20),      # dips to 1.00 V before the latch decides, read from the run
-    "TAIL": (14.22, 0.51),     # the level TAIL regains by the end of the window, read from the run
-    "Q":    (1.80, SUPPLY),    # rises to VDD
-    "FA":   (13.89, 0.0),      # isolated while SAE is high, then restored from RBL
-    "FB":   (14.12, 0.0),      # isolated while SAE is high, then restored from VREF
+    "DA":   (5.71, SUPPLY),    # the tail, on for all 10 ns, drains both inner nodes to 0 V
+    "DB":   (6.16, SUPPLY),
+    "OUTB": (6.98, SUPPLY),    # falls to 0 V when RBL is below VREF
+    "OUTA": (6.30, 0.195),     # dips to 1.005 V before the latch decides, read from the run
+    "TAIL": (10.42, 0.510),    # the level TAIL regains by the end of the window, read from the run
+    "Q":    (1.42, SUPPLY),    # rises to VDD
 }
 
 
@@ -136,6 +132,30 @@ def test_firing_energy_is_near_the_hand_count(nominal):
     # C V over the switched nodes, in fC, times VDD gives fJ.
     hand_fj = SUPPLY*sum(capacitance*swing for capacitance, swing in HAND_COUNT.values())
     assert 0.6 < figure(nominal, "firing_energy_fj")/hand_fj < 1.6
+
+
+# Gate capacitances on SAE in fF, the BSIM4 cgg of each device read with
+# ngspice from the schematic netlist at tt, 27 C, 1.2 V, in the reset and the
+# firing of the readings above. The schematic has no wiring, so the gates are
+# all that SAE drives. The charge to raise SAE is the mean of the two readings
+# times VDD.
+SAE_GATES = {
+    # devices                     reset, fired
+    "isolation, eight 1.0/0.35 um": (21.96, 5.84),
+    "reset pfets, four 0.8/0.35 um": (9.04, 2.40),
+    "tail 1.0/0.35 um":              (0.68, 2.35),
+}
+
+
+def test_sae_energy_is_near_the_hand_count(nominal):
+    capacitance = sum((low + high)/2 for low, high in SAE_GATES.values())
+    hand_fj = capacitance*SUPPLY*SUPPLY
+    assert 0.75 < figure(nominal, "sae_energy_fj")/hand_fj < 1.33
+
+
+def test_sense_energy_is_the_sum_of_both(nominal):
+    total = figure(nominal, "firing_energy_fj") + figure(nominal, "sae_energy_fj")
+    assert figure(nominal, "sense_energy_fj") == pytest.approx(total, rel=1e-4)
 
 
 # ------------------------------------------------------------------------------

@@ -121,7 +121,7 @@ def test_pairs_are_found_with_their_rings_and_dummies(latch):
     assert checked.passed, checked.line()
     results = sorted(checked.pairs, key=lambda result: result.y)
     assert [(result.device, result.ring, result.gates) for result in results] == [
-        ("nfet", "ptap", 10), ("pfet", "ntap", 10)]
+        ("nfet", "ptap", 6), ("pfet", "ntap", 10)]
     for result in results:
         assert result.passed, result.line()
         assert result.dummies == (1, 1)

@@ -126,8 +126,8 @@ def probed(shift_one, shift_zero):
     The source stands shift_one mV in the transients where x0 reads a '1' and
     shift_zero mV in the others, and carries no current, so the circuit is unchanged."""
     text = STAND_IN.read_text()
-    # four isolation drains and four pair gates
-    assert len(re.findall(r"(?<= )FA(?= )", text)) == 8
+    # four isolation drains and two pair gates
+    assert len(re.findall(r"(?<= )FA(?= )", text)) == 6
     text = re.sub(r"(?<= )FA(?= )", "FA_HELD", text)
     shift = f"{{({shift_one}*x0_reads_one + ({shift_zero})*(1 - x0_reads_one))/1000}}"
     return text.replace(".ends", f"vprobe FA FA_HELD {shift}\n.ends")
@@ -251,9 +251,10 @@ CGO_NFET     = 2.392894381e-10 + 2.310725e-11  # cgso plus cgsl, nlowvt_model.29
 
 # latch, tests/cases/offset_sa_latch.spice
 ISOLATION    = stand_in_devices(r"XIA\d")      # RBL to FA, drains on FA
-PAIR         = stand_in_devices(r"XA\d")       # gates on FA, off while SAED is low
+PAIR         = stand_in_devices(r"XA\d")       # gates on FA, off while SAE is low
 FINGER_W     = 1e-6                            # the bins' W, m
 ISOLATION_L  = 0.35e-6
+PAIR_W       = 1.5e-6
 PAIR_L       = 0.5e-6
 
 # bench, benches/sense_sample.sp and the case deck
@@ -279,7 +280,7 @@ def pfet_threshold(source):
 
 
 def held_capacitance():
-    """FA's capacitance while SAED is low: the pair's overlap, the isolation drains and their overlap, in F."""
+    """FA's capacitance while SAE is low: the pair's overlap, the isolation drains and their overlap, in F."""
     pair = sum(2*device["W"]*1e-6*CGO_NFET for device in PAIR)
     drains = sum(device["ad"]*1e-12*CJ_PFET + (device["pd"] - device["W"])*1e-6*CJSW_PFET
                  + device["W"]*1e-6*CJSWG_PFET for device in ISOLATION)
@@ -314,11 +315,11 @@ def hand_count_mv():
 
 def test_hand_count_reads_the_binned_sizes():
     assert [(device["W"], device["L"]) for device in ISOLATION] == [(FINGER_W*1e6, ISOLATION_L*1e6)]*4
-    assert [(device["W"], device["L"]) for device in PAIR] == [(FINGER_W*1e6, PAIR_L*1e6)]*4
+    assert [(device["W"], device["L"]) for device in PAIR] == [(PAIR_W*1e6, PAIR_L*1e6)]*2
 
 
-def test_hand_count_is_about_206_mv():
-    assert hand_count_mv() == pytest.approx(206, abs=10)
+def test_hand_count_is_about_231_mv():
+    assert hand_count_mv() == pytest.approx(231, abs=10)
 
 
 @pytest.mark.xfail(strict=True, reason="misses:sample_error_hand_count in signoff/pending")

@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import re
+import shlex
+import subprocess
 import tomllib
 from pathlib import Path
 from typing import NamedTuple
@@ -38,6 +41,7 @@ class Pending(NamedTuple):
     bench: str
     name: str
     deck: str | None
+    post: str | None = None
 
 
 def error_lines(log):
@@ -102,7 +106,7 @@ def pending_benches(pending, rows, benches, prefix=PREFIX):
         if bench in benches:
             if "deck" not in benches[bench]:
                 raise ValueError(f"row {row}: bench {bench} has no deck")
-            found.append(Pending(row, reason, bench, name, benches[bench]["deck"]))
+            found.append(Pending(row, reason, bench, name, benches[bench]["deck"], benches[bench].get("post")))
         elif re.search(r"\bbench\b", reason) and "not built" in reason:
             found.append(Pending(row, reason, bench, name, None))
         else:
@@ -114,8 +118,11 @@ def pending_benches(pending, rows, benches, prefix=PREFIX):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_bench(deck, folder):
-    """The bench deck at tt, 27 C and 1.2 V on the stand-in latch and its other cells' schematic netlists."""
+def run_bench(deck, folder, post=None):
+    """The bench deck at tt, 27 C and 1.2 V on the stand-in latch and its other cells' schematic netlists.
+
+    A bench's post script runs after it in the run folder, as signoff runs it,
+    and its output and a non-zero exit are added to the log."""
     text = (ROOT / deck).read_text()
     sections = [section.lower() for _, section in LIB_LINE.findall(text)]
     assert sections == [PROCESS], f"{deck}: .lib sections {sections}, not one {PROCESS}"
@@ -128,7 +135,14 @@ def run_bench(deck, folder):
                     f".temp {TEMP}\n"
                     f".param vdd = {VDD}\n\n"
                     ".end\n")
-    return run_on_stand_in(case, folder / "stand_in", cells=cells)[0]
+    log, run = run_on_stand_in(case, folder / "stand_in", cells=cells)
+    if post:
+        done = subprocess.run(shlex.split(post), cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(run)},
+                              capture_output=True, text=True, timeout=300)
+        log += done.stdout + done.stderr
+        if done.returncode:
+            log += f"\nError: post script {post!r} exited {done.returncode}\n"
+    return log
 
 
 @pytest.fixture(scope="module")
@@ -138,7 +152,7 @@ def runs(tmp_path_factory):
 
     def log(entry):
         if entry.bench not in logs:
-            logs[entry.bench] = run_bench(entry.deck, tmp_path_factory.mktemp(entry.bench))
+            logs[entry.bench] = run_bench(entry.deck, tmp_path_factory.mktemp(entry.bench), entry.post)
         return logs[entry.bench]
 
     return log

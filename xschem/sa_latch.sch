@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {sa_latch.sch - StrongARM sense latch with isolated inputs, RBL against VREF} -400 -1400 0 0 0.5 0.5 {}
-N 40 -1000 100 -1000 {lab=SAED}
+N 40 -1000 100 -1000 {lab=SAE}
 N 140 -1060 140 -1030 {lab=VDD}
 N 140 -1060 200 -1060 {lab=VDD}
 N 140 -1000 200 -1000 {lab=VDD}
 N 140 -970 140 -940 {lab=DA}
 N 140 -940 200 -940 {lab=DA}
-N 320 -1000 380 -1000 {lab=SAED}
+N 320 -1000 380 -1000 {lab=SAE}
 N 420 -1060 420 -1030 {lab=VDD}
 N 420 -1060 480 -1060 {lab=VDD}
 N 420 -1000 480 -1000 {lab=VDD}
 N 420 -970 420 -940 {lab=OUTA}
 N 420 -940 480 -940 {lab=OUTA}
-N 820 -1000 880 -1000 {lab=SAED}
+N 820 -1000 880 -1000 {lab=SAE}
 N 780 -1060 780 -1030 {lab=VDD}
 N 720 -1060 780 -1060 {lab=VDD}
 N 720 -1000 780 -1000 {lab=VDD}
 N 780 -970 780 -940 {lab=OUTB}
 N 720 -940 780 -940 {lab=OUTB}
-N 1100 -1000 1160 -1000 {lab=SAED}
+N 1100 -1000 1160 -1000 {lab=SAE}
 N 1060 -1060 1060 -1030 {lab=VDD}
 N 1000 -1060 1060 -1060 {lab=VDD}
 N 1000 -1000 1060 -1000 {lab=VDD}
@@ -69,18 +69,6 @@ N 420 -500 480 -500 {lab=DA}
 N 420 -440 480 -440 {lab=VSS}
 N 420 -410 420 -380 {lab=TAIL}
 N 420 -380 480 -380 {lab=TAIL}
-N 40 -260 100 -260 {lab=FA}
-N 140 -320 140 -290 {lab=DA}
-N 140 -320 200 -320 {lab=DA}
-N 140 -260 200 -260 {lab=VSS}
-N 140 -230 140 -200 {lab=TAIL}
-N 140 -200 200 -200 {lab=TAIL}
-N 320 -260 380 -260 {lab=FA}
-N 420 -320 420 -290 {lab=DA}
-N 420 -320 480 -320 {lab=DA}
-N 420 -260 480 -260 {lab=VSS}
-N 420 -230 420 -200 {lab=TAIL}
-N 420 -200 480 -200 {lab=TAIL}
 N 820 -440 880 -440 {lab=FB}
 N 780 -500 780 -470 {lab=DB}
 N 720 -500 780 -500 {lab=DB}
@@ -93,25 +81,13 @@ N 1000 -500 1060 -500 {lab=DB}
 N 1000 -440 1060 -440 {lab=VSS}
 N 1060 -410 1060 -380 {lab=TAIL}
 N 1000 -380 1060 -380 {lab=TAIL}
-N 820 -260 880 -260 {lab=FB}
-N 780 -320 780 -290 {lab=DB}
-N 720 -320 780 -320 {lab=DB}
-N 720 -260 780 -260 {lab=VSS}
-N 780 -230 780 -200 {lab=TAIL}
-N 720 -200 780 -200 {lab=TAIL}
-N 1100 -260 1160 -260 {lab=FB}
-N 1060 -320 1060 -290 {lab=DB}
-N 1000 -320 1060 -320 {lab=DB}
-N 1000 -260 1060 -260 {lab=VSS}
-N 1060 -230 1060 -200 {lab=TAIL}
-N 1000 -200 1060 -200 {lab=TAIL}
 N 40 -80 100 -80 {lab=VSS}
 N 140 -140 140 -110 {lab=TAIL}
 N 140 -140 200 -140 {lab=TAIL}
 N 140 -80 200 -80 {lab=VSS}
 N 140 -50 140 -20 {lab=TAIL}
 N 140 -20 200 -20 {lab=TAIL}
-N 520 -80 580 -80 {lab=SAED}
+N 520 -80 580 -80 {lab=SAE}
 N 620 -140 620 -110 {lab=TAIL}
 N 620 -140 680 -140 {lab=TAIL}
 N 620 -80 680 -80 {lab=VSS}
@@ -187,30 +163,6 @@ N 1060 -1960 1000 -1960 {lab=RBL}
 N 1060 -1900 1000 -1900 {lab=VDD}
 N 1060 -1870 1060 -1840 {lab=RBL}
 N 1060 -1840 1000 -1840 {lab=RBL}
-N 100 -2800 40 -2800 {lab=SAE}
-N 140 -2830 140 -2860 {lab=VDD}
-N 140 -2860 200 -2860 {lab=VDD}
-N 140 -2800 200 -2800 {lab=VDD}
-N 140 -2770 140 -2740 {lab=SAEB}
-N 140 -2740 200 -2740 {lab=SAEB}
-N 100 -2660 40 -2660 {lab=SAE}
-N 140 -2690 140 -2720 {lab=SAEB}
-N 140 -2720 200 -2720 {lab=SAEB}
-N 140 -2660 200 -2660 {lab=VSS}
-N 140 -2630 140 -2600 {lab=VSS}
-N 140 -2600 200 -2600 {lab=VSS}
-N 380 -2800 320 -2800 {lab=SAEB}
-N 420 -2830 420 -2860 {lab=VDD}
-N 420 -2860 480 -2860 {lab=VDD}
-N 420 -2800 480 -2800 {lab=VDD}
-N 420 -2770 420 -2740 {lab=SAED}
-N 420 -2740 480 -2740 {lab=SAED}
-N 380 -2660 320 -2660 {lab=SAEB}
-N 420 -2690 420 -2720 {lab=SAED}
-N 420 -2720 480 -2720 {lab=SAED}
-N 420 -2660 480 -2660 {lab=VSS}
-N 420 -2630 420 -2600 {lab=VSS}
-N 420 -2600 480 -2600 {lab=VSS}
 N 100 -1500 40 -1500 {lab=SAE}
 N 140 -1530 140 -1560 {lab=RBL}
 N 140 -1560 200 -1560 {lab=RBL}
@@ -243,7 +195,7 @@ C {devices/opin.sym} -360 -1180 0 1 {name=p5 lab=QB}
 C {devices/iopin.sym} -360 -1150 0 1 {name=p6 lab=VDD}
 C {devices/iopin.sym} -360 -1120 0 1 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -1000 0 0 {name=RC
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -257,7 +209,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1000 0 0 {name=RA
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -271,7 +223,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1000 0 1 {name=RB
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -285,7 +237,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -1000 0 1 {name=RD
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -299,7 +251,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -780 0 0 {name=PA
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -313,7 +265,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -640 0 0 {name=NA
-W=2
+W=1.5
 L=0.3
 nf=1
 mult=1
@@ -327,7 +279,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -780 0 1 {name=PB
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -341,7 +293,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -640 0 1 {name=NB
-W=2
+W=1.5
 L=0.3
 nf=1
 mult=1
@@ -355,7 +307,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -440 0 0 {name=A1
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -369,35 +321,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -440 0 0 {name=A2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -260 0 0 {name=A3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -260 0 0 {name=A4
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -411,7 +335,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -440 0 1 {name=B1
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -425,35 +349,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -440 0 1 {name=B2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -260 0 1 {name=B3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -260 0 1 {name=B4
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -467,7 +363,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -80 0 0 {name=D1
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -495,7 +391,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 -80 0 1 {name=D2
-W=1
+W=1.5
 L=0.5
 nf=1
 mult=1
@@ -509,7 +405,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -780 0 0 {name=QBP
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -537,7 +433,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 -780 0 1 {name=QP
-W=1
+W=0.8
 L=0.35
 nf=1
 mult=1
@@ -564,19 +460,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 -1000 0 0 {name=l1 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 40 -1000 0 0 {name=l1 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 200 -1060 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -1000 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -940 0 1 {name=l4 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 320 -1000 0 0 {name=l5 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 320 -1000 0 0 {name=l5 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 480 -1060 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -1000 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -940 0 1 {name=l8 sig_type=std_logic lab=OUTA}
-C {devices/lab_pin.sym} 880 -1000 0 1 {name=l9 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 880 -1000 0 1 {name=l9 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 720 -1060 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -1000 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 720 -940 0 0 {name=l12 sig_type=std_logic lab=OUTB}
-C {devices/lab_pin.sym} 1160 -1000 0 1 {name=l13 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 1160 -1000 0 1 {name=l13 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 1000 -1060 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1000 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -940 0 0 {name=l16 sig_type=std_logic lab=DB}
@@ -600,14 +496,6 @@ C {devices/lab_pin.sym} 320 -440 0 0 {name=l33 sig_type=std_logic lab=FA}
 C {devices/lab_pin.sym} 480 -500 0 1 {name=l34 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 480 -440 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -380 0 1 {name=l36 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 40 -260 0 0 {name=l37 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 200 -320 0 1 {name=l38 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 200 -260 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -200 0 1 {name=l40 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 320 -260 0 0 {name=l41 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 480 -320 0 1 {name=l42 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 480 -260 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -200 0 1 {name=l44 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 880 -440 0 1 {name=l45 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 720 -500 0 0 {name=l46 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 720 -440 0 0 {name=l47 sig_type=std_logic lab=VSS}
@@ -616,19 +504,11 @@ C {devices/lab_pin.sym} 1160 -440 0 1 {name=l49 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1000 -500 0 0 {name=l50 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1000 -440 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1000 -380 0 0 {name=l52 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 880 -260 0 1 {name=l53 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 720 -320 0 0 {name=l54 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 720 -260 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -200 0 0 {name=l56 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1160 -260 0 1 {name=l57 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1000 -320 0 0 {name=l58 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1000 -260 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 -200 0 0 {name=l60 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 40 -80 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -140 0 1 {name=l62 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 200 -80 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 -20 0 1 {name=l64 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=l65 sig_type=std_logic lab=SAED}
+C {devices/lab_pin.sym} 520 -80 0 0 {name=l65 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 680 -140 0 1 {name=l66 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 680 -80 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -20 0 1 {name=l68 sig_type=std_logic lab=VSS}
@@ -732,62 +612,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -2800 0 0 {name=EP1
-W=2
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 -2660 0 0 {name=EN1
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -2800 0 0 {name=EP2
-W=2
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -2660 0 0 {name=EN2
-W=1
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 40 -1700 0 0 {name=l85 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 200 -1760 0 1 {name=l86 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 200 -1700 0 1 {name=l87 sig_type=std_logic lab=VDD}
@@ -812,22 +636,6 @@ C {devices/lab_pin.sym} 1160 -1900 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1960 0 0 {name=l106 sig_type=std_logic lab=RBL}
 C {devices/lab_pin.sym} 1000 -1900 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1000 -1840 0 0 {name=l108 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 40 -2800 0 0 {name=l149 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 200 -2860 0 1 {name=l150 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 200 -2800 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 200 -2740 0 1 {name=l152 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 40 -2660 0 0 {name=l153 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 200 -2720 0 1 {name=l154 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 200 -2660 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 200 -2600 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -2800 0 0 {name=l157 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 480 -2860 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -2800 0 1 {name=l159 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -2740 0 1 {name=l160 sig_type=std_logic lab=SAED}
-C {devices/lab_pin.sym} 320 -2660 0 0 {name=l161 sig_type=std_logic lab=SAEB}
-C {devices/lab_pin.sym} 480 -2720 0 1 {name=l162 sig_type=std_logic lab=SAED}
-C {devices/lab_pin.sym} 480 -2660 0 1 {name=l163 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -2600 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -1500 0 0 {name=IA3
 W=1
 L=0.35

@@ -14,7 +14,8 @@ R = kit.RULES
 PORTS = ("RBL", "VREF", "SAE", "Q", "QB", "VDD", "VSS")
 
 # inner nets labelled in the top cell, so that benches reach them by name in any extraction
-PROBES = ("DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB", "SAED")
+PROBES = ("DA", "DB", "OUTA", "OUTB", "TAIL", "FA", "FB")
+DELAY_PROBES = ("SAED",)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -22,15 +23,15 @@ class Sizes:
     pair: str = "nfet_01v8_lvt"
     nfet: str = "nfet_01v8_lvt"
     pfet: str = "pfet_01v8_lvt"
-    pair_w: float = 1.0
+    pair_w: float = 1.5
     pair_l: float = 0.5
-    fingers: int = 8
+    fingers: int = 4
     dummies: int = 1
     tail_w: float = 1.0
     tail_l: float = 0.35
-    latch_w: float = 2.0
+    latch_w: float = 1.5
     latch_l: float = 0.3
-    pfet_w: float = 1.0
+    pfet_w: float = 0.8
     pfet_l: float = 0.35
     output_w: float = 0.5
     output_l: float = 0.15
@@ -40,6 +41,9 @@ class Sizes:
     delay_pfet_w: float = 2.0
     delay_nfet_w: float = 1.0
     delay_l: float = 0.35
+    # True draws two inverters from SAE to SAED for the tail and the reset
+    # devices, the earlier form that the sense document records.
+    delay: bool = False
 
     def __post_init__(self):
         for role, model, kind in (("pair", self.pair, "n"), ("nfet", self.nfet, "n"), ("pfet", self.pfet, "p")):
@@ -286,7 +290,9 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
             rect(cell, "poly", gate.left, nbar_y, gate.right, ndiff_bottom)
         rect(cell, "poly", min(g.left for g in joined), nbar_y - bar / 2, max(g.right for g in joined), nbar_y + bar / 2)
     tail_gate = nfets["tail"][0]
-    rect(cell, "poly", tail_gate.left, nbar_y - bar / 2, tail_gate.right, ndiff_bottom)
+    rect(cell, "poly", tail_gate.left, nbar_y, tail_gate.right, ndiff_bottom)
+    head = max(tail_gate.width(), bar) / 2
+    rect(cell, "poly", middle - head, nbar_y - bar / 2, middle + head, nbar_y + bar / 2)
 
     # columns of the channel, left half; the right half mirrors them
     q_x = stripe_x[0]
@@ -403,46 +409,95 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     # SAE delay and isolation devices
     # ------------------------------------------------------------------
 
-    delay = _Delay(layout, sizes, cache)
-    delay_bottom = pair.tap.top + delay.margin
-    isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
-                     sizes.dummies, "sa_latch_isolation", cache, sources="split")
-    isolation.place(cell, middle, snap(delay_bottom + delay.height + delay.margin))
-    sae, saed_point = delay.draw(cell, middle, delay_bottom, width, pair.tap.top, isolation.tap.bottom)
+    if sizes.delay:
+        delay = _Delay(layout, sizes, cache)
+        delay_bottom = pair.tap.top + delay.margin
+        isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
+                         sizes.dummies, "sa_latch_isolation", cache, sources="split")
+        isolation.place(cell, middle, snap(delay_bottom + delay.height + delay.margin))
+        sae, saed_point = delay.draw(cell, middle, delay_bottom, width, pair.tap.top, isolation.tap.bottom)
 
-    # FA and FB from the pair's gates to the isolation drains
-    jog_y = delay.jog_y
-    for port, drain in (("GA", "DA"), ("GB", "DB")):
-        low = pair.top_pad(port)
-        geometry.via(cell, low.x, low.y)
-        _column(cell, low.x, low.y, jog_y)
-        track = isolation.track(drain)
-        x = track.center().x
-        half = R["via"] / 2 + R["met2_enclose_via"]
-        rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
-        rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
-        probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
+        # FA and FB from the pair's gates to the isolation drains
+        jog_y = delay.jog_y
+        for port, drain in (("GA", "DA"), ("GB", "DB")):
+            low = pair.top_pad(port)
+            geometry.via(cell, low.x, low.y)
+            _column(cell, low.x, low.y, jog_y)
+            track = isolation.track(drain)
+            x = track.center().x
+            half = R["via"] / 2 + R["met2_enclose_via"]
+            rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
+            rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
+            probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
 
-    # isolation gates down to the SAE rail
-    for port in ("GA", "GB"):
-        point = isolation.bottom_pad(port)
-        geometry.via(cell, point.x, point.y)
-        geometry.via(cell, point.x, sae.center().y, vertical=False, vertical2=True)
-        _column(cell, point.x, point.y, sae.center().y)
+        # isolation gates down to the SAE rail
+        for port in ("GA", "GB"):
+            point = isolation.bottom_pad(port)
+            geometry.via(cell, point.x, point.y)
+            geometry.via(cell, point.x, sae.center().y, vertical=False, vertical2=True)
+            _column(cell, point.x, point.y, sae.center().y)
 
-    # SAED on met3 from the delay to the channel track
-    via2 = R["via2"] / 2 + R["met3_enclose_via2"]
-    for y in (saed_point.y, sae_y):
-        geometry.via(cell, middle, y, vertical=False, vertical2=True)
-        geometry.via2(cell, middle, y)
-    rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, saed_point.y + via2)
-    probes["SAED"] = ("met1", db.DPoint(sae_x, sae_y))
+        # SAED on met3 from the delay to the channel track
+        via2 = R["via2"] / 2 + R["met3_enclose_via2"]
+        for y in (saed_point.y, sae_y):
+            geometry.via(cell, middle, y, vertical=False, vertical2=True)
+            geometry.via2(cell, middle, y)
+        rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, saed_point.y + via2)
+        probes["SAED"] = ("met1", db.DPoint(sae_x, sae_y))
+
+    else:
+        # Above the pair's ring: the FA and FB jogs on met2, then the SAE rail on
+        # met1, then the isolation devices' ring, whose n-well keeps its distance
+        # from the pair's p-tap.
+        met1_reach = R["mcon"] / 2 + R["met1_enclose_mcon_end"]
+        met2_half = R["via"] / 2 + R["met2_enclose_via"]
+        met2_reach = R["via"] / 2 + R["met2_enclose_via_end"]
+        # the ring's met1, or the pad of a via that ties the ring
+        ring_met1_inset = tap_height / 2 - max(R["mcon"] / 2 + R["met1_enclose_mcon"],
+                                               R["via"] / 2 + R["met1_enclose_via_end"])
+        jog_y = snap(pair.tap.top + met2_half + R["grid"])
+        rail_y = snap(max(jog_y + met2_half + R["met2_space"] + met2_reach,
+                          pair.tap.top - ring_met1_inset + R["met1_space"] + met1_reach))
+        isolation_bottom = snap(max(rail_y + met1_reach + R["met1_space"] - ring_met1_inset,
+                                    pair.tap.top + R["nwell_space_diff"] + R["nwell_enclose_diff"]))
+        isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
+                         sizes.dummies, "sa_latch_isolation", cache, sources="split")
+        isolation.place(cell, middle, isolation_bottom)
+        sae = rect(cell, "met1", 0, rail_y - met1_reach, width, rail_y + met1_reach)
+
+        # FA and FB from the pair's gates to the isolation drains
+        for port, drain in (("GA", "DA"), ("GB", "DB")):
+            low = pair.top_pad(port)
+            geometry.via(cell, low.x, low.y)
+            _column(cell, low.x, low.y, jog_y)
+            track = isolation.track(drain)
+            x = track.center().x
+            rect(cell, "met2", min(low.x, x) - met2_half, jog_y - met2_half, max(low.x, x) + met2_half, jog_y + met2_half)
+            rect(cell, "met2", x - met2_half, jog_y - met2_half, x + met2_half, track.bottom + met2_half)
+            probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
+
+        # isolation gates down to the SAE rail
+        for port in ("GA", "GB"):
+            point = isolation.bottom_pad(port)
+            geometry.via(cell, point.x, point.y)
+            geometry.via(cell, point.x, rail_y, vertical=False, vertical2=True)
+            _column(cell, point.x, point.y, rail_y)
+
+        # SAE on met3 from the rail to the channel track
+        via2 = R["via2"] / 2 + R["met3_enclose_via2"]
+        for y in (rail_y, sae_y):
+            geometry.via(cell, middle, y, vertical=False, vertical2=True)
+            geometry.via2(cell, middle, y)
+        rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, rail_y + via2)
 
     # VDD on met3 from the bottom rail to the isolation ring's top side, one column on each side of SAED
     ring_top = isolation.tap.top - tap_height / 2
     vdd_pads = []
-    for vdd_x in (snap(middle + 2 * via2 + R["met3_space"] + R["grid"]),
-                  snap(middle - 2 * via2 - R["met3_space"] - R["grid"])):
+    reach = snap(2 * via2 + R["met3_space"] + R["grid"])
+    if not sizes.delay:
+        # halfway between the SAE column and the input column, so that SAE sees less of VDD
+        reach = snap((middle - isolation.track("SA").center().x) / 2)
+    for vdd_x in (snap(middle + reach), snap(middle - reach)):
         for y in (vdd.center().y, ring_top):
             geometry.via(cell, vdd_x, y, vertical=False, vertical2=True)
             geometry.via2(cell, vdd_x, y)
@@ -475,7 +530,7 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     drawn = {"RBL": ("met2", inputs["RBL"]), "VREF": ("met2", inputs["VREF"]), "SAE": ("met1", sae),
              "Q": ("met2", outputs["Q"]), "QB": ("met2", outputs["QB"]), "VDD": ("met1", vdd), "VSS": ("met1", vss)}
     ports = geometry.label_ports(cell, drawn, PORTS)
-    for net in PROBES:
+    for net in PROBES + (DELAY_PROBES if sizes.delay else ()):
         metal, point = probes[net]
         geometry.label(cell, metal, net, point.x, point.y)
 

@@ -1,0 +1,17 @@
+* sa_latch offset bench with 1 pF on each inner node
+* ------------------------------------------------------------------------------
+* offset_slow_decision.sp    offset bench, latch decided after the sense phase
+* ------------------------------------------------------------------------------
+
+.include ../../benches/offset.sp
+
+.temp 85
+.param vdd = 1.08
+
+* The tail drains DA and DB through the input pair too slowly for the latch
+* to decide within the sense phase, so neither output has fallen when
+* the first step reads Q and QB.
+cda xdut.da 0 1p
+cdb xdut.db 0 1p
+
+.end

@@ -96,14 +96,19 @@ folders. Devices are cached under `build/devices/` below the current folder,
 by a hash of their generator parameters. `--cache FOLDER`, given before the
 command (`radiant --cache FOLDER cell ...`), moves the cache.
 
-The sense amplifier, the precharge device and the column take no options:
+The precharge device and the column take no options, and the sense
+amplifier takes its sizes one at a time by their names in `sa_latch.Sizes`:
 
     radiant cell sa_latch -o build/gds/sa_latch.gds
+    radiant cell sa_latch --size fingers=8 --size pair_w=1.0 --size delay=true -o build/sa_latch_earlier.gds
     radiant cell precharge -o build/gds/precharge.gds
     radiant cell gc_column -o build/gds/gc_column.gds
 
-The bitcell's size options apply to `3t1d` alone, and any of them with
-another kind gives a one-line error.
+`delay=true` draws the earlier form of the latch with its own SAE delay. The
+bitcell's size options apply to `3t1d` alone and `--size` to `sa_latch`
+alone, and either with another kind gives a one-line error, as do an unknown
+size name, a value that is not of the size's type, and a size that the kit
+or the pair refuses.
 
 Pairs and guard rings:
 
@@ -185,6 +190,7 @@ of its VSS strap.
 | `edges`         | the sharp-edge write and wake benches over edge time (`EDGES=`, `CLEARS=`), outside CI |
 | `pair-sweep`    | DRC and LVS of 22 ringed pairs, and the table in `doc/pair_sweep.inc`, outside CI |
 | `read-window`   | the read-window study on the extracted column at 20 points, and `doc/read_window.inc` and `.csv`, outside CI |
+| `latch-forms`   | the sense amplifier's recorded forms and pair areas on extracted layouts, and `doc/latch_forms.inc` and `.csv`, outside CI |
 | `test`          | the tests                                               |
 
 ## Documents
@@ -201,5 +207,7 @@ outside the repository. The table below lists them.
 | `doc/read_window.inc` | (tables of the read-window document)     | the study's tables, written by `make read-window`           |
 | `doc/read_window.csv` | (data of the read-window document)       | every RBL fall of the study, written by `make read-window`  |
 | `doc/pair_sweep.inc`  | (table of the primitives document)       | the pair sweep's table, written by `make pair-sweep`        |
+| `doc/latch_forms.inc` | (table of the sense document)            | the latch forms' table, written by `make latch-forms`       |
+| `doc/latch_forms.csv` | (data of the sense document)             | every figure of the latch forms, written by `make latch-forms` |
 | `doc/design_review.rst` | gc16x16 design review log              | every design-review finding, its fix and the test or run that covers it |
 | `doc/runs.rst`        | gc16x16 run log                          | every run that a document quotes, with its commit and cost  |
