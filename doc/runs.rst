@@ -383,6 +383,17 @@ are the five open rows of the earlier pending list and six new ones,
 ``SIGNOFF FAIL`` because that list did not hold the six yet.
 ``sense_carry_over_tt`` was met at 0.6 mV. The run took 402 s of wall time.
 
+Run AC is ``bash .ci/run`` on commit 373c918, in a fresh clone with an empty
+HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
+on eight cores. It ran 612 tests in 547 s, of which 607 passed and the 5
+listed misses failed as expected, built the seven cells, and passed the layout
+check on all of them (13 items). In the sign-off the lock check passed, the
+seven cells were clean in DRC, LVS and extraction, 16 of the 27 spec items
+passed in 108 s, with the 11 open rows of ``signoff/pending`` failing, and the
+three planted faults were caught in 179 s. The offset estimate passed with a
+slope of 0.770 and a correlation of 0.72. The whole run took 853 s and ended
+``SIGNOFF OPEN``.
+
 2 Against the budget
 ====================
 

@@ -481,9 +481,13 @@ sign-off (tt, 85 C, 1.32 V) and fits the slope of ``offset_mv`` on
 twice, half or minus the bisection moves the slope by a factor of 0.5, 2 or
 -1, outside that band. The estimate does not see the cross-coupled devices,
 the isolation devices or the frozen gates' coupling, so a single sample is not
-compared alone: sample 28 of the stand-in latch reads -3.5 mV in the
-bisection and -0.41 mV in the estimate, and its test is listed as a miss in
-``signoff/pending``. In run N the slope was 0.969 with a correlation of 0.64.
+compared alone: sample 28 of the stand-in latch reads -9.5 mV in the
+bisection and -12.4 mV in the estimate (-3.5 and -0.41 mV on the earlier
+latch), and its test is listed as a miss in
+``signoff/pending``. In run N the slope was 0.969 with a correlation of 0.64,
+and for the built latch in run AC 0.770 with a correlation of 0.72, near the
+band's lower edge, because the frozen gates narrow the bisection against the
+estimate (section 4.3).
 
 6 Sampling error
 ================

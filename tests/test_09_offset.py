@@ -302,11 +302,11 @@ def test_vref_sits_250_mv_below_vdd(sample):
 def test_bisection_and_estimate_agree_on_a_mismatch_sample(sample):
     # Sample 28 gave the largest offset of 40 at this point in the sign-off of the
     # latch before its inputs were isolated, and the pair alone accounted for most
-    # of it. On this stand-in it gives -3.5 mV.
+    # of it. On this stand-in it gives -9.5 mV.
     log, run = sample
     offset = figure(log, "offset_mv")
     estimate = estimates.dc_offset_mv(run / estimates.SWEEP_FILE)
-    assert offset == pytest.approx(-3.5)
+    assert offset == pytest.approx(-9.5)
     assert estimate*offset > 0
     assert 0.7*abs(offset) < abs(estimate) < abs(offset)
 

@@ -409,42 +409,14 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
     # SAE delay and isolation devices
     # ------------------------------------------------------------------
 
+    isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
+                     sizes.dummies, "sa_latch_isolation", cache, sources="split")
     if sizes.delay:
         delay = _Delay(layout, sizes, cache)
         delay_bottom = pair.tap.top + delay.margin
-        isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
-                         sizes.dummies, "sa_latch_isolation", cache, sources="split")
         isolation.place(cell, middle, snap(delay_bottom + delay.height + delay.margin))
         sae, saed_point = delay.draw(cell, middle, delay_bottom, width, pair.tap.top, isolation.tap.bottom)
-
-        # FA and FB from the pair's gates to the isolation drains
-        jog_y = delay.jog_y
-        for port, drain in (("GA", "DA"), ("GB", "DB")):
-            low = pair.top_pad(port)
-            geometry.via(cell, low.x, low.y)
-            _column(cell, low.x, low.y, jog_y)
-            track = isolation.track(drain)
-            x = track.center().x
-            half = R["via"] / 2 + R["met2_enclose_via"]
-            rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
-            rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
-            probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
-
-        # isolation gates down to the SAE rail
-        for port in ("GA", "GB"):
-            point = isolation.bottom_pad(port)
-            geometry.via(cell, point.x, point.y)
-            geometry.via(cell, point.x, sae.center().y, vertical=False, vertical2=True)
-            _column(cell, point.x, point.y, sae.center().y)
-
-        # SAED on met3 from the delay to the channel track
-        via2 = R["via2"] / 2 + R["met3_enclose_via2"]
-        for y in (saed_point.y, sae_y):
-            geometry.via(cell, middle, y, vertical=False, vertical2=True)
-            geometry.via2(cell, middle, y)
-        rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, saed_point.y + via2)
-        probes["SAED"] = ("met1", db.DPoint(sae_x, sae_y))
-
+        jog_y, feed_y = delay.jog_y, saed_point.y
     else:
         # Above the pair's ring: the FA and FB jogs on met2, then the SAE rail on
         # met1, then the isolation devices' ring, whose n-well keeps its distance
@@ -456,41 +428,41 @@ def draw(layout, sizes=Sizes(), name="sa_latch", cache=devices.CACHE):
         ring_met1_inset = tap_height / 2 - max(R["mcon"] / 2 + R["met1_enclose_mcon"],
                                                R["via"] / 2 + R["met1_enclose_via_end"])
         jog_y = snap(pair.tap.top + met2_half + R["grid"])
-        rail_y = snap(max(jog_y + met2_half + R["met2_space"] + met2_reach,
+        feed_y = snap(max(jog_y + met2_half + R["met2_space"] + met2_reach,
                           pair.tap.top - ring_met1_inset + R["met1_space"] + met1_reach))
-        isolation_bottom = snap(max(rail_y + met1_reach + R["met1_space"] - ring_met1_inset,
-                                    pair.tap.top + R["nwell_space_diff"] + R["nwell_enclose_diff"]))
-        isolation = Pair(layout, sizes.pfet, sizes.isolation_w, sizes.isolation_l, sizes.isolation_fingers,
-                         sizes.dummies, "sa_latch_isolation", cache, sources="split")
-        isolation.place(cell, middle, isolation_bottom)
-        sae = rect(cell, "met1", 0, rail_y - met1_reach, width, rail_y + met1_reach)
+        isolation.place(cell, middle, snap(max(feed_y + met1_reach + R["met1_space"] - ring_met1_inset,
+                                               pair.tap.top + R["nwell_space_diff"] + R["nwell_enclose_diff"])))
+        sae = rect(cell, "met1", 0, feed_y - met1_reach, width, feed_y + met1_reach)
 
-        # FA and FB from the pair's gates to the isolation drains
-        for port, drain in (("GA", "DA"), ("GB", "DB")):
-            low = pair.top_pad(port)
-            geometry.via(cell, low.x, low.y)
-            _column(cell, low.x, low.y, jog_y)
-            track = isolation.track(drain)
-            x = track.center().x
-            rect(cell, "met2", min(low.x, x) - met2_half, jog_y - met2_half, max(low.x, x) + met2_half, jog_y + met2_half)
-            rect(cell, "met2", x - met2_half, jog_y - met2_half, x + met2_half, track.bottom + met2_half)
-            probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
+    # FA and FB from the pair's gates to the isolation drains
+    half = R["via"] / 2 + R["met2_enclose_via"]
+    for port, drain in (("GA", "DA"), ("GB", "DB")):
+        low = pair.top_pad(port)
+        geometry.via(cell, low.x, low.y)
+        _column(cell, low.x, low.y, jog_y)
+        track = isolation.track(drain)
+        x = track.center().x
+        rect(cell, "met2", min(low.x, x) - half, jog_y - half, max(low.x, x) + half, jog_y + half)
+        rect(cell, "met2", x - half, jog_y - half, x + half, track.bottom + half)
+        probes["FA" if port == "GA" else "FB"] = ("met2", db.DPoint(low.x, (low.y + jog_y) / 2))
 
-        # isolation gates down to the SAE rail
-        for port in ("GA", "GB"):
-            point = isolation.bottom_pad(port)
-            geometry.via(cell, point.x, point.y)
-            geometry.via(cell, point.x, rail_y, vertical=False, vertical2=True)
-            _column(cell, point.x, point.y, rail_y)
+    # isolation gates down to the SAE rail
+    for port in ("GA", "GB"):
+        point = isolation.bottom_pad(port)
+        geometry.via(cell, point.x, point.y)
+        geometry.via(cell, point.x, sae.center().y, vertical=False, vertical2=True)
+        _column(cell, point.x, point.y, sae.center().y)
 
-        # SAE on met3 from the rail to the channel track
-        via2 = R["via2"] / 2 + R["met3_enclose_via2"]
-        for y in (rail_y, sae_y):
-            geometry.via(cell, middle, y, vertical=False, vertical2=True)
-            geometry.via2(cell, middle, y)
-        rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, rail_y + via2)
+    # SAED from the delay, or SAE from its rail, on met3 down to the channel track
+    via2 = R["via2"] / 2 + R["met3_enclose_via2"]
+    for y in (feed_y, sae_y):
+        geometry.via(cell, middle, y, vertical=False, vertical2=True)
+        geometry.via2(cell, middle, y)
+    rect(cell, "met3", middle - via2, sae_y - via2, middle + via2, feed_y + via2)
+    if sizes.delay:
+        probes["SAED"] = ("met1", db.DPoint(sae_x, sae_y))
 
-    # VDD on met3 from the bottom rail to the isolation ring's top side, one column on each side of SAED
+    # VDD on met3 from the bottom rail to the isolation ring's top side, one column on each side of the feed
     ring_top = isolation.tap.top - tap_height / 2
     vdd_pads = []
     reach = snap(2 * via2 + R["met3_space"] + R["grid"])

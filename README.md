@@ -20,22 +20,24 @@ open.
 
 ## Present verdict
 
-The project is not signed off. The last whole run of `.ci/run`, run X of
-the run log (commit 99dfa94, two cores), ended `SIGNOFF OPEN`: DRC, LVS and
+The project is not signed off. The last whole run of `.ci/run`, run AC of
+the run log (commit 373c918, eight cores), ended `SIGNOFF OPEN`: DRC, LVS and
 extraction clean on all seven cells, the three planted faults caught, the
-layout check passed, and 15 of the 20 spec items passed. The table below
+layout check passed, and 16 of the 27 spec items passed. The table below
 gives the rows. Every failure is on the pending list, which is why the
 verdict is OPEN and not FAIL, and only `SIGNOFF PASS` would be a sign-off.
 
 
-| Rows met (14 binding and project rows) | Rows open, with their reason in `signoff/pending` |
+| Rows met (15 binding and project rows) | Rows open, with their reason in `signoff/pending` |
 |---|---|
 | write_access_ss, sense_offset_3sigma, bitcell_area | retention_ff_85c (retention bench not built) |
 | write_oxide_stress, write_oxide_stress_sharp | read_access_ss (slice and read bench not built) |
 | wake_oxide_stress, wake_oxide_stress_sharp | read_energy_tt (slice and energy bench not built) |
 | wake_storage_peak, wake_storage_peak_sharp | pattern_errors (slice and pattern bench not built) |
-| sense_offset_every_sample, precharge_restore | sense_sample_error (unmet, -109 to +208 mV against 10 mV) |
-| sense_q_reset, sense_q_fired, sense_qb_fired | |
+| sense_offset_every_sample, precharge_restore | sense_sample_error (unmet, -89 to +251 mV against 10 mV) |
+| sense_q_reset, sense_q_fired, sense_qb_fired | sense_firing_energy (unmet, 144.7 fJ against 69 fJ) |
+| sense_carry_over_tt | sense_flip_floating_tt, _ff, _fs (unmet, to -158 mV against 20 mV) |
+| | sense_flip_floating_ss, sense_carry_over_ss (undecided steps at ss, -40 C, 1.08 V) |
 
 The stretch row write_access_full_ss is met, bitcell_area_stretch is missed
 (8.11 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
