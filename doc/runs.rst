@@ -394,6 +394,17 @@ three planted faults were caught in 179 s. The offset estimate passed with a
 slope of 0.770 and a correlation of 0.72. The whole run took 853 s and ended
 ``SIGNOFF OPEN``.
 
+Run AD is ``bash .ci/run`` on commit 03caf88, in a fresh clone with an empty
+HOME, ``CI=true`` and a read-only copy of the locked specification beside it,
+held to two cores with ``taskset -c 0,1``. The 612 tests ran in 545 s, 607
+passing and the 5 listed misses failing as expected; the layout check passed
+on 13 items. In the sign-off the lock check passed, the seven cells were clean
+in DRC, LVS and extraction, 16 of the 27 spec items passed in 437 s with the
+11 open rows of ``signoff/pending`` failing, and the three planted faults were
+caught in 353 s. The offset estimate passed with a slope of 0.770 and a
+correlation of 0.72. The whole run took 22 min 48 s of wall time and 30.2
+core-minutes of user and system time, and ended ``SIGNOFF OPEN``.
+
 2 Against the budget
 ====================
 
@@ -482,3 +493,8 @@ sampling bench on the stand-in latch and three latches drawn from patched
 copies of the package. It used 49.3 of the
 120 core-minutes, and its 25 minutes of wall time leave 35 minutes of the hour
 on two cores.
+
+Run AD, the first whole run on two cores after the latch's redesign, used
+30.2 of the 120 core-minutes, and its 23 minutes of wall time leave 37 minutes
+of the hour on two cores. The read, energy, retention, pattern and strike
+benches of the slice are not built yet, so Table 5's total is still not tested.

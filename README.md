@@ -20,8 +20,8 @@ open.
 
 ## Present verdict
 
-The project is not signed off. The last whole run of `.ci/run`, run AC of
-the run log (commit 373c918, eight cores), ended `SIGNOFF OPEN`: DRC, LVS and
+The project is not signed off. The last whole run of `.ci/run`, run AD of
+the run log (commit 03caf88, two cores), ended `SIGNOFF OPEN`: DRC, LVS and
 extraction clean on all seven cells, the three planted faults caught, the
 layout check passed, and 16 of the 27 spec items passed. The table below
 gives the rows. Every failure is on the pending list, which is why the
