@@ -405,6 +405,11 @@ caught in 353 s. The offset estimate passed with a slope of 0.770 and a
 correlation of 0.72. The whole run took 22 min 48 s of wall time and 30.2
 core-minutes of user and system time, and ended ``SIGNOFF OPEN``.
 
+Run AE is ``radiant cell gc_column -o build/gds/gc_column.gds`` on commit
+b8b77dc, outside CI. It drew the column in 4.4 s of wall time and wrote its
+JSON description, which gives a width of 8.17 um and a height of 64.995 um,
+the same as the GDS's bounding box read with klayout.db.
+
 2 Against the budget
 ====================
 

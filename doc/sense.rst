@@ -256,9 +256,8 @@ input columns. FA and FB rise on met2 from the input pair's gate pads to the
 isolation devices' drain tracks, and RBL and VREF leave the isolation
 devices' source tracks on met2 at the top edge.
 
-The latch is two bitcell pitches wide and 28.36 um tall, more than the
-sixteen bitcells of its column, so it does not fit one bitcell pitch (3.87 um),
-and two latches stack for each pair of columns as before.
+The latch is two bitcell pitches wide and 28.36 um tall. It does not fit one
+bitcell pitch (3.87 um), so two latches stack for each pair of columns.
 
 Both halves must load the latch equally, because half a femtofarad more on one
 inner node gives tens of millivolts of offset (design review log, finding B5).

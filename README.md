@@ -32,7 +32,7 @@ verdict is OPEN and not FAIL, and only `SIGNOFF PASS` would be a sign-off.
 |---|---|
 | write_access_ss, sense_offset_3sigma, bitcell_area | retention_ff_85c (retention bench not built) |
 | write_oxide_stress, write_oxide_stress_sharp | read_access_ss (slice and read bench not built) |
-| wake_oxide_stress, wake_oxide_stress_sharp | read_energy_tt (slice and energy bench not built) |
+| wake_oxide_stress, wake_oxide_stress_sharp | read_energy_tt (missed by the built latches alone; slice and energy bench not built) |
 | wake_storage_peak, wake_storage_peak_sharp | pattern_errors (slice and pattern bench not built) |
 | sense_offset_every_sample, precharge_restore | sense_sample_error (unmet, -89 to +251 mV against 10 mV) |
 | sense_q_reset, sense_q_fired, sense_qb_fired | sense_firing_energy (unmet, 144.7 fJ against 69 fJ) |
