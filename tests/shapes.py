@@ -36,3 +36,16 @@ def drawn(module, cache):
     cell, description = module.draw(layout, cache=cache)
     cell.owned_layout = layout
     return cell, description
+
+
+def poly_contacts_short_of_npc(cell, enclosure):
+    """Boxes where npc encloses a poly contact of cell or its children by less than enclosure (um), or leaves it out.
+
+    This is the kit's KLayout rule licon.15 on one cell, the cell's own npc alone."""
+    dbu = cell.layout().dbu
+    contacts = (geometry.region(cell, "licon") & geometry.region(cell, "poly")).merged()
+    npc = geometry.region(cell, "npc").merged()
+    found = [pair.bbox().to_dtype(dbu)
+             for pair in npc.enclosing_check(contacts, round(enclosure / dbu), metrics=db.Metrics.Euclidian).each()]
+    found += [polygon.bbox().to_dtype(dbu) for polygon in (contacts - npc).each()]
+    return found

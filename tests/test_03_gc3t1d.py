@@ -69,6 +69,40 @@ def test_every_shape_lies_inside_outline(bitcell):
     assert not shapes.outside(layout, cell, description["width_um"], description["height_um"])
 
 
+def test_npc_encloses_every_poly_contact_in_the_cell_alone(bitcell):
+    # the kit's licon.15, with no mirrored neighbour to carry the npc on
+    _, cell, _ = bitcell
+    assert shapes.poly_contacts_short_of_npc(cell, kit.RULES["npc_enclose_licon"]) == []
+
+
+def npc_case(left, right):
+    """A poly contact whose npc reaches left and right um beyond it, and 0.1 um above and below."""
+    layout = geometry.new_layout()
+    cell = layout.create_cell("npc_case")
+    geometry.rect(cell, "poly", -0.2, -0.2, 0.37, 0.37)
+    geometry.rect(cell, "licon", 0, 0, 0.17, 0.17)
+    geometry.rect(cell, "npc", -left, -0.1, 0.17 + right, 0.27)
+    cell.owned_layout = layout
+    return cell
+
+
+def test_npc_query_passes_the_rule_enclosure():
+    assert shapes.poly_contacts_short_of_npc(npc_case(0.1, 0.1), 0.1) == []
+
+
+@pytest.mark.parametrize("left, right, edge_x", [(0.1, 0.095, 0.17), (0.095, 0.1, 0.0)])
+def test_npc_query_finds_an_enclosure_just_short_on_either_side(left, right, edge_x):
+    found = shapes.poly_contacts_short_of_npc(npc_case(left, right), 0.1)
+    assert len(found) == 1
+    assert edge_x in (round(found[0].left, 4), round(found[0].right, 4))
+
+
+def test_npc_query_finds_a_poly_contact_without_npc():
+    cell = npc_case(0.1, 0.1)
+    cell.shapes(geometry.layer(cell.layout(), "npc")).clear()
+    assert len(shapes.poly_contacts_short_of_npc(cell, 0.1)) == 1
+
+
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------

@@ -92,6 +92,11 @@ def test_every_shape_lies_inside_outline(drawn):
     assert not shapes.outside(layout, cell, description["width_um"], description["height_um"])
 
 
+def test_npc_encloses_every_poly_contact(drawn):
+    layout, cell, description, _ = drawn
+    assert shapes.poly_contacts_short_of_npc(cell, kit.RULES["npc_enclose_licon"]) == []
+
+
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------

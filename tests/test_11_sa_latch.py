@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 import shapes
-from radiant_cells import geometry, layout_check, primitives
+from radiant_cells import geometry, kit, layout_check, primitives
 from radiant_cells.cells import gc3t1d, sa_latch
 
 PORTS = {
@@ -55,6 +55,11 @@ def test_width_is_two_bitcell_pitches(latch, cache):
 def test_every_shape_lies_inside_outline(latch):
     cell, description, _ = latch
     assert not shapes.outside(cell.layout(), cell, description["width_um"], description["height_um"])
+
+
+def test_npc_encloses_every_poly_contact(latch):
+    cell = latch[0]
+    assert shapes.poly_contacts_short_of_npc(cell, kit.RULES["npc_enclose_licon"]) == []
 
 
 def test_every_port_is_labelled_once_on_its_metal(latch):

@@ -227,7 +227,7 @@ def test_command_without_a_description_takes_the_pairs_of_the_layout(cache, bitc
     done = radiant(cache, "tile", "--of", str(bitcell_gds), "--rows", "2", "--cols", "2", "-o", "out.gds", cwd=tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == [
-        "out.gds: out, 2 x 2 of gc3t1d, 7.74 x 4.19 um; pairs taken from the layout, as no gc3t1d.json lies beside it"]
+        "out.gds: out, 2 x 2 of gc3t1d, 7.75 x 4.19 um; pairs taken from the layout, as no gc3t1d.json lies beside it"]
     description = json.loads((tmp_path / "out.json").read_text())
     assert description["pairs"] == []
     assert set(description["port_names"].values()) == {"shared", "row", "column"}

@@ -9,11 +9,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from radiant_cells import geometry, layout_check, primitives
+from radiant_cells import geometry, kit, layout_check, primitives
 from radiant_cells.cells import gc_column
 
 from decks import build_netlists
-from shapes import drawn
+from shapes import drawn, poly_contacts_short_of_npc
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,6 +47,12 @@ def test_every_port_is_labelled_once(column):
     found = primitives.ports(cell)
     assert set(found) == set(gc_column.PORTS)
     assert all(len(places) == 1 for places in found.values())
+
+
+def test_npc_encloses_every_poly_contact(column):
+    # the bitcells have no mirrored neighbour on their right in a column
+    cell, _ = column
+    assert poly_contacts_short_of_npc(cell, kit.RULES["npc_enclose_licon"]) == []
 
 
 def test_sense_amplifier_precharge_and_bitcells_from_the_bottom(column):

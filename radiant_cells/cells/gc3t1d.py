@@ -161,8 +161,10 @@ def draw(layout, sizes=Sizes(), name="gc3t1d", cache=devices.CACHE):
     head3_y = t3.gate.center().y
     rbl_y = t3.diff.top - t3.sd / 2
 
-    # outline
-    width = snap(head3_x + max(size / 2 + R[f"{cut}_space"] / 2 for cut, size in (("licon", contact), ("mcon", R["mcon"]), ("via", R["via"]))))
+    # outline: half a cut spacing beyond T3's gate contact, for its mirrored
+    # neighbour, and the whole npc enclosure of that contact, for a cell with none
+    cuts = (size / 2 + R[f"{cut}_space"] / 2 for cut, size in (("licon", contact), ("mcon", R["mcon"]), ("via", R["via"])))
+    width = snap(head3_x + max(half + R["npc_enclose_licon"], *cuts))
     store_y = snap(t1.gate.top + R["poly_space"] + half + R["poly_enclose_licon_end"])
     tap_y = snap(max(t1.diff.top + R["diff_space"] + R["diff_enclose_licon_end"] + half, store_y + contact + R["li_space"]))
     tap_bottom = tap_y - half - R["diff_enclose_licon_end"]
