@@ -194,13 +194,14 @@ Table 4 lists the devices of gc3t1d. S is the storage node.
      - RBL RWL X VSS
      - 0.42 / 0.15
 
-The cell is 3.87 um wide and 2.095 um high (8.108 um2). Its n-well strip lies on
-the left edge and holds T1 and an n-tap. A p-tap is butted to the source of
-T2, so the cell passes LVS on its own with its wells tied inside. T1's drain on
-S is cut back from the generator's 0.29 um to the least that its contact allows
-(0.055 um from the gate, a 0.17 um contact and 0.04 um of enclosure), so it
-measures 0.42 um by 0.265 um: 0.111 um2 and 1.37 um of perimeter, 9% less area
-than the generator draws, because this junction sets the retention.
+In run AF the cell is 3.875 um wide and 2.095 um high (8.118 um2). Its n-well
+strip lies on the left edge and holds T1 and an n-tap. A p-tap is butted to the
+source of T2, so the cell passes LVS on its own with its wells tied inside.
+T1's drain on S is cut back from the generator's 0.29 um to the least that its
+contact allows (0.055 um from the gate, a 0.17 um contact and 0.04 um of
+enclosure), so it measures 0.42 um by 0.265 um: 0.111 um2 and 1.37 um of
+perimeter, 9% less area than the generator draws, because this junction sets
+the retention.
 
 Columns are mirrored about their vertical edges, so two neighbouring columns
 share one n-well strip, and rows are mirrored about their horizontal edges, so
@@ -277,14 +278,14 @@ WBL with 15 holding cells and its WWL and RWL with 15 row-mates, all extracted.
 The write and wake benches run in two forms. The driver form drives WWL, RWL
 and every WBL through inverters built from kit devices. The sharp form drives
 them from ideal sources with the 20 ps edges and the least clears of Table 2.
-The driver form's clears at the cell are shorter than Table 2 allows (0.159
-to 0.238 ns before a write and 0.861 to 0.924 ns after power-up, in run B),
-so it tests a harsher clear than the periphery may give, with the inverters'
-own edges. Both forms join the 16 cells of the row at one WWL node and one RWL
+The driver form's clears at the cell are shorter than Table 2 allows (0.159 to
+0.238 ns before a write and 0.861 to 0.924 ns after power-up, in run B), so it
+tests a harsher clear than the periphery may give, with the inverters' own
+edges. Both forms join the 16 cells of the row at one WWL node and one RWL
 node, so every cell sees the edge and the clear as driven. The resistance of
-the slice's own word lines is not in these benches yet. Table 7 gives the
-other rows of run B. Each stress row is judged at
-1.32 V, at the five corners and at -40, 27 and 85 C.
+the slice's own word lines is not in these benches yet. Table 7 gives the other
+rows of run B, but the bitcell area, which is run AF's. Each stress row is
+judged at 1.32 V, at the five corners and at -40, 27 and 85 C.
 
 .. list-table:: Table 7. Other rows.
    :header-rows: 1
@@ -295,11 +296,11 @@ other rows of run B. Each stress row is judged at
      - Where
    * - bitcell area
      - at most 10 um2
-     - 8.108 um2
+     - 8.118 um2
      -
    * - bitcell area (stretch)
      - at most 7 um2
-     - 8.108 um2, missed
+     - 8.118 um2, missed
      -
    * - write time, later of '1' to 0.9 VDD and '0' to 0.6 V (stretch)
      - at most 2 ns

@@ -146,8 +146,8 @@ review.
      - Widening D1 breaks the 10 um2 area row.
      - medium
      - The sizing study takes each area from the layout generator.
-     - Sizing study; the generator gives 8.108 um2 for the nominal cell in
-       run A.
+     - Sizing study; the generator gives 8.118 um2 for the nominal cell in
+       run AF.
      - not yet built: ``studies:sizing``
    * - 12
      - The CI budget was miscounted.

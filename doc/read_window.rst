@@ -12,7 +12,7 @@ Bitcell column and its read window
 ``gc_column`` is one column of the slice: sixteen ``gc3t1d`` bitcells tiled by
 ``tile()``, one ``precharge`` cell and one ``sa_latch``, drawn whole by
 ``radiant cell gc_column``. Its xschem schematic, ``xschem/gc_column.sch``, is
-drawn apart from the layout. The column that run AE drew is 8.17 um wide and
+drawn apart from the layout. The column that run AF drew is 8.18 um wide and
 64.995 um high. It is clean in DRC and LVS in every ``signoff run``, and its
 extracted netlist carries the read-window study of section 3. DRC and LVS are
 two checks of the sign-off, not a sign-off, which only a last line of

@@ -14,15 +14,15 @@ Each column of the slice reads its bit line RBL with one StrongARM latch,
 with one pfet, ``precharge``. Both inputs of the latch reach its input pair
 through isolation devices that turn off as the latch fires, so the latch
 decides on the levels that RBL and VREF had at that moment. The latch is two
-bitcell pitches wide (7.74 um), so two latches are stacked for each pair of
-columns. The precharge cell is one pitch wide and stacks under its column.
-Both cells are drawn by the package from Magic's generator devices (``radiant
-cell sa_latch``, ``radiant cell precharge``) and have xschem schematics drawn
-apart, ``xschem/sa_latch.sch`` and ``xschem/precharge.sch``. Figures in this
-document come from run AB of the gc16x16 run log unless another run is named.
-Run N measured the earlier form of the latch, with its SAE delay, and the
-figures of sections 2.3, 5 and 6 are still that form's where run N or an
-earlier run is named.
+bitcell pitches wide (7.75 um in run AF), so two latches are stacked for each
+pair of columns. The precharge cell is one pitch wide and stacks under its
+column. Both cells are drawn by the package from Magic's generator devices
+(``radiant cell sa_latch``, ``radiant cell precharge``) and have xschem
+schematics drawn apart, ``xschem/sa_latch.sch`` and ``xschem/precharge.sch``.
+Figures in this document come from run AB of the gc16x16 run log unless another
+run is named. Run N measured the earlier form of the latch, with its SAE delay,
+and the figures of sections 2.3, 5 and 6 are still that form's where run N or
+an earlier run is named.
 
 2 Sense amplifier
 =================
@@ -239,9 +239,9 @@ no hold capacitance is drawn.
 2.4 Layout
 ----------
 
-The cell measures 7.74 um by 28.36 um (219.5 um2; the earlier latch with its
-SAE delay measured 7.74 um by 37.14 um). From the bottom edge it holds the
-VDD rail over an n-tap, two strips of four pfets in one n-well, a routing
+In run AF the cell measures 7.75 um by 28.36 um (219.8 um2; the earlier latch
+with its SAE delay measured 7.74 um by 37.14 um). From the bottom edge it holds
+the VDD rail over an n-tap, two strips of four pfets in one n-well, a routing
 channel, the row of nfets, the VSS rail, the input pair turned upright in its
 p-tap ring, the SAE rail, and the isolation devices turned upright in their
 n-tap ring. The input pair is drawn by ``pair()`` (ABBA, one dummy at each
@@ -257,7 +257,7 @@ isolation devices' drain tracks, and RBL and VREF leave the isolation
 devices' source tracks on met2 at the top edge.
 
 The latch is two bitcell pitches wide and 28.36 um tall. It does not fit one
-bitcell pitch (3.87 um), so two latches stack for each pair of columns.
+bitcell pitch (3.875 um), so two latches stack for each pair of columns.
 
 Both halves must load the latch equally, because half a femtofarad more on one
 inner node gives tens of millivolts of offset (design review log, finding B5).
@@ -906,12 +906,12 @@ B8).
 ===========
 
 One pfet_01v8_lvt of 4.0 um by 0.35 um, in two fingers that share the RBL
-drain, pulls RBL to VDD while PRE_B is low. The cell measures 3.87 um by
-3.025 um (11.71 um2). RBL runs on met2 over the full height at the bitcell's
-RBL position, PRE_B on met3 and VDD on met1 run over the full width, and the
-cell holds its own n-well and n-tap. The device is twice as wide as it was
-for the latch without isolation, because RBL now also charges FA through the
-open isolation devices. With the 2.0 um device and the latch's 2 um2 hold
+drain, pulls RBL to VDD while PRE_B is low. In run AF the cell measures
+3.875 um by 3.025 um (11.72 um2). RBL runs on met2 over the full height at the
+bitcell's RBL position, PRE_B on met3 and VDD on met1 run over the full width,
+and the cell holds its own n-well and n-tap. The device is twice as wide as it
+was for the latch without isolation, because RBL now also charges FA through
+the open isolation devices. With the 2.0 um device and the latch's 2 um2 hold
 capacitors of Table 3, RBL was 56.7 mV short of VDD at the end of the phase
 (sf, -40 C, 1.08 V). With the 2.0 um device and the built latch it was
 6.66 mV short there, inside the row, but took 1.87 ns of the 2 ns phase to

@@ -7,16 +7,16 @@ places and wires them with klayout.db and writes GDS and a JSON description of
 what it placed. Schematics are xschem drawings, netlisted in the build, and
 benches are ngspice decks.
 
-The cells built so far are the bitcell `gc3t1d` (3.87 um x 2.095 um,
-8.11 um2), the latch sense amplifier `sa_latch` with isolated inputs (two
-bitcell pitches wide), the column's precharge device `precharge` (one pitch
-wide) and the column `gc_column`, sixteen bitcells with their precharge
-device and latch. The primitives built so far are matched pairs, guard rings
-and the array tiler, with a layout check that proves every pair ringed,
-flanked by dummy fingers and drawn at its own sizes, and every cell holding
-the pairs that its description states. The slice, the mirror primitive and
-the views are not built yet. `signoff/pending` lists everything that is still
-open.
+The cells built so far are the bitcell `gc3t1d` (3.875 um x 2.095 um, 8.12 um2,
+in run AF of the run log), the latch sense amplifier `sa_latch` with isolated
+inputs (two bitcell pitches wide), the column's precharge device `precharge`
+(one pitch wide) and the column `gc_column`, sixteen bitcells with their
+precharge device and latch. The primitives built so far are matched pairs,
+guard rings and the array tiler, with a layout check that proves every pair
+ringed, flanked by dummy fingers and drawn at its own sizes, and every cell
+holding the pairs that its description states. The slice, the mirror primitive
+and the views are not built yet. `signoff/pending` lists everything that is
+still open.
 
 ## Present verdict
 
@@ -40,7 +40,7 @@ verdict is OPEN and not FAIL, and only `SIGNOFF PASS` would be a sign-off.
 | | sense_flip_floating_ss, sense_carry_over_ss (undecided steps at ss, -40 C, 1.08 V) |
 
 The stretch row write_access_full_ss is met, bitcell_area_stretch is missed
-(8.11 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
+(8.12 um2 against 7 um2), and retention_ff_125c and qcrit_half_vdd have no
 bench yet.
 
 These commands and targets are designed but not built yet, and `signoff/pending`
