@@ -23,8 +23,9 @@ were measured with review decks that the project does not hold, and a random
 draw of planted faults was run (sections 6 and 7). Section 8 holds what was
 found while the latch's inputs were isolated, and section 9 what was found
 while the column was built and its read window measured. Section 10 holds the
-second fault draw and a second new user's trial, and section 11 the review's
-findings 38 to 43 with what the latch's energy redesign showed.
+second fault draw and a second new user's trial, section 11 the review's
+findings 38 to 43 with what the latch's energy redesign showed, and section 12
+what the kit's full KLayout deck found in the drawn cells.
 
 Each entry gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. A finding whose covering part is not
@@ -1064,4 +1065,38 @@ redesign showed the weaknesses F1 to F4. Table 10 lists both.
      - The isolation devices stay at eight fingers of 1.0 um, which costs
        SAE's charge.
      - The sense bench's 5 mV decision at every corner, and run AA.
+     - fixed
+
+12 Findings of the kit's full KLayout deck
+==========================================
+
+The kit's KLayout deck ``sky130A.lydrc`` with its FEOL rules on was run over
+the seven signed-off layouts of commit 679d1b3 (run AF of the run log). Table
+11 lists what it found.
+
+.. list-table:: Table 11. Findings of the kit's full KLayout deck.
+   :header-rows: 1
+   :widths: 4 26 7 25 23 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+     - Status
+   * - G1
+     - T3's gate contact lay 0.095 um inside the bitcell's right edge, so
+       the bitcell's own npc enclosed it by 0.095 um, not the kit's 0.1 um
+       (licon.15). A mirrored neighbour carries the npc on, but the lone
+       bitcell held one such contact and the column, whose bitcells have no
+       neighbour on their right, sixteen. The DRC of ``signoff run`` passed
+       both in run AD, whose layouts are built from the same sources as
+       commit 679d1b3's.
+     - high
+     - The bitcell's width takes the contact's npc enclosure as well as
+       half of each cut's spacing, so the pitch is 3.875 um, and the latch,
+       the precharge cell and the column follow it.
+     - ``test_npc_encloses_every_poly_contact_in_the_cell_alone`` in
+       ``tests/test_03_gc3t1d.py``, ``test_npc_encloses_every_poly_contact``
+       for the precharge cell, the latch and the column, and run AF.
      - fixed

@@ -410,17 +410,19 @@ b8b77dc, outside CI. It drew the column in 4.4 s of wall time and wrote its
 JSON description, which gives a width of 8.17 um and a height of 64.995 um,
 the same as the GDS's bounding box read with klayout.db.
 
-Run AF is three steps on commit fac9197, in a fresh clone, outside CI. ``make
-layout netlist`` built the nine layouts and the netlists in 8.5 s of wall
-time: the bitcell is 3.875 um by 2.095 um, the latch 7.75 um by 28.36 um, the
-precharge cell 3.875 um by 3.025 um, the 4x4 tile 15.5 um by 8.38 um and the
-column 8.18 um by 64.995 um. The kit's KLayout deck ``sky130A.lydrc``, its
-script run in batch with FEOL switched on and one thread, found no marker in
-any of 381 rule categories on each of the seven signed-off layouts, in 32 s in
-all; on commit 679d1b3 the same deck had found one licon.15 marker in the
-bitcell and sixteen in the column. ``signoff run signoff/gc16x16.toml --only
-drc,lvs,pex`` then passed DRC on 7 of 7 items, LVS on 14 of 14 and extraction
-on 7 of 7 in 5.8 s, and gave the areas gc3t1d 8.1181 um2, sa_latch 219.79 um2,
+Run AF is the kit's KLayout deck ``sky130A.lydrc``, its script run in batch
+with FEOL switched on and one thread, on the seven signed-off layouts, first
+as ``make layout`` built them from commit 679d1b3 in the working tree, then
+on commit fac9197 in a fresh clone, outside CI. On commit 679d1b3 it found one
+licon.15 marker in gc3t1d and sixteen in gc_column, and none in the other
+five layouts. On commit fac9197 ``make layout netlist`` built the nine layouts
+and the netlists in 8.5 s of wall time: the bitcell is 3.875 um by 2.095 um,
+the latch 7.75 um by 28.36 um, the precharge cell 3.875 um by 3.025 um, the
+4x4 tile 15.5 um by 8.38 um and the column 8.18 um by 64.995 um. The deck
+then found no marker in any of its 381 rule categories on any of the seven
+layouts, in 32 s in all, and ``signoff run signoff/gc16x16.toml --only
+drc,lvs,pex`` passed DRC on 7 of 7 items, LVS on 14 of 14 and extraction on 7
+of 7 in 5.8 s, and gave the areas gc3t1d 8.1181 um2, sa_latch 219.79 um2,
 precharge 11.722 um2, gc_tile4x4 129.89 um2 and gc_column 531.66 um2.
 
 2 Against the budget
