@@ -44,6 +44,8 @@ def poly_contacts_short_of_npc(cell, enclosure):
     This is the kit's KLayout rule licon.15 on one cell, the cell's own npc alone."""
     dbu = cell.layout().dbu
     contacts = (geometry.region(cell, "licon") & geometry.region(cell, "poly")).merged()
+    if contacts.is_empty():
+        raise ValueError(f"{cell.name} has no poly contact, so the npc enclosure has nothing to judge")
     npc = geometry.region(cell, "npc").merged()
     found = [pair.bbox().to_dtype(dbu)
              for pair in npc.enclosing_check(contacts, round(enclosure / dbu), metrics=db.Metrics.Euclidian).each()]

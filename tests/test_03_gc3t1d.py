@@ -90,7 +90,7 @@ def test_npc_query_passes_the_rule_enclosure():
     assert shapes.poly_contacts_short_of_npc(npc_case(0.1, 0.1), 0.1) == []
 
 
-@pytest.mark.parametrize("left, right, edge_x", [(0.1, 0.095, 0.17), (0.095, 0.1, 0.0)])
+@pytest.mark.parametrize("left, right, edge_x", [(0.1, 0.095, 0.17), (0.095, 0.1, 0.0), (0.1, 0.0, 0.17)])
 def test_npc_query_finds_an_enclosure_just_short_on_either_side(left, right, edge_x):
     found = shapes.poly_contacts_short_of_npc(npc_case(left, right), 0.1)
     assert len(found) == 1
@@ -101,6 +101,13 @@ def test_npc_query_finds_a_poly_contact_without_npc():
     cell = npc_case(0.1, 0.1)
     cell.shapes(geometry.layer(cell.layout(), "npc")).clear()
     assert len(shapes.poly_contacts_short_of_npc(cell, 0.1)) == 1
+
+
+def test_npc_query_refuses_a_cell_without_poly_contacts():
+    cell = npc_case(0.1, 0.1)
+    cell.shapes(geometry.layer(cell.layout(), "licon")).clear()
+    with pytest.raises(ValueError, match="no poly contact"):
+        shapes.poly_contacts_short_of_npc(cell, 0.1)
 
 
 # ------------------------------------------------------------------------------
